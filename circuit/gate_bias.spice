@@ -1,0 +1,38 @@
+* gate_bias: replica bias stack, gate feed resistor, blocking capacitor and fast-settle bypass
+.subckt gate_bias gin g1 iref vb vcas byp byp_b vss vdd
+
+* REPLICA STACK
+* MB is 10 fingers of M1's 5 um finger (1:14), MBc 5 fingers of M2's (1:14). A ratio of 14
+* rather than 20 buys Iref enough current to charge the stack at ss_cold. Rc lifts the
+* cascode gate about 0.45 V above vb, so MB and M1 both sit near 0.38 V of VDS. A
+* diode-connected MBc would need 1.69 V at ss_cold, more than the 1.62 V supply.
+XMB x vb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=50 nf=10
++ ad=7.25 as=8.7 pd=52.9 ps=63.48 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
+XMBc vb iref x vss sky130_fd_pr__nfet_01v8 L=0.15 W=25 nf=5
++ ad=4.35 as=4.35 pd=31.74 ps=31.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
+XRc iref vb vss sky130_fd_pr__res_high_po w=0.69 l=3.2
+
+* CASCODE GATE FILTER
+* small enough to charge the vcas decoupling in about 4 ns at wake-up
+XRf iref vcas vss sky130_fd_pr__res_high_po w=0.69 l=2.4
+
+* GATE FEED
+* Rbig near 40 kOhm keeps its noise current low; the bypass shorts it while the gate charges
+XRbig vb g1 vss sky130_fd_pr__res_high_po w=0.35 l=36
+* 2.45 pF, five times Cgs, so the blocking capacitor costs little of the input swing;
+* top plate on g1 keeps the bottom-plate load on the input side, where Lg absorbs it
+XCblk g1 gin sky130_fd_pr__cap_mim_m3_1 W=35 L=35 mult=1 m=1
+
+* BYPASS TRANSMISSION GATE
+* Low-threshold devices, because at ss_cold the gate sits near 0.78 V and a regular pair
+* is almost off there (41 kOhm for a 2 um nfet). About 1 kOhm when closed at ss_cold.
+XMtn vb byp g1 vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8 nf=2
++ ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
+XMtp vb byp_b g1 vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=16 nf=4
++ ad=2.32 as=3.48 pd=17.16 ps=25.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
+
+* ESTIMATED WIRE LOADS
+Cw_vb vb vss 5f
+Cw_iref iref vss 5f
+Cw_x x vss 2f
+.ends gate_bias

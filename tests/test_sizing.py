@@ -1,0 +1,115 @@
+import math
+
+import numpy as np
+import pytest
+
+from ophlna.sizing import (chi, noise_factor_estimate, optimum, power_constrained_sweep,
+                           quality_factor_optimum, width_at_quality_factor,
+                           width_for_quality_factor)
+
+F0 = 1.5e9
+RS = 50.0
+CGS_Q4 = 5.305165e-13  # Cgs for Q_L = 4 at 1.5 GHz and 50 Ohm
+
+
+def square_law_table(points=2001, cgs_per_um=1e-15):
+    """Per-um data of a square-law device: gm per um grows as the root of the density."""
+    density = np.geomspace(0.5, 100.0, points)
+    gm = 2e-5 * np.sqrt(density)
+    return {"density_ua_um": density, "gm_s_um": gm, "cgs_f_um": np.full(points, cgs_per_um),
+            "gd0_s_um": gm, "gamma": np.full(points, 1.0)}
+
+
+# EQUATIONS
+
+def test_quality_factor_optimum():
+    # sqrt(5/2) * 0.395 * (1 + sqrt(1 + 3 / 0.395^2 * 1.4)) = 0.624550 * 6.283827
+    assert quality_factor_optimum() == pytest.approx(3.92456, abs=1e-5)
+    assert quality_factor_optimum(0.395, 2.0) == quality_factor_optimum()
+
+
+def test_chi():
+    # 1 + 2 * 0.395 * 4 * sqrt(0.4) + 0.4 * 17
+    assert chi(4.0, 1.0) == pytest.approx(9.79856, abs=1e-5)
+    # 1 + 2 * 0.395 * 4 * sqrt(0.1) + 0.1 * 17
+    assert chi(4.0, 0.5) == pytest.approx(3.69928, abs=1e-5)
+    assert chi(4.0, 1.0, delta_over_gamma=0.0) == 1.0
+
+
+def test_width_for_quality_factor():
+    # 1 / (2 pi 1.5 GHz * 50 Ohm * 4 * 1 fF/um)
+    assert width_for_quality_factor(F0, RS, 4.0, 1e-15) == pytest.approx(530.516, abs=1e-3)
+    assert width_for_quality_factor(F0, RS, 2.0, 1e-15) == pytest.approx(1061.033, abs=1e-3)
+    with pytest.raises(ValueError):
+        width_for_quality_factor(F0, RS, 0.0, 1e-15)
+
+
+# NOISE ESTIMATE
+
+def test_estimate_adds_the_excess_of_chi():
+    # alpha 0.5 and Q_L 4, so chi is 3.69928
+    estimate = noise_factor_estimate(1.2, 0.1, 0.05, 0.1, CGS_Q4, F0, RS)
+    assert estimate == pytest.approx(1.2 + 2.69928 * 0.1, abs=1e-5)
+
+
+def test_estimate_without_gate_noise_is_the_simulation():
+    assert noise_factor_estimate(1.2, 0.1, 0.05, 0.1, CGS_Q4, F0, RS, delta_over_gamma=0.0) == 1.2
+
+
+@pytest.mark.parametrize("arguments", [
+    (1.2, 0.3, 0.05, 0.1, CGS_Q4, F0, RS),
+    (0.9, 0.0, 0.05, 0.1, CGS_Q4, F0, RS),
+    (1.2, -0.1, 0.05, 0.1, CGS_Q4, F0, RS),
+    (1.2, 0.1, 0.0, 0.1, CGS_Q4, F0, RS),
+    (1.2, 0.1, 0.05, 0.1, math.nan, F0, RS),
+])
+def test_estimate_refuses_bad_input(arguments):
+    with pytest.raises(ValueError):
+        noise_factor_estimate(*arguments)
+
+
+# POWER-CONSTRAINED SWEEP
+
+def test_one_row_by_hand():
+    table = {"density_ua_um": [10.0], "gm_s_um": [1e-4], "cgs_f_um": [1e-15],
+             "gd0_s_um": [2e-4], "gamma": [1.0]}
+    width, factor, q_l = power_constrained_sweep(table, 1e-3, F0)
+    # W = 100 um, gm = 10 mS, Cgs = 100 fF, alpha = 0.5, Q_L = 21.2207, chi = 51.4330,
+    # F - 1 = gamma chi w0^2 Cgs^2 Rs / (alpha gm)
+    assert width[0] == pytest.approx(100.0)
+    assert q_l[0] == pytest.approx(21.2207, abs=1e-4)
+    assert factor[0] == pytest.approx(1.456861, abs=1e-6)
+
+
+def test_square_law_device_gives_equation_46():
+    table = square_law_table()
+    width, factor, q_l = power_constrained_sweep(table, 3.3e-3, F0)
+    best = optimum(width, factor)
+    assert q_l[best] == pytest.approx(quality_factor_optimum(), rel=0.005)
+    assert width[best] == pytest.approx(width_for_quality_factor(F0, RS, quality_factor_optimum(), 1e-15),
+                                        rel=0.005)
+    assert width_at_quality_factor(width, q_l, quality_factor_optimum()) == pytest.approx(540.8, abs=0.5)
+
+
+def test_optimum_in_either_row_order():
+    table = square_law_table(points=401)
+    width, factor, _ = power_constrained_sweep(table, 3.3e-3, F0)
+    reversed_table = {name: values[::-1] for name, values in table.items()}
+    width_reversed, factor_reversed, _ = power_constrained_sweep(reversed_table, 3.3e-3, F0)
+    assert width[optimum(width, factor)] == width_reversed[optimum(width_reversed, factor_reversed)]
+
+
+def test_optimum_outside_the_table():
+    table = {name: values[:200] for name, values in square_law_table().items()}
+    width, factor, q_l = power_constrained_sweep(table, 3.3e-3, F0)
+    with pytest.raises(ValueError, match="edge"):
+        optimum(width, factor)
+    with pytest.raises(ValueError, match="outside"):
+        width_at_quality_factor(width, q_l, 100.0)
+
+
+def test_table_with_a_zero():
+    table = square_law_table(points=5)
+    table["cgs_f_um"][2] = 0.0
+    with pytest.raises(ValueError, match="cgs_f_um"):
+        power_constrained_sweep(table, 3.3e-3, F0)

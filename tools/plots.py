@@ -1,0 +1,70 @@
+"""Datasheet plots from the typical rf_sweep and wake runs.
+
+Usage: python tools/plots.py RUN_FOLDER DOC_FOLDER, where RUN_FOLDER holds rf_sweep/tt and wake/tt.
+"""
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "python"))
+from ophlna import envelope, noise, tables  # noqa: E402
+
+F0 = 1.5e9
+EMF = 2e-3
+
+
+def rf_plot(run, out):
+    ac = tables.read_table(run / "rf_sweep" / "tt" / "rf_sweep_ac.dat", ["frequency", "gain_db", "s11_db"])
+    spectrum = tables.read_table(run / "rf_sweep" / "tt" / "rf_sweep_noise.dat", ["frequency", "inoise_emf"])
+    nf = [noise.noise_figure_db(value ** 2, 50.0) for value in spectrum["inoise_emf"]]
+
+    figure, axis = plt.subplots(figsize=(6, 3.6), dpi=100)
+    axis.plot(ac["frequency"] / 1e9, ac["gain_db"], label="gain, EMF to load")
+    axis.plot(ac["frequency"] / 1e9, ac["s11_db"], label="S11")
+    axis.plot(spectrum["frequency"] / 1e9, nf, label="NF (.noise)")
+    axis.axvline(1.5, color="grey", linewidth=0.5)
+    axis.set_xlabel("frequency (GHz)")
+    axis.set_ylabel("dB")
+    axis.set_title("ophlna, tt, schematic (signoff sim rf_sweep --corner tt)", fontsize=9)
+    axis.grid(True, linewidth=0.3)
+    axis.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(out / "rf_tt.png")
+
+
+def wake_plot(run, out):
+    names = ["time"] + [f"{name}{k}" for k in (1, 4) for name in ("out", "byp")]
+    data = tables.read_table(run / "wake" / "tt" / "wake.dat", names)
+    figure, axis = plt.subplots(figsize=(6, 3.6), dpi=100)
+    for k, label in ((1, "hold 1, en before the edge"), (4, "hold 3, en after the edge")):
+        start, _, amplitude = envelope.demodulate(data["time"], data[f"out{k}"], F0)
+        gain = 20 * np.log10(np.maximum(np.abs(amplitude), 1e-9) / EMF)
+        axis.plot(start * 1e9, gain, label=f"gain, {label}")
+    axis.set_ylim(-10, 25)
+    axis.set_xlim(50, 400)
+    axis.set_xlabel("time (ns); en rises at 86 ns (copy 1) and 88 ns (copy 4)")
+    axis.set_ylabel("envelope gain (dB)")
+    axis.set_title("ophlna wake-up, tt, schematic (signoff sim wake --corner tt)", fontsize=9)
+    axis.grid(True, linewidth=0.3)
+    axis.legend(fontsize=8, loc="lower right")
+    figure.tight_layout()
+    figure.savefig(out / "wake_tt.png")
+
+
+def main():
+    if len(sys.argv) != 3:
+        print(__doc__, file=sys.stderr)
+        return 2
+    run, out = Path(sys.argv[1]), Path(sys.argv[2])
+    rf_plot(run, out)
+    wake_plot(run, out)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
