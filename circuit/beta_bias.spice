@@ -38,4 +38,11 @@ xinject gate_p sense kick vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as
 * minimum size, opens the injector path in power-down
 xcut kick pd_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
 
+* ESTIMATED WIRE LOADS
+Cw_gate_p gate_p vss 10f
+Cw_gate_n gate_n vss 5f
+Cw_tail tail vss 3f
+Cw_sense sense vss 2f
+Cw_iref iref vss 10f
+
 .ends beta_bias

@@ -1,10 +1,9 @@
-* gate_bias: replica bias stack, gate feed resistor, blocking capacitor and fast-settle bypass
 .subckt gate_bias gin g1 iref vb vcas byp byp_b vss vdd
 
 * REPLICA STACK
 * MB is 10 fingers of M1's 5 um finger (1:14), MBc 5 fingers of M2's (1:14). A ratio of 14
 * rather than 20 buys Iref enough current to charge the stack at ss_cold. Rc lifts the
-* cascode gate about 0.45 V above vb, so MB and M1 both sit near 0.38 V of VDS. A
+* cascode gate about 0.45 V above vb, so MB and M1 sit near 0.36 and 0.40 V of VDS. A
 * diode-connected MBc would need 1.69 V at ss_cold, more than the 1.62 V supply.
 XMB x vb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=50 nf=10
 + ad=7.25 as=8.7 pd=52.9 ps=63.48 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
@@ -25,7 +24,7 @@ XCblk g1 gin sky130_fd_pr__cap_mim_m3_1 W=35 L=35 mult=1 m=1
 
 * BYPASS TRANSMISSION GATE
 * Low-threshold devices, because at ss_cold the gate sits near 0.78 V and a regular pair
-* is almost off there (41 kOhm for a 2 um nfet). About 1 kOhm when closed at ss_cold.
+* is almost off there (41 kOhm for a 2 um nfet). Under 1 kOhm when closed at ss_cold.
 XMtn vb byp g1 vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8 nf=2
 + ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
 XMtp vb byp_b g1 vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=16 nf=4

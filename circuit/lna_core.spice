@@ -1,4 +1,3 @@
-* lna_core: the drawn core, cascode with its gate bias and power-down switches
 .subckt lna_core gin s1 out iref vcas bias_en byp_in pd pd_b vdd vss
 Xcascode g1 s1 out vcas vss cascode
 Xgate_bias gin g1 iref vb vcas byp byp_b vss vdd gate_bias

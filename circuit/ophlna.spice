@@ -1,4 +1,3 @@
-* ophlna: top level with the lumped inductors, the tank and the bias cell
 .subckt ophlna rfin rfout bias_en byp_in vdd vss
 
 * INPUT NETWORK
@@ -25,6 +24,7 @@ Rld nld rfout 5.3
 XCt rfout vdd sky130_fd_pr__cap_mim_m3_1 W=31 L=31 mult=1 m=1
 
 * CASCODE GATE DECOUPLING
+* 1.8 pF, seven times M2's Cgs; Iref charges it within the wake budget
 XCdec vcas vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 mult=1 m=1
 
 * BIAS

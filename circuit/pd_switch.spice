@@ -1,4 +1,3 @@
-* pd_switch: power-down and bypass drivers, and the pull-downs of the bias nodes
 .subckt pd_switch bias_en byp_in byp byp_b pd pd_b g1 vb vcas vdd vss
 
 * POWER-DOWN DRIVERS

@@ -101,3 +101,21 @@ error, which is set by the supply node's 1.8 V rather than by the load's swing.
 
 Fix: the bench runs at reltol 1e-6, takes its floor from the supply node, and measures at
 -32 and -26 dBm, where the IM3 lines are 45 to 590 uV.
+
+Stretch wake-up row missed
+--------------------------
+
+wakeup_shortest_ns is 115 to 118 ns at tt, ss_hot and the fast corners against the
+100 ns stretch row (``signoff run``, schematic). While the bypass is closed the gate
+sees vb through the switch, and the gain is 2.4 dB short of final at tt, so the envelope
+enters the 1 dB band only at the release, which comes 77.9 to 114.4 ns after enable at
+setting 1.
+
+Attempt 1: 1.6 kOhm of res_high_po in series with the switch, to load the gate less
+while it charges. The wake bench at tt, ss_cold and ff_cold gave the same wake-up
+figures within 2 ns, so the change was taken out. The input resonance puts the gate near
+900 Ohm, so the switch path would have to be near 8 kOhm to cost under 1 dB, and the gate
+would then settle in about 120 ns.
+
+The row stays printed as missed. Meeting it needs setting 0, which needs the stack to
+settle within about 23 ns at ss_cold, against 56 ns now.

@@ -1,7 +1,3 @@
-"""Datasheet plots from the typical rf_sweep and wake runs.
-
-Usage: python tools/plots.py RUN_FOLDER DOC_FOLDER, where RUN_FOLDER holds rf_sweep/tt and wake/tt.
-"""
 import sys
 from pathlib import Path
 
@@ -58,7 +54,8 @@ def wake_plot(run, out):
 
 def main():
     if len(sys.argv) != 3:
-        print(__doc__, file=sys.stderr)
+        print("usage: python tools/plots.py RUN_FOLDER DOC_FOLDER (RUN_FOLDER holds rf_sweep/tt and wake/tt)",
+              file=sys.stderr)
         return 2
     run, out = Path(sys.argv[1]), Path(sys.argv[2])
     rf_plot(run, out)
