@@ -61,6 +61,16 @@ Runs outside CI
 - Two-tone level sweep at tt, reltol 1e-6, -44 to -23 dBm per tone: IM3 lines under about
   30 uV scattered by several dB from level to level, so the bench measures at -32 and
   -26 dBm, where the lines are 45 uV to 590 uV and grow at 2.9 to 3.1 dB/dB.
-- Not run yet: the crossings that the ranges allow (slow and cold, fast and hot at low
-  supply, passives against transistors), and the wake run with a 20 ns low pulse on en
-  after ready.
+- Crossings of the ranges: the rf, stability, startup and wake benches at four more
+  corners, from a copy of the configuration with added corners (ss at -40 C and at 85 C
+  with low passives, ff at 85 C and 1.98 V with high passives, ff at 85 C and 1.62 V with
+  low passives). Every binding row held: gain at least 18.99 dB, NF at most 1.80 dB, S11
+  at most -13.3 dB (ff at 85 C and 1.62 V), wake-up at most 193 ns, mu at least 1.003,
+  core current at least 2.9 mA after the ramp and the toggle, power at most 7.6 mW. Slow
+  and cold is the ss_cold corner of every run. The sleep bench was not run at the
+  crossings; its row is set at ff_hot only.
+- Enable pulse after ready (DR6): the wake bench at tt with en of copies 1 and 3 low from
+  400 to 420 ns, long after ready, in a 1.3 us run. The bypass closed again at 400.7 ns,
+  the pull-downs took the gate to 0 V, and the full hold restarted from the new rising
+  edge: release at 510.7 ns (setting 1) and 587.3 ns (setting 3), and the envelope within
+  1 dB of final 92 ns and 170 ns after the re-enable.

@@ -62,8 +62,9 @@ R3 came from a second reading of the plan and the specification.
      - medium
      - Any low level on en clears the synchroniser, the count and ready, and sets the
        bypass asynchronously.
-     - The RTL implements it. The self-checking sequencer bench that checks it is not built
-       yet and is listed in signoff/pending.
+     - The RTL implements it, and one wake run at tt with a 20 ns low pulse after ready,
+       outside CI, restarted the full hold (doc/benches.rst). The self-checking sequencer
+       bench that checks it in CI is not built yet and is listed in signoff/pending.
    * - DR7
      - A zero-current two-port passes mu, a stuck bypass settles the envelope low but
        steady, and one start-up reading after both events hides a failed restart.
