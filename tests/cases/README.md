@@ -1,0 +1,15 @@
+# Test cases
+
+The decks here are written for the tests. Every other file here is generated from the deck
+of the same stem by `ngspice -b DECK` in this folder, and is kept as ngspice wrote it:
+
+| Generated file | Deck |
+|---|---|
+| attenuator_6db.s2p | attenuator_6db.sp |
+| unilateral_amplifier.s2p | unilateral_amplifier.sp |
+| rc_tran.dat | rc_tran.sp |
+| rc_ac_real.dat, rc_ac_complex.dat | rc_ac.sp |
+| measures.log | measures.sp (the log is ngspice's output) |
+
+attenuator_3db.sp is run by the tests themselves at three temperatures, so it has no
+stored output.
