@@ -57,16 +57,14 @@ let s11_db = db((zin - 50)/(zin + 50))
 print gain_db gain_emf s11_db
 
 * S11 AT THE ENDS OF THE PAD RANGE
-alterparam cpad = 0.35p
-reset
-ac lin 1 1.5g 1.5g
-let s11_db = db((v(rfin)/((v(emf) - v(rfin))/50) - 50)/(v(rfin)/((v(emf) - v(rfin))/50) + 50))
-print s11_db
-alterparam cpad = 0.65p
-reset
-ac lin 1 1.5g 1.5g
-let s11_db = db((v(rfin)/((v(emf) - v(rfin))/50) - 50)/(v(rfin)/((v(emf) - v(rfin))/50) + 50))
-print s11_db
+foreach pad 0.35p 0.65p
+  alterparam cpad = $pad
+  reset
+  ac lin 1 1.5g 1.5g
+  let zin = v(rfin)/((v(emf) - v(rfin))/50)
+  let s11_db = db((zin - 50)/(zin + 50))
+  print s11_db
+end
 alterparam cpad = 0.5p
 reset
 
