@@ -51,6 +51,18 @@ The times are user CPU seconds of ``signoff sim signoff/ophlna.toml BENCH --corn
 start-up. A whole ``signoff run`` took 8.3 CPU minutes and 82 s on 8 cores, with 16
 mismatch samples each for the rf and startup rows.
 
+Known limits of the benches
+---------------------------
+
+- sleep: the kit's standard-cell netlists carry no junction areas, so the clock gate's
+  switched capacitance, and with it idd_ua, is somewhat low. Their leakage is simulated.
+- rf and stability: M1's and MB's operating point is read by device name, which holds
+  for the schematic only.
+- wake: the sequencers run in d_cosim and draw no current, so power_mw is the analog
+  circuit's alone; the sleep bench is the one that simulates the logic as transistors.
+- Noise in transients: ngspice's devices are silent in a transient, so every noise figure
+  here comes from ``.noise``.
+
 Runs outside CI
 ---------------
 
