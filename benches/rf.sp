@@ -1,6 +1,7 @@
 ophlna rf bench: gain, noise figure and S11 at 1.5 GHz
 .include ../circuit/lna_core.spice
 .include ../circuit/ophlna.spice
+.include ../circuit/beta_bias.spice
 .options sparse
 * pad and ESD capacitance: 0.5 pF nominal, 0.35 to 0.65 pF allowed
 .param cpad=0.5p
@@ -26,27 +27,44 @@ XCc rfout load sky130_fd_pr__cap_mim_m3_1 W=32 L=32 mult=1 m=1
 Rload load 0 1k
 Cload load 0 200f
 
-* GD0 PROBE
-* one finger of M1 at M1's VGS and zero VDS, for alpha = gm/gd0 in the noise estimate
-Vprobe_g probe_g 0 0
-Vprobe_d probe_d 0 0
-XMprobe probe_d probe_g 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1
+* M1 PROBE
+* Extraction renames the core's devices, so M1's operating point comes from one finger of
+* the bench, held at M1's terminal voltages (read from nets) and scaled to its 140 fingers.
+* The 1 Ohm resistor carries the finger's drain noise to a node.
+Vprobe_g probe_g 0 dc 0 ac 1
+Vprobe_s probe_s 0 0
+Vprobe_d probe_dc 0 0
+Rprobe probe_dc probe_d 1
+XMprobe probe_d probe_g probe_s 0 sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1
 + ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
+
+* GD0 FINGER
+* gd0 is the drain conductance at zero VDS of the channel that M1 has, that is at M1's
+* overdrive over its threshold (Low-Noise Amplifiers, section MOS LNA, equation (17)). The
+* kit's nfet_01v8 keeps its DIBL in the output conductance, not in vth (vth moves by about
+* 0.1 mV from zero VDS to M1's 0.4 V), so M1's threshold is taken as vth lowered by
+* gds/gm (VDS - VDSAT), the shift that carries M1's current rise above VDSAT. A finger at
+* M1's own VGS and zero VDS leaves out that rise and gives alpha above 1.
+Vzero_g zero_g 0 0
+Vzero_s zero_s 0 0
+XMzero zero_s zero_g zero_s 0 sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1
++ ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
+
+* CHANNEL NOISE TRANSFER
+* M1's channel-noise term is the probe finger's own drain noise, times 140, carried to the
+* load by the simulated transimpedance of a test current in parallel with M1's channel. The
+* derivation's matched-input expression, gamma/alpha w0/(Q_L wT), would leave out the pad,
+* Cblk, Rg, Cgd and M2, and reads about a quarter of the simulated term at tt. The test
+* current has no AC value except in the last analysis.
+Itest xdut.xcore.xcascode.d1 xdut.s1 dc 0 ac 0
 
 .control
 op
 let core = @l.xdut.lld[i]
-let iref = @m.xdut.xcore.xgate_bias.xmb.msky130_fd_pr__nfet_01v8[id]
+let iref = abs(@m.xdut.xbeta.xout.msky130_fd_pr__pfet_01v8[id])
 let core_ma = core*1000
 let mirror_ratio = core/(14*iref)
-let m1_gm = @m.xdut.xcore.xcascode.xm1.msky130_fd_pr__nfet_01v8[gm]
-let m1_cgs = @m.xdut.xcore.xcascode.xm1.msky130_fd_pr__nfet_01v8[cgg]
-let vgs1 = v(xdut.xcore.g1) - v(xdut.s1)
-print core_ma mirror_ratio m1_gm m1_cgs
-alter Vprobe_g dc = vgs1
-op
-let m1_gd0 = 140*@m.xmprobe.msky130_fd_pr__nfet_01v8[gds]
-print m1_gd0
+print core_ma mirror_ratio
 
 * GAIN AND S11
 ac lin 1 1.5g 1.5g
@@ -71,9 +89,53 @@ reset
 * NOISE
 noise v(load) Vemf lin 1 1.5g 1.5g 1
 let inoise_emf = inoise_spectrum
-let onoise_m1 = onoise.m.xdut.xcore.xcascode.xm1.msky130_fd_pr__nfet_01v8.id
-print inoise_emf onoise_m1
+print inoise_emf
 echo rs_ohm = 50
 echo f0_hz = 1.5e9
+
+* M1'S TERMINALS
+* Every analysis opens a new plot, so each one reads the nets again.
+op
+alter Vprobe_g dc = v(xdut.xcore.g1)
+alter Vprobe_s dc = v(xdut.s1)
+alter Vprobe_d dc = v(xdut.xcore.xcascode.d1)
+alter Vzero_g dc = v(xdut.xcore.g1)
+alter Vzero_s dc = v(xdut.s1)
+op
+
+* THRESHOLD SHIFT
+let gds0_at_vgs = @m.xmzero.msky130_fd_pr__nfet_01v8[gds]
+print gds0_at_vgs
+let rise = v(xdut.xcore.xcascode.d1) - v(xdut.s1) - @m.xmprobe.msky130_fd_pr__nfet_01v8[vdsat]
+let shift = rise*@m.xmprobe.msky130_fd_pr__nfet_01v8[gds]/@m.xmprobe.msky130_fd_pr__nfet_01v8[gm]
+let zero_gate = v(zero_g) + shift + @m.xmzero.msky130_fd_pr__nfet_01v8[vth] - @m.xmprobe.msky130_fd_pr__nfet_01v8[vth]
+alter Vzero_g dc = zero_gate
+op
+let m1_vgs = v(xdut.xcore.g1) - v(xdut.s1)
+let m1_vds = v(xdut.xcore.xcascode.d1) - v(xdut.s1)
+let probe_vth = @m.xmprobe.msky130_fd_pr__nfet_01v8[vth]
+let probe_vdsat = @m.xmprobe.msky130_fd_pr__nfet_01v8[vdsat]
+let probe_gm = @m.xmprobe.msky130_fd_pr__nfet_01v8[gm]
+let probe_cgg = @m.xmprobe.msky130_fd_pr__nfet_01v8[cgg]
+let probe_gds = @m.xmprobe.msky130_fd_pr__nfet_01v8[gds]
+let gd0_vgs = v(zero_g) - v(zero_s)
+let gd0_vth = @m.xmzero.msky130_fd_pr__nfet_01v8[vth]
+let gd0_gds = @m.xmzero.msky130_fd_pr__nfet_01v8[gds]
+print m1_vgs m1_vds probe_vth probe_vdsat probe_gm probe_cgg probe_gds
+print gd0_vgs gd0_vth gd0_gds
+echo m1_fingers = 140
+echo probe_ohm = 1
+
+* PROBE DRAIN NOISE
+noise v(probe_d) Vprobe_g lin 1 1.5g 1.5g 1
+let probe_noise = onoise.m.xmprobe.msky130_fd_pr__nfet_01v8.id
+print probe_noise
+
+* CHANNEL TRANSFER
+alter Vemf acmag = 0
+alter Itest acmag = 1
+ac lin 1 1.5g 1.5g
+let channel_transfer_ohm = mag(v(load))
+print channel_transfer_ohm
 .endc
 .end

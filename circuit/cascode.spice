@@ -11,8 +11,4 @@ XM1 d1 g1 s1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=700 nf=140
 XM2 out vcas d1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=350 nf=70
 + ad=50.75 as=52.2 pd=370.3 ps=380.88 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
 
-* ESTIMATED WIRE LOADS
-Cw_d1 d1 vss 15f
-Cw_g1 g1 vss 20f
-Cw_out out vss 25f
 .ends cascode

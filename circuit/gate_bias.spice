@@ -18,20 +18,22 @@ XRf iref vcas vss sky130_fd_pr__res_high_po w=0.69 l=2.4
 * GATE FEED
 * Rbig near 40 kOhm keeps its noise current low; the bypass shorts it while the gate charges
 XRbig vb g1 vss sky130_fd_pr__res_high_po w=0.35 l=36
-* 2.45 pF, five times Cgs, so the blocking capacitor costs little of the input swing;
-* top plate on g1 keeps the bottom-plate load on the input side, where Lg absorbs it
-XCblk g1 gin sky130_fd_pr__cap_mim_m3_1 W=35 L=35 mult=1 m=1
+* two 25 um units, 2.54 pF, five times Cgs, so the blocking capacitor costs little of the
+* input swing. The kit's generator draws at most 30 um a side. Top plates on g1 keep the
+* bottom-plate load on the input side, where Lg absorbs it.
+XCblk1 g1 gin sky130_fd_pr__cap_mim_m3_1 W=25 L=25 mult=1 m=1
+XCblk2 g1 gin sky130_fd_pr__cap_mim_m3_1 W=25 L=25 mult=1 m=1
 
-* BYPASS TRANSMISSION GATE
+* BYPASS
+* About 2 kOhm in series, so the closed bypass loads the gate with more than the
+* mirror's 1/gm and costs under 1 dB of gain; much more leaves g1 short at the release.
+XRsw vb sw vss sky130_fd_pr__res_high_po w=0.69 l=3.2
 * Low-threshold devices, because at ss_cold the gate sits near 0.78 V and a regular pair
-* is almost off there (41 kOhm for a 2 um nfet). Under 1 kOhm when closed at ss_cold.
-XMtn vb byp g1 vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8 nf=2
+* is almost off there. About 1 kOhm closed at ss_cold; no larger, because the junction
+* capacitance on sw shunts Rsw at 1.5 GHz and adds to the closed-bypass loss.
+XMtn sw byp g1 vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
+XMtp sw byp_b g1 vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=2
 + ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
-XMtp vb byp_b g1 vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=16 nf=4
-+ ad=2.32 as=3.48 pd=17.16 ps=25.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
 
-* ESTIMATED WIRE LOADS
-Cw_vb vb vss 5f
-Cw_iref iref vss 5f
-Cw_x x vss 2f
 .ends gate_bias

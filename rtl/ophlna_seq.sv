@@ -37,24 +37,26 @@ module ophlna_seq (
     assign release_now = (hold_cycles == 2'd0) ? sync[0]
                        : sync[1] && (count == hold_cycles - 2'd1);
 
-    // SYNCHRONISER, COUNT AND OUTPUTS
+    // SYNCHRONISER, COUNT AND READY
     always_ff @(posedge gated_clk or negedge awake) begin
         if (!awake) begin
-            sync   <= 2'b00;
-            count  <= 2'd0;
-            ready  <= 1'b0;
-            bypass <= 1'b1;
+            sync  <= 2'b00;
+            count <= 2'd0;
+            ready <= 1'b0;
         end else begin
             sync <= {sync[0], 1'b1};
 
             if (sync[1] && !ready)
                 count <= count + 2'd1;
 
-            if (release_now) begin
-                ready  <= 1'b1;
-                bypass <= 1'b0;
-            end
+            if (release_now)
+                ready <= 1'b1;
         end
     end
+
+    // BYPASS
+    // Taken from the one ready flop, so that no short enable pulse can clear one of two
+    // state flops and leave the bypass closed with ready high.
+    assign bypass = ~ready;
 
 endmodule

@@ -29,9 +29,18 @@ def log_text(values):
 
 # RF
 
+# 100 fingers: gm 50 mS, Cgg for Q_L = 4, gd0 100 mS (alpha 0.5), gd0 at M1's VGS 40 mS;
+# shift 25 uS / 0.5 mS * 0.3 V = 15 mV, so both overdrives are 65 mV; the finger's drain noise
+# across 40 kOhm and its own 25 uS reads half its current, which with 50 Ohm of transfer and a
+# gain of 10 gives an M1 channel term of 0.1
+PROBE_OHM = 4e4
+PROBE_CURRENT = math.sqrt(SOURCE_DENSITY * 0.1 * 100 / (100 * 50.0 ** 2))
 RF_LOG = {"rs_ohm": 50.0, "f0_hz": 1.5e9, "inoise_emf": math.sqrt(SOURCE_DENSITY / 2),
-          "gain_emf": 10.0, "onoise_m1": 10.0 * math.sqrt(SOURCE_DENSITY * 0.1),
-          "m1_gm": 0.05, "m1_gd0": 0.1, "m1_cgs": 5.305165e-13}
+          "gain_emf": 10.0, "m1_fingers": 100.0, "m1_vgs": 0.75, "m1_vds": 0.4,
+          "probe_vth": 0.7, "probe_vdsat": 0.1, "probe_gm": 5e-4, "probe_cgg": 5.305165e-15,
+          "probe_gds": 2.5e-5, "probe_ohm": PROBE_OHM, "probe_noise": PROBE_CURRENT * PROBE_OHM / 2,
+          "gds0_at_vgs": 4e-4, "gd0_vgs": 0.78, "gd0_vth": 0.715, "gd0_gds": 1e-3,
+          "channel_transfer_ohm": 50.0}
 
 
 def test_rf(tmp_path, monkeypatch, capsys):
@@ -39,20 +48,64 @@ def test_rf(tmp_path, monkeypatch, capsys):
     assert code == 0
     # F = 1.5 and F_channel = 0.1; chi = 3.69928 at alpha 0.5 and Q_L 4
     assert figures["nf_db"] == pytest.approx(1.7609, abs=1e-4)
+    assert figures["m1_channel_factor"] == pytest.approx(0.1, rel=1e-6)
+    assert figures["alpha"] == pytest.approx(0.5, rel=1e-5)
+    assert figures["alpha_at_vgs"] == pytest.approx(1.25, rel=1e-5)
+    assert figures["q_l"] == pytest.approx(4.0, rel=1e-5)
+    assert figures["dibl_shift_mv"] == pytest.approx(15.0, rel=1e-5)
+    assert figures["m1_overdrive_mv"] == pytest.approx(65.0, rel=1e-5)
+    assert figures["m1_gm"] == pytest.approx(0.05, rel=1e-5)
+    assert figures["chi"] == pytest.approx(3.69928, abs=1e-5)
     assert figures["nf_estimate_db"] == pytest.approx(10 * math.log10(1.5 + 2.69928 * 0.1), abs=1e-4)
 
 
-@pytest.mark.parametrize("edit", ["missing", "failed", "channel_too_large"])
-def test_rf_refuses_bad_logs(tmp_path, monkeypatch, capsys, edit):
+@pytest.mark.parametrize("edit, reason", [
+    ("missing", "not printed: probe_cgg"),
+    ("garbled", "probe_gm is not a number"),
+    ("alpha_above_one", "alpha"),
+    ("overdrive", "overdrive"),
+    ("not_saturated", "not saturated"),
+    ("channel_too_large", "exceeds"),
+    ("no_fingers", "no device"),
+])
+def test_rf_refuses_the_estimate(tmp_path, monkeypatch, capsys, edit, reason):
     values = dict(RF_LOG)
+    if edit == "alpha_above_one":
+        values["gd0_gds"] = 4e-4
+    elif edit == "overdrive":
+        values["gd0_vgs"] = 0.75
+    elif edit == "not_saturated":
+        values["m1_vds"] = 0.05
+    elif edit == "channel_too_large":
+        values["probe_noise"] *= 3
+    elif edit == "no_fingers":
+        values["m1_fingers"] = 0.0
     text = log_text(values)
     if edit == "missing":
-        text = text.replace("m1_cgs", "m1_cgd")
-    elif edit == "failed":
+        text = text.replace("probe_cgg", "probe_cgd")
+    elif edit == "garbled":
+        text = text.replace(f"probe_gm = {5e-4!r}", "probe_gm = failed")
+    code, figures, out = run("rf", tmp_path, monkeypatch, capsys, text)
+    assert code == 0
+    assert figures["nf_db"] == pytest.approx(1.7609, abs=1e-4)
+    assert "nf_estimate_db" not in figures
+    refusal = [line for line in out.splitlines() if line.startswith("no nf_estimate_db: ")]
+    assert len(refusal) == 1 and reason in refusal[0]
+
+
+def test_rf_prints_alpha_that_it_refuses(tmp_path, monkeypatch, capsys):
+    values = dict(RF_LOG, gd0_gds=4e-4)
+    _, figures, _ = run("rf", tmp_path, monkeypatch, capsys, log_text(values))
+    assert figures["alpha"] == pytest.approx(1.25, rel=1e-5)
+
+
+@pytest.mark.parametrize("edit", ["missing", "failed"])
+def test_rf_refuses_a_log_without_the_noise_figure(tmp_path, monkeypatch, capsys, edit):
+    text = log_text(RF_LOG)
+    if edit == "missing":
+        text = text.replace("inoise_emf", "inoise_total")
+    else:
         text = text.replace(f"gain_emf = {10.0!r}", "gain_emf = failed")
-    elif edit == "channel_too_large":
-        values["onoise_m1"] *= 3
-        text = log_text(values)
     code, figures, _ = run("rf", tmp_path, monkeypatch, capsys, text)
     assert code == 1 and not figures
 
@@ -132,7 +185,7 @@ def test_sizing(tmp_path, monkeypatch, capsys):
     for density in np.geomspace(0.5, 100.0, 801):
         gm = 2e-5 * math.sqrt(density)
         volts = math.sqrt(4 * BOLTZMANN * 300.15 * 5 * gm)
-        lines += [f"m1_sweep {density:.8e} {gm:.8e} 1e-15 {gm:.8e} 0", f"m1_drain_noise = {volts:.10e}"]
+        lines += [f"m1_sweep {density:.8e} {gm:.8e} 1e-15 {gm:.8e} 0 0.05 0.05", f"m1_drain_noise = {volts:.10e}"]
     log = "\n".join(lines) + "\nf0_hz = 1.5e9\ndrain_ma = 3.3\n"
     code, figures, _ = run("sizing", tmp_path, monkeypatch, capsys, log)
     assert code == 0
@@ -141,173 +194,7 @@ def test_sizing(tmp_path, monkeypatch, capsys):
     assert figures["width_optimum_um"] == pytest.approx(540.7, rel=0.01)
     assert figures["ql_at_optimum"] == pytest.approx(3.92456, rel=0.01)
     assert figures["nf_optimum_db"] <= figures["nf_at_ql_db"] + 1e-6
-
-
-# WAKE-UP
-
-F0 = 1.5e9
-STEP = 1 / (F0 * 24)
-LENGTH = 400e-9
-SUPPLY = 1.8
-EMF = 0.01
-
-
-def copy_signals(time, en, release, ready, wake, gain, idd, tau=5e-9):
-    def bias(final):
-        return np.where(time > en, final * (1 - np.exp(-(time - en) / tau)), 0.0)
-    return {"out": np.where(time >= wake, gain * EMF, 0.0) * np.sin(2 * math.pi * F0 * time),
-            "byp": np.where(time < release, SUPPLY, 0.0),
-            "rdy": np.where(time >= ready, SUPPLY, 0.0),
-            "g1": bias(0.7), "vb": bias(0.6), "vcas": bias(1.2),
-            "idd": np.full(len(time), idd)}
-
-
-# copy: en, hold, release, wake, gain, idd (times in ns)
-COPIES = {1: (10, 1, 90, 100, 10.0, 3.5e-3),
-          2: (11, 1, 100, 120, 9.0, 3.6e-3),
-          3: (10, 3, 160, 180, 11.0, 3.4e-3),
-          4: (11, 3, 170, 200, 12.0, 3.3e-3)}
-
-
-def wake_results(copies):
-    time = np.arange(round(LENGTH / STEP) + 1) * STEP
-    results, holds = {}, {}
-    for k, (en, hold, release, wake, gain, idd) in copies.items():
-        signals = copy_signals(time, en * 1e-9, release * 1e-9, release * 1e-9 + 1e-9,
-                               wake * 1e-9, gain, idd)
-        results[k] = benches.wake_copy(time, signals, F0, en * 1e-9, SUPPLY)
-        holds[k] = hold
-    return results, holds
-
-
-def lines_to_figures(lines):
-    return {name: float(value) for name, value in
-            (line.split(" = ") for line in lines if " = " in line)}
-
-
-def swapped(first, second):
-    copies = dict(COPIES)
-    copies[first], copies[second] = COPIES[second], COPIES[first]
-    return copies
-
-
-@pytest.mark.parametrize("copies", [COPIES, swapped(1, 2), swapped(3, 4), swapped(1, 4)])
-def test_wake_worst_copies_in_either_order(copies):
-    figures = lines_to_figures(benches.wake_lines(*wake_results(copies), EMF, SUPPLY))
-    period = 1e9 / F0
-    assert figures["wakeup_ns"] == pytest.approx(189.0, abs=period)
-    assert figures["wakeup_shortest_ns"] == pytest.approx(109.0, abs=period)
-    assert figures["tran_gain_db"] == pytest.approx(20 * math.log10(9.0), abs=1e-4)
-    assert figures["power_mw"] == pytest.approx(1.8 * 3.6, rel=1e-5)
-    # bias settled at en + 5 ns * ln(1.2 / 0.005) = en + 27.4 ns
-    assert figures["settle_margin_ns"] == pytest.approx(90 - 10 - 27.4, abs=0.2)
-    for k, (en, _, _, wake, _, _) in copies.items():
-        assert figures[f"copy{k}_wakeup_ns"] == pytest.approx(wake - en, abs=period)
-
-
-def test_wake_copy_with_ready_low():
-    results, holds = wake_results(COPIES)
-    time = np.arange(round(LENGTH / STEP) + 1) * STEP
-    signals = copy_signals(time, 10e-9, 160e-9, 1.0, 180e-9, 11.0, 3.4e-3)
-    results[3] = benches.wake_copy(time, signals, F0, 10e-9, SUPPLY)
-    lines = benches.wake_lines(results, holds, EMF, SUPPLY)
-    figures = lines_to_figures(lines)
-    assert "wakeup_ns" not in figures and "copy3_wakeup_ns" not in figures
-    assert any("copy 3" in line and "ready is low" in line for line in lines)
-    assert figures["wakeup_shortest_ns"] == pytest.approx(109.0, abs=1e9 / F0)
-    assert "settle_margin_ns" in figures
-
-
-@pytest.mark.parametrize("bypass", ["never_fell", "asserted_again"])
-def test_wake_copy_whose_bypass_is_not_released(bypass):
-    results, holds = wake_results(COPIES)
-    time = np.arange(round(LENGTH / STEP) + 1) * STEP
-    signals = copy_signals(time, 11e-9, 100e-9, 101e-9, 120e-9, 9.0, 3.6e-3)
-    if bypass == "never_fell":
-        signals["byp"] = np.full(len(time), SUPPLY)
-    else:
-        signals["byp"] = np.where((time >= 100e-9) & (time < 250e-9), 0.0, SUPPLY)
-    results[2] = benches.wake_copy(time, signals, F0, 11e-9, SUPPLY)
-    lines = benches.wake_lines(results, holds, EMF, SUPPLY)
-    figures = lines_to_figures(lines)
-    for name in ("wakeup_ns", "wakeup_shortest_ns", "copy2_wakeup_ns", "settle_margin_ns"):
-        assert name not in figures
-    assert any("copy 2" in line and "bypass never fell" in line for line in lines)
-    assert figures["tran_gain_db"] == pytest.approx(20 * math.log10(9.0), abs=1e-4)
-
-
-def test_wake_settle_margin_is_negative_when_the_bias_moves_after_release():
-    results, holds = wake_results(COPIES)
-    time = np.arange(round(LENGTH / STEP) + 1) * STEP
-    signals = copy_signals(time, 10e-9, 90e-9, 91e-9, 100e-9, 10.0, 3.5e-3)
-    signals["g1"] = signals["g1"] + np.where(time >= 95e-9, 0.01, 0.0)
-    results[1] = benches.wake_copy(time, signals, F0, 10e-9, SUPPLY)
-    figures = lines_to_figures(benches.wake_lines(results, holds, EMF, SUPPLY))
-    # the settle time is resolved to one carrier period (0.67 ns)
-    assert figures["settle_margin_ns"] == pytest.approx(90 - 95, abs=0.7)
-
-
-def test_wake_carrier_on_the_gate_is_not_unsettled():
-    results, holds = wake_results(COPIES)
-    time = np.arange(round(LENGTH / STEP) + 1) * STEP
-    signals = copy_signals(time, 10e-9, 90e-9, 91e-9, 100e-9, 10.0, 3.5e-3)
-    plain = benches.wake_copy(time, signals, F0, 10e-9, SUPPLY)["margin"]
-    signals["g1"] = signals["g1"] + 0.008 * np.sin(2 * math.pi * F0 * time)
-    carried = benches.wake_copy(time, signals, F0, 10e-9, SUPPLY)["margin"]
-    assert carried == pytest.approx(plain, abs=1e-12)
-    # vcas, the largest of the three, settles last: 1.2 V exp(-t/5 ns) falls under 5 mV
-    assert plain == pytest.approx(90e-9 - 10e-9 - 5e-9 * math.log(1.2 / 5e-3), abs=0.7e-9)
-
-
-def test_wake_bias_that_never_settles():
-    results, holds = wake_results(COPIES)
-    time = np.arange(round(LENGTH / STEP) + 1) * STEP
-    signals = copy_signals(time, 10e-9, 90e-9, 91e-9, 100e-9, 10.0, 3.5e-3)
-    signals["vb"] = signals["vb"] + 0.1 * np.exp((time - LENGTH) / 5e-9)
-    results[1] = benches.wake_copy(time, signals, F0, 10e-9, SUPPLY)
-    lines = benches.wake_lines(results, holds, EMF, SUPPLY)
-    assert "settle_margin_ns" not in lines_to_figures(lines)
-    assert any(line.startswith("no settle_margin_ns: copy 1 has") for line in lines)
-
-
-def test_wake_release_is_the_last_fall_of_the_bypass():
-    results, holds = wake_results(COPIES)
-    time = np.arange(round(LENGTH / STEP) + 1) * STEP
-    signals = copy_signals(time, 10e-9, 90e-9, 91e-9, 100e-9, 10.0, 3.5e-3)
-    signals["byp"] = np.where((time >= 30e-9) & (time < 32e-9), 0.0, signals["byp"])
-    results[1] = benches.wake_copy(time, signals, F0, 10e-9, SUPPLY)
-    figures = lines_to_figures(benches.wake_lines(results, holds, EMF, SUPPLY))
-    assert figures["settle_margin_ns"] == pytest.approx(90 - 10 - 27.4, abs=0.2)
-
-
-def test_wake_from_files(tmp_path, monkeypatch, capsys):
-    time = np.arange(round(LENGTH / STEP) + 1) * STEP
-    columns, names = [time], ["time"]
-    log = {"f0_hz": F0, "emf_amplitude_v": EMF, "supply_v": SUPPLY}
-    for k, (en, hold, release, wake, gain, idd) in COPIES.items():
-        signals = copy_signals(time, en * 1e-9, release * 1e-9, release * 1e-9 + 1e-9,
-                               wake * 1e-9, gain, idd)
-        for name in benches.COPY_SIGNALS:
-            columns.append(signals[name])
-            names.append(f"{name}{k}")
-        log[f"copy{k}_en_ns"] = float(en)
-        log[f"copy{k}_hold"] = float(hold)
-    np.savetxt(tmp_path / "wake.dat", np.column_stack(columns), fmt="%.8e",
-               header=" ".join(names), comments="")
-
-    code, figures, _ = run("wake", tmp_path, monkeypatch, capsys, log_text(log))
-    assert code == 0
-    assert figures["wakeup_ns"] == pytest.approx(189.0, abs=1e9 / F0)
-    assert figures["wakeup_shortest_ns"] == pytest.approx(109.0, abs=1e9 / F0)
-
-    log["copy2_hold"] = 1.5
-    code, figures, _ = run("wake", tmp_path, monkeypatch, capsys, log_text(log))
-    assert code == 1 and not figures
-
-    log["copy2_hold"] = 1.0
-    (tmp_path / "wake.dat").write_text((tmp_path / "wake.dat").read_text().replace("vcas4", "vcasx"))
-    code, figures, _ = run("wake", tmp_path, monkeypatch, capsys, log_text(log))
-    assert code == 1 and not figures
+    assert figures["alpha_at_optimum"] == pytest.approx(1.0, rel=1e-9)
 
 
 def test_unknown_bench(capsys):
@@ -316,13 +203,14 @@ def test_unknown_bench(capsys):
 
 # SIZING SWEEP
 
-def sweep_lines(gamma, gd0=2e-5, gds=1e-6, temperature=300.15):
+def sweep_lines(gamma, gd0=2e-5, gds=1e-6, temperature=300.15, gd0_overdrive=0.05):
     """Three sweep rows whose drain noise stands for a known gamma."""
     lines = []
     for density in (1.0, 4.0, 9.0):
         drain_noise = 4 * BOLTZMANN * temperature * 5 * gd0 * gamma
         volts = math.sqrt(drain_noise) / (1 + 5 * gds)
-        lines += [f"m1_sweep {density} 1e-5 7e-16 {gd0} {gds}", f"m1_drain_noise = {volts:.10e}"]
+        lines += [f"m1_sweep {density} 1e-5 7e-16 {gd0} {gds} 0.05 {gd0_overdrive}",
+                  f"m1_drain_noise = {volts:.10e}"]
     return "\n".join(lines) + "\n"
 
 
@@ -346,6 +234,11 @@ def test_sweep_table_refuses_a_missing_noise_line():
 def test_sweep_table_refuses_a_garbled_row():
     with pytest.raises(ValueError):
         benches.sweep_table(sweep_lines(1.0).replace("m1_sweep 4.0", "m1_sweep four", 1), 300.15)
+
+
+def test_sweep_table_refuses_a_gd0_twin_at_another_overdrive():
+    with pytest.raises(ValueError, match="overdrive"):
+        benches.sweep_table(sweep_lines(1.0, gd0_overdrive=0.03), 300.15)
 
 
 def test_sweep_table_refuses_too_few_rows():

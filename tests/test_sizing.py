@@ -3,8 +3,8 @@ import math
 import numpy as np
 import pytest
 
-from ophlna.sizing import (chi, noise_factor_estimate, optimum, power_constrained_sweep,
-                           quality_factor_optimum, width_at_quality_factor,
+from ophlna.sizing import (chi, dibl_shift, noise_factor_estimate, optimum, power_constrained_sweep,
+                           quality_factor, quality_factor_optimum, width_at_quality_factor,
                            width_for_quality_factor)
 
 F0 = 1.5e9
@@ -56,19 +56,72 @@ def test_estimate_without_gate_noise_is_the_simulation():
     assert noise_factor_estimate(1.2, 0.1, 0.05, 0.1, CGS_Q4, F0, RS, delta_over_gamma=0.0) == 1.2
 
 
+def test_estimate_at_the_optimum_gives_equation_48():
+    # only M1's channel noise, at alpha = 1 and the Q_L of equation (46), where
+    # chi = 1 + 1.96087 + 6.56087 = 9.52174 and chi/Q_L = 2.42619, which the derivation rounds to 2.4
+    q_l = quality_factor_optimum()
+    cgs = 1 / (2 * math.pi * F0 * RS * q_l)
+    gm = 2 * math.pi * F0 * cgs / 0.1
+    gamma = 1.3
+    channel = gamma * 0.1 / q_l
+    estimate = noise_factor_estimate(1 + channel, channel, gm, gm, cgs, F0, RS)
+    assert (estimate - 1) / (gamma * 0.1) == pytest.approx(2.4, abs=0.03)
+    assert (estimate - 1) / (gamma * 0.1) == pytest.approx(2.42619, abs=1e-5)
+
+
 @pytest.mark.parametrize("arguments", [
     (1.2, 0.3, 0.05, 0.1, CGS_Q4, F0, RS),
     (0.9, 0.0, 0.05, 0.1, CGS_Q4, F0, RS),
     (1.2, -0.1, 0.05, 0.1, CGS_Q4, F0, RS),
     (1.2, 0.1, 0.0, 0.1, CGS_Q4, F0, RS),
     (1.2, 0.1, 0.05, 0.1, math.nan, F0, RS),
+    (1.2, 0.1, 0.125, 0.1, CGS_Q4, F0, RS),
 ])
 def test_estimate_refuses_bad_input(arguments):
     with pytest.raises(ValueError):
         noise_factor_estimate(*arguments)
 
 
+def test_estimate_refuses_alpha_above_one():
+    with pytest.raises(ValueError, match="alpha"):
+        noise_factor_estimate(1.2, 0.1, 0.1001, 0.1, CGS_Q4, F0, RS)
+
+
+# THRESHOLD SHIFT
+
+def test_dibl_shift():
+    # 50 uS / 1 mS * (0.4 - 0.1) V
+    assert dibl_shift(1e-3, 5e-5, 0.4, 0.1) == pytest.approx(0.015, rel=1e-12)
+    assert dibl_shift(5e-5, 1e-3, 0.4, 0.1) == pytest.approx(6.0, rel=1e-12)
+
+
+@pytest.mark.parametrize("arguments", [(1e-3, 5e-5, 0.1, 0.4), (0.0, 5e-5, 0.4, 0.1),
+                                       (1e-3, -5e-5, 0.4, 0.1), (1e-3, math.nan, 0.4, 0.1)])
+def test_dibl_shift_refuses_bad_input(arguments):
+    with pytest.raises(ValueError):
+        dibl_shift(*arguments)
+
+
 # POWER-CONSTRAINED SWEEP
+
+def test_sweep_at_the_optimum_gives_equation_48():
+    # one row at alpha = 1, sized for the Q_L of equation (46), with wT = 10 w0
+    q_l = quality_factor_optimum()
+    cgs_per_um = 1e-15
+    width = width_for_quality_factor(F0, RS, q_l, cgs_per_um)
+    gm_per_um = 2 * math.pi * F0 * cgs_per_um * 10
+    table = {"density_ua_um": [3.3e3 / width], "gm_s_um": [gm_per_um], "cgs_f_um": [cgs_per_um],
+             "gd0_s_um": [gm_per_um], "gamma": [1.3]}
+    width_row, factor, q_row = power_constrained_sweep(table, 3.3e-3, F0)
+    assert q_row[0] == pytest.approx(q_l, rel=1e-9)
+    assert (factor[0] - 1) / (1.3 * 0.1) == pytest.approx(2.4, abs=0.03)
+
+
+def test_sweep_refuses_alpha_above_one():
+    table = square_law_table(points=5)
+    table["gd0_s_um"] = table["gm_s_um"] * 0.8
+    with pytest.raises(ValueError, match="alpha"):
+        power_constrained_sweep(table, 3.3e-3, F0)
 
 def test_one_row_by_hand():
     table = {"density_ua_um": [10.0], "gm_s_um": [1e-4], "cgs_f_um": [1e-15],

@@ -5,49 +5,81 @@ from pathlib import Path
 
 import numpy as np
 
-from . import envelope, noise, sizing, stability, tables, twotone
+from . import noise, sizing, stability, tables, twotone, wake
+from .post import figure, log_figures, run_dir
 
-COPIES = (1, 2, 3, 4)
-COPY_SIGNALS = ("out", "byp", "rdy", "g1", "vb", "vcas", "idd")
-SETTLE_TOLERANCE = 5e-3
 MIN_CORE_MA = 1.0
-
-
-def run_dir():
-    path = os.environ.get("SIGNOFF_DIR")
-    if not path:
-        raise ValueError("SIGNOFF_DIR is not set")
-    return Path(path)
-
-
-def log_figures(names):
-    path = run_dir() / "run.log"
-    if not path.is_file():
-        raise FileNotFoundError(f"{path}: no such file")
-    return tables.read_figures(path.read_text(errors="replace"), names)
-
-
-def figure(name, value):
-    return f"{name} = {value:.6g}"
 
 
 # RF
 
+PROBE_FIGURES = ["m1_fingers", "m1_vgs", "m1_vds", "probe_vth", "probe_vdsat", "probe_gm", "probe_cgg",
+                 "probe_gds", "probe_ohm", "probe_noise", "gds0_at_vgs", "gd0_vgs", "gd0_vth", "gd0_gds",
+                 "channel_transfer_ohm"]
+OVERDRIVE_TOLERANCE = 1e-3
+
+
 def rf():
-    values = log_figures(["rs_ohm", "f0_hz", "inoise_emf", "gain_emf", "onoise_m1",
-                          "m1_gm", "m1_gd0", "m1_cgs"])
+    values = log_figures(["rs_ohm", "f0_hz", "inoise_emf", "gain_emf"])
     rs = values["rs_ohm"]
     gain = values["gain_emf"]
     if gain <= 0:
         raise ValueError(f"gain_emf {gain} is not positive")
-
     f_sim = noise.noise_factor(values["inoise_emf"] ** 2, rs)
-    f_channel = values["onoise_m1"] ** 2 / (4 * noise.BOLTZMANN * noise.T0 * rs * gain ** 2)
-    f_estimate = sizing.noise_factor_estimate(
-        f_sim, f_channel, values["m1_gm"], values["m1_gd0"], values["m1_cgs"],
-        values["f0_hz"], rs)
-    return [figure("nf_db", noise.to_db(f_sim)),
-            figure("nf_estimate_db", noise.to_db(f_estimate))]
+    output = [figure("nf_db", noise.to_db(f_sim))]
+
+    try:
+        probe = log_figures(PROBE_FIGURES)
+    except ValueError as error:
+        return output + [f"no nf_estimate_db: {error}"]
+    return output + estimate_lines(probe, f_sim, gain, rs, values["f0_hz"])
+
+
+def estimate_lines(probe, f_sim, gain, rs, f0):
+    """M1's figures from the probe finger, then the estimate with induced gate noise or the reason for none."""
+    fingers = probe["m1_fingers"]
+    resistor = probe["probe_ohm"]
+    if fingers < 1 or fingers != round(fingers) or resistor <= 0:
+        return [f"no nf_estimate_db: {fingers:g} fingers and a {resistor:g} Ohm probe resistor make no device"]
+    gm = fingers * probe["probe_gm"]
+    cgg = fingers * probe["probe_cgg"]
+    gd0 = fingers * probe["gd0_gds"]
+
+    # finger's drain noise current, read across the probe resistor in parallel with its own gds
+    current = probe["probe_noise"] * (1 + resistor * probe["probe_gds"]) / resistor
+    f_channel = (fingers * current ** 2 * probe["channel_transfer_ohm"] ** 2
+                 / (4 * noise.BOLTZMANN * noise.T0 * rs * gain ** 2))
+
+    output = [figure("m1_gm", gm), figure("m1_cgg", cgg), figure("m1_gd0", gd0),
+              figure("m1_channel_factor", f_channel)]
+    if gd0 > 0 and probe["gds0_at_vgs"] > 0:
+        output += [figure("alpha", gm / gd0), figure("alpha_at_vgs", probe["probe_gm"] / probe["gds0_at_vgs"])]
+    if cgg > 0:
+        output.append(figure("q_l", sizing.quality_factor(f0, cgg, rs)))
+
+    reasons = []
+    try:
+        shift = sizing.dibl_shift(probe["probe_gm"], probe["probe_gds"], probe["m1_vds"], probe["probe_vdsat"])
+        overdrive = probe["m1_vgs"] - probe["probe_vth"] + shift
+        gd0_overdrive = probe["gd0_vgs"] - probe["gd0_vth"]
+        output += [figure("dibl_shift_mv", shift * 1e3), figure("m1_overdrive_mv", overdrive * 1e3)]
+        if abs(gd0_overdrive - overdrive) > OVERDRIVE_TOLERANCE:
+            reasons.append(f"the gd0 finger's overdrive of {gd0_overdrive * 1e3:.4g} mV "
+                           f"is not M1's {overdrive * 1e3:.4g} mV")
+    except ValueError as error:
+        reasons.append(str(error))
+
+    if not reasons:
+        try:
+            f_estimate = sizing.noise_factor_estimate(f_sim, f_channel, gm, gd0, cgg, f0, rs)
+        except ValueError as error:
+            reasons.append(str(error))
+        else:
+            output += [figure("chi", sizing.chi(sizing.quality_factor(f0, cgg, rs), gm / gd0)),
+                       figure("nf_estimate_db", noise.to_db(f_estimate))]
+    if reasons:
+        output.append("no nf_estimate_db: " + "; ".join(reasons))
+    return output
 
 
 # STABILITY
@@ -79,130 +111,6 @@ def twotone_bench():
     return output
 
 
-# WAKE-UP
-
-def tail_mean(time, signal, window=envelope.FINAL_WINDOW):
-    tail = time >= time[-1] - window
-    return float(np.mean(signal[tail]))
-
-
-def falling_crossings(time, signal, level):
-    above = signal >= level
-    index = np.flatnonzero(above[:-1] & ~above[1:])
-    fraction = (signal[index] - level) / (signal[index] - signal[index + 1])
-    return time[index] + fraction * (time[index + 1] - time[index])
-
-
-def settle_time(time, signals, f0, tolerance=SETTLE_TOLERANCE, window=envelope.FINAL_WINDOW):
-    """Time after which every signal, averaged over each whole carrier period, stays within
-    tolerance of its final value, or None.
-
-    The bias nodes carry the carrier too (a few mV on g1), which must not count as unsettled.
-    """
-    start, end, _ = envelope.demodulate(time, signals[0], f0)
-    count = round((end[0] - start[0]) / tables.uniform_step(time))
-    periods = len(start)
-    outside = np.zeros(periods, dtype=bool)
-    for signal in signals:
-        average = np.asarray(signal[:periods * count], dtype=float).reshape(periods, count).mean(axis=1)
-        final = float(np.mean(average[start >= end[-1] - window - 1e-6 * window]))
-        outside |= np.abs(average - final) > tolerance
-    if outside[-1]:
-        return None
-    if not outside.any():
-        return float(start[0])
-    return float(end[np.flatnonzero(outside)[-1]])
-
-
-def wake_copy(time, signals, f0, en_time, supply):
-    """Figures of one copy: wake-up, final envelope, supply current, settle margin."""
-    final, entry = envelope.settling(time, signals["out"], f0)
-    half = supply / 2.0
-
-    reasons = []
-    if signals["rdy"][-1] < half:
-        reasons.append("ready is low at the end")
-    falls = falling_crossings(time, signals["byp"], half)
-    release = float(falls[-1]) if falls.size and signals["byp"][-1] < half else None
-    if release is None:
-        reasons.append("the bypass never fell")
-    if entry is None:
-        reasons.append("the output envelope has not settled")
-
-    settled = settle_time(time, [signals[name] for name in ("g1", "vb", "vcas")], f0)
-    margin = release - settled if release is not None and settled is not None else None
-    return {
-        "wakeup": None if reasons else entry - en_time,
-        "reasons": reasons,
-        "final": final,
-        "idd": tail_mean(time, signals["idd"]),
-        "margin": margin,
-    }
-
-
-def wake():
-    names = ["f0_hz", "emf_amplitude_v", "supply_v"]
-    names += [f"copy{k}_en_ns" for k in COPIES] + [f"copy{k}_hold" for k in COPIES]
-    values = log_figures(names)
-    supply = values["supply_v"]
-    amplitude = values["emf_amplitude_v"]
-    if supply <= 0 or amplitude <= 0:
-        raise ValueError("supply_v and emf_amplitude_v must be positive")
-    holds = {}
-    for k in COPIES:
-        hold = values[f"copy{k}_hold"]
-        if hold not in (0, 1, 2, 3):
-            raise ValueError(f"copy{k}_hold is {hold:g}, not a setting from 0 to 3")
-        holds[k] = int(hold)
-
-    columns = ["time"] + [f"{name}{k}" for k in COPIES for name in COPY_SIGNALS]
-    data = tables.read_table(run_dir() / "wake.dat", columns)
-    time = data["time"]
-    copies = {}
-    for k in COPIES:
-        signals = {name: data[f"{name}{k}"] for name in COPY_SIGNALS}
-        copies[k] = wake_copy(time, signals, values["f0_hz"], values[f"copy{k}_en_ns"] * 1e-9, supply)
-    return wake_lines(copies, holds, amplitude, supply)
-
-
-def copy_list(numbers):
-    if len(numbers) == 1:
-        return f"copy {numbers[0]} has"
-    return f"copies {', '.join(map(str, numbers))} have"
-
-
-def wake_lines(copies, holds, amplitude, supply):
-    output = []
-    for k, result in copies.items():
-        if result["reasons"]:
-            output.append(f"copy {k}: no wake-up figure, because " + " and ".join(result["reasons"]))
-        else:
-            output.append(figure(f"copy{k}_wakeup_ns", result["wakeup"] * 1e9))
-
-    def worst(group, label):
-        missing = [k for k in group if copies[k]["wakeup"] is None]
-        if missing:
-            return f"no {label}: {copy_list(missing)} no wake-up figure"
-        return figure(label, max(copies[k]["wakeup"] for k in group) * 1e9)
-
-    output.append(worst(list(copies), "wakeup_ns"))
-    shortest = min(holds.values())
-    output.append(worst([k for k in copies if holds[k] == shortest], "wakeup_shortest_ns"))
-
-    least_final = min(result["final"] for result in copies.values())
-    output.append(figure("tran_gain_db", 20 * math.log10(least_final / amplitude)))
-    output.append(figure("power_mw", supply * max(result["idd"] for result in copies.values()) * 1e3))
-
-    unsettled = [k for k, result in copies.items() if result["margin"] is None]
-    if unsettled:
-        output.append(f"no settle_margin_ns: {copy_list(unsettled)} no bypass release, or a bias "
-                      f"that does not stay within {SETTLE_TOLERANCE * 1e3:g} mV of its final value")
-    else:
-        output.append(figure("settle_margin_ns",
-                             min(result["margin"] for result in copies.values()) * 1e9))
-    return output
-
-
 # SIZING
 
 def sizing_bench():
@@ -222,28 +130,34 @@ def sizing_bench():
             figure("nf_at_ql_db", noise.to_db(factor_target)),
             figure("width_optimum_um", width[best]),
             figure("ql_at_optimum", q_l[best]),
+            figure("alpha_at_optimum", table["gm_s_um"][best] / table["gd0_s_um"][best]),
             figure("nf_optimum_db", noise.to_db(factor[best]))]
 
 
 def sweep_table(text, temperature):
-    """Rows 'm1_sweep density gm cgs gd0 gds', each followed, before the next, by 'm1_drain_noise = V/rtHz'.
+    """Rows 'm1_sweep density gm cgs gd0 gds overdrive gd0_overdrive', each followed, before the
+    next, by 'm1_drain_noise = V/rtHz'.
 
     The drain noise reaches the output through 1 Ohm in parallel with the finger's own gds
-    (5 um), so S_id = (v (1 + 5 gds))^2 and gamma = S_id / (4 k T gd0).
+    (5 um), so S_id = (v (1 + 5 gds))^2 and gamma = S_id / (4 k T gd0). The gd0 twin must sit
+    at the finger's overdrive.
     """
     rows, lines = [], text.splitlines()
     for index, line in enumerate(lines):
         words = line.split()
         if not words or words[0] != "m1_sweep":
             continue
-        if len(words) != 6:
-            raise ValueError(f"sweep line {index + 1} has {len(words) - 1} values, not 5: {line!r}")
+        if len(words) != 8:
+            raise ValueError(f"sweep line {index + 1} has {len(words) - 1} values, not 7: {line!r}")
         try:
-            density, gm, cgs, gd0, gds = (float(word) for word in words[1:])
+            density, gm, cgs, gd0, gds, overdrive, gd0_overdrive = (float(word) for word in words[1:])
         except ValueError:
-            raise ValueError(f"sweep line {index + 1} is not five numbers: {line!r}") from None
-        if not all(map(math.isfinite, (density, gm, cgs, gd0, gds))):
+            raise ValueError(f"sweep line {index + 1} is not seven numbers: {line!r}") from None
+        if not all(map(math.isfinite, (density, gm, cgs, gd0, gds, overdrive, gd0_overdrive))):
             raise ValueError(f"sweep line {index + 1} has a value that is not finite: {line!r}")
+        if abs(overdrive - gd0_overdrive) > OVERDRIVE_TOLERANCE:
+            raise ValueError(f"sweep line {index + 1}: the gd0 twin's overdrive of {gd0_overdrive:.4g} V "
+                             f"is not the finger's {overdrive:.4g} V")
         following = []
         for later in lines[index + 1:]:
             if later.split()[:1] == ["m1_sweep"]:
@@ -260,7 +174,7 @@ def sweep_table(text, temperature):
 
 
 BENCHES = {"rf": rf, "stability": stability_bench, "twotone": twotone_bench,
-           "wake": wake, "sizing": sizing_bench}
+           "wake": wake.wake_bench, "sizing": sizing_bench}
 
 
 def main(argv=None):

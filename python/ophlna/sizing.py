@@ -30,6 +30,26 @@ def width_for_quality_factor(f0, rs, q_l, cgs_per_um):
     return 1.0 / (2.0 * math.pi * f0 * rs * q_l * cgs_per_um)
 
 
+def dibl_shift(gm, gds, vds, vdsat):
+    """Threshold lowering in V that accounts for a saturated device's current rise above VDSAT.
+
+    The kit's nfet_01v8 keeps its DIBL in the output conductance rather than in vth, so
+    gds/gm (VDS - VDSAT) stands for the shift that the derivation's threshold would show.
+    """
+    if not all(math.isfinite(value) for value in (gm, gds, vds, vdsat)):
+        raise ValueError("threshold shift inputs must be finite")
+    if gm <= 0 or gds < 0:
+        raise ValueError(f"gm of {gm:g} S must be positive and gds of {gds:g} S not negative")
+    if vds <= vdsat:
+        raise ValueError(f"VDS {vds:.4g} V is not above VDSAT {vdsat:.4g} V, so the device is not saturated")
+    return gds / gm * (vds - vdsat)
+
+
+def check_alpha(alpha):
+    if not (math.isfinite(alpha) and 0 < alpha <= 1 + 1e-9):
+        raise ValueError(f"alpha = gm/gd0 of {alpha:.4g} is outside the derivation's range above 0 and up to 1")
+
+
 def noise_factor_estimate(f_sim, f_channel_sim, gm, gd0, cgs, f0, rs,
                           c=CORRELATION, delta_over_gamma=DELTA_OVER_GAMMA):
     """Adds induced gate noise to a noise factor from .noise.
@@ -45,6 +65,7 @@ def noise_factor_estimate(f_sim, f_channel_sim, gm, gd0, cgs, f0, rs,
     if f_channel_sim > (f_sim - 1.0) * (1.0 + 1e-6):
         raise ValueError(f"M1 channel term {f_channel_sim:g} exceeds the excess noise factor {f_sim - 1.0:g}")
     alpha = gm / gd0
+    check_alpha(alpha)
     q_l = quality_factor(f0, cgs, rs)
     return f_sim + (chi(q_l, alpha, c, delta_over_gamma) - 1.0) * f_channel_sim
 
@@ -67,6 +88,8 @@ def power_constrained_sweep(table, drain_current, f0, rs=50.0,
     gm = gm_per_um * width
     cgs = cgs_per_um * width
     alpha = gm / (gd0_per_um * width)
+    for value in alpha:
+        check_alpha(value)
     omega0 = 2.0 * math.pi * f0
     omega_t = gm / cgs
     q_l = 1.0 / (omega0 * cgs * rs)
