@@ -6,6 +6,7 @@ IVERILOG ?= iverilog
 YOSYS    ?= yosys
 PYTHON   ?= build/venv/bin/python
 PYTHON3  ?= /usr/bin/python3
+PYTHON_EXE ?= python3   # needs the klayout module, for the layout plot only
 SIGNOFF  ?= signoff
 
 CELL_VERILOG = $(CELL_DIR)/verilog/primitives.v $(CELL_DIR)/verilog/sky130_fd_sc_hd.v
@@ -15,11 +16,11 @@ DONT_USE     = -dont_use *lpflow* -dont_use *probe*   # power-domain and probe c
 
 SEQ_RTL = rtl/ophlna_seq.sv
 
-.PHONY: all rtl synth venv test main sizing plots
+.PHONY: all rtl synth venv test main sizing plots layout
 
-all: rtl synth venv
+all: rtl synth venv layout
 
-rtl: build/rtl/ophlna_seq.vvp build/rtl/seq_quad.vvp
+rtl: build/rtl/ophlna_seq.vvp build/rtl/seq_bank.vvp
 
 synth: build/synth/ophlna_seq.spice
 
@@ -31,10 +32,10 @@ build/rtl/ophlna_seq.vvp: $(SEQ_RTL)
 	$(IVERILOG) -g2012 -DFUNCTIONAL -DUNIT_DELAY= -s ophlna_seq -o $@ $(SEQ_RTL) \
 		$(addprefix -l ,$(CELL_VERILOG))
 
-# FOUR SEQUENCERS FOR THE WAKE BENCH
-build/rtl/seq_quad.vvp: benches/seq_quad.sv $(SEQ_RTL)
+# SIX SEQUENCERS FOR THE WAKE BENCH
+build/rtl/seq_bank.vvp: benches/seq_bank.sv $(SEQ_RTL)
 	@mkdir -p $(@D)
-	$(IVERILOG) -g2012 -DFUNCTIONAL -DUNIT_DELAY= -s seq_quad -o $@ benches/seq_quad.sv $(SEQ_RTL) \
+	$(IVERILOG) -g2012 -DFUNCTIONAL -DUNIT_DELAY= -s seq_bank -o $@ benches/seq_bank.sv $(SEQ_RTL) \
 		$(addprefix -l ,$(CELL_VERILOG))
 
 # SEQUENCER AS CELLS
@@ -84,3 +85,17 @@ sizing: all
 plots: all
 	$(SIGNOFF) sim signoff/ophlna.toml rf_sweep wake --corner tt --samples 0
 	$(PYTHON) tools/plots.py build/signoff/ophlna.sim.rf_sweep+wake/spec doc
+	$(PYTHON_EXE) tools/layout_plot.py build/layout/lna_core.gds doc/lna_core_layout.png
+
+# DRAWN CORE
+# The kit's generators report a clamped size only on stderr, so any such line fails the build.
+MAGIC   ?= magic
+MAGICRC  = $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+
+layout: build/layout/lna_core.mag
+
+build/layout/lna_core.mag: layout/lna_core.tcl
+	@mkdir -p $(@D)
+	LAYOUT_DIR=$(@D) $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $< > $(@D)/magic.log 2> $(@D)/magic.err
+	@if grep -i "must be\|out of range\|error" $(@D)/magic.err; then rm -f $@; exit 1; fi
+	@test -f $@

@@ -56,7 +56,7 @@ XMzero zero_s zero_g zero_s 0 sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1
 * derivation's matched-input expression, gamma/alpha w0/(Q_L wT), would leave out the pad,
 * Cblk, Rg, Cgd and M2, and reads about a quarter of the simulated term at tt. The test
 * current has no AC value except in the last analysis.
-Itest xdut.xcore.xcascode.d1 xdut.s1 dc 0 ac 0
+Itest xdut.xcore.xcascode_d1 xdut.s1 dc 0 ac 0
 
 .control
 op
@@ -98,7 +98,7 @@ echo f0_hz = 1.5e9
 op
 alter Vprobe_g dc = v(xdut.xcore.g1)
 alter Vprobe_s dc = v(xdut.s1)
-alter Vprobe_d dc = v(xdut.xcore.xcascode.d1)
+alter Vprobe_d dc = v(xdut.xcore.xcascode_d1)
 alter Vzero_g dc = v(xdut.xcore.g1)
 alter Vzero_s dc = v(xdut.s1)
 op
@@ -106,13 +106,13 @@ op
 * THRESHOLD SHIFT
 let gds0_at_vgs = @m.xmzero.msky130_fd_pr__nfet_01v8[gds]
 print gds0_at_vgs
-let rise = v(xdut.xcore.xcascode.d1) - v(xdut.s1) - @m.xmprobe.msky130_fd_pr__nfet_01v8[vdsat]
+let rise = v(xdut.xcore.xcascode_d1) - v(xdut.s1) - @m.xmprobe.msky130_fd_pr__nfet_01v8[vdsat]
 let shift = rise*@m.xmprobe.msky130_fd_pr__nfet_01v8[gds]/@m.xmprobe.msky130_fd_pr__nfet_01v8[gm]
 let zero_gate = v(zero_g) + shift + @m.xmzero.msky130_fd_pr__nfet_01v8[vth] - @m.xmprobe.msky130_fd_pr__nfet_01v8[vth]
 alter Vzero_g dc = zero_gate
 op
 let m1_vgs = v(xdut.xcore.g1) - v(xdut.s1)
-let m1_vds = v(xdut.xcore.xcascode.d1) - v(xdut.s1)
+let m1_vds = v(xdut.xcore.xcascode_d1) - v(xdut.s1)
 let probe_vth = @m.xmprobe.msky130_fd_pr__nfet_01v8[vth]
 let probe_vdsat = @m.xmprobe.msky130_fd_pr__nfet_01v8[vdsat]
 let probe_gm = @m.xmprobe.msky130_fd_pr__nfet_01v8[gm]

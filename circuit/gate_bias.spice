@@ -25,9 +25,9 @@ XCblk1 g1 gin sky130_fd_pr__cap_mim_m3_1 W=25 L=25 mult=1 m=1
 XCblk2 g1 gin sky130_fd_pr__cap_mim_m3_1 W=25 L=25 mult=1 m=1
 
 * BYPASS
-* About 2 kOhm in series, so the closed bypass loads the gate with more than the
-* mirror's 1/gm and costs under 1 dB of gain; much more leaves g1 short at the release.
-XRsw vb sw vss sky130_fd_pr__res_high_po w=0.69 l=3.2
+* About 1.5 kOhm in series, so the closed bypass costs under 1 dB of gain (0.7 dB at
+* ff_hot). More leaves g1 short at the earliest release of setting 1 at ss_cold.
+XRsw vb sw vss sky130_fd_pr__res_high_po w=0.69 l=2.4
 * Low-threshold devices, because at ss_cold the gate sits near 0.78 V and a regular pair
 * is almost off there. About 1 kOhm closed at ss_cold; no larger, because the junction
 * capacitance on sw shunts Rsw at 1.5 GHz and adds to the closed-bypass loss.

@@ -1,3 +1,7 @@
+.include cascode.spice
+.include gate_bias.spice
+.include pd_switch.spice
+
 .subckt lna_core gin s1 out iref vcas bias_en byp_in pd pd_b vdd vss
 Xcascode g1 s1 out vcas vss cascode
 Xgate_bias gin g1 iref vb vcas byp byp_b vss vdd gate_bias

@@ -1,12 +1,14 @@
 .subckt ophlna rfin rfout bias_en byp_in vdd vss
 
 * INPUT NETWORK
-* Lg resonates Cgs in series with Cblk, with Ls and the 0.5 pF pad, at 1.5 GHz; Q = 30 at 1.5 GHz
-Llg rfin nlg 16.3n
-Rlg nlg nrg 5.12
-* Rg stands for M1's gate resistance, which the kit's model leaves out (rgatemod = 0):
-* 0.95 Ohm from equation (16b) with 140 fingers contacted at both ends, plus the contacts
-Rrg nrg gin 1.6
+* Lg resonates Cgs in series with Cblk, with Ls, the 0.5 pF pad and the extracted core's
+* wiring, at 1.5 GHz; Q = 30 at 1.5 GHz
+Llg rfin nlg 14.8n
+Rlg nlg nrg 4.65
+* Rg stands for M1's gate resistance, which the kit's model leaves out (rgatemod = 0).
+* From the drawn gate: 140 poly fingers of 5 um contacted at both ends give 0.96 Ohm of
+* body and 0.74 Ohm of poly contacts, and the straps and MIM via stacks 0.71 Ohm.
+Rrg nrg gin 2.4
 
 * CORE
 Xcore gin s1 rfout iref vcas bias_en byp_in pd pd_b vdd vss lna_core

@@ -72,8 +72,10 @@ R3 came from a second reading of the plan and the specification.
      - stability prints no mu under 1 mA of core current, wake prints no wake-up figure
        when ready is low or the bypass never opened, and startup prints core_ma after the
        ramp and again after the toggle.
-     - The post steps' tests (tests/test_benches.py) and the startup bench. The planted
-       copies are not built yet and are listed in signoff/pending.
+     - The post steps' tests (tests/test_benches.py, tests/test_wake.py) and the startup
+       bench. The planted fault with the start-up injector left out fails the startup row
+       at every corner. With that fault the stability bench's operating point, from a
+       zero guess, still finds the working state, so it prints mu.
    * - DR8
      - IM3 lines of about 45 uV sit under the solver's tolerance and under leakage from a
        non-coherent record.
@@ -123,3 +125,73 @@ R3 came from a second reading of the plan and the specification.
        2 pF cap_mim_m3_1, and the tank is tuned with it. The port table and the datasheet
        say so.
      - every RF bench (rf, rf_sweep, twotone, wake, sleep, startup).
+
+Review of the first build
+-------------------------
+
+The first build's netlists, benches and wake-up waveforms were read and partly rerun, and
+the plan for the drawn core was then broken with short runs of one LNA copy. Findings RV1
+to RV6 changed the circuit as follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RV1
+     - The closed bypass shunts g1 with a few hundred ohms and costs 0.7 to 2.4 dB, so
+       the envelope enters its 1 dB band only at the release, 78 to 115 ns after enable at
+       setting 1. Six to eight kOhm in series leaves g1 short at the release at ss_cold.
+     - medium
+     - About 1.5 kOhm of res_high_po (Rsw) in series with a switch of half the first
+       size, so the junction capacitance on the switch node does not shunt Rsw at
+       1.5 GHz. The wake-up is now the bias settling time.
+     - wake bench at every corner: closed_deficit_db beside wakeup_ns and
+       wakeup_shortest_ns.
+   * - RV2
+     - The Shaeffer and Lee estimate took gd0 at M1's VGS and zero VDS, which reads
+       alpha = 1.1 to 1.9 with the kit's drain-induced barrier lowering, outside the
+       derivation.
+     - medium
+     - gd0 is taken at zero VDS and M1's own overdrive, with M1's threshold lowered by
+       gds/gm (VDS - VDSAT). alpha is printed beside the estimate, and the sizing sweep
+       uses the same alpha.
+     - rf bench prints alpha at every corner; tests/test_sizing.py checks equation (48)
+       at alpha = 1 and the Q_L of equation (46).
+   * - RV3
+     - The switch opened in about 100 ps, and the step rang the input resonance: a dip of
+       up to 2.8 dB for 2 to 3 ns, depending on the RF phase at the release.
+     - high
+     - The switch's gates ramp for at least 10 ns at release. Each output inverter of
+       the bypass drivers has one weak long-channel device and a MIM ramp capacitor, so
+       the switch closes at once and opens slowly.
+     - wake bench: release_step_db and release_dip_db at every corner, each copy's source
+       at its own RF phase.
+   * - RV4
+     - Setting 0 was to be supported only if the whole stack settled within 23 ns at
+       ss_cold, with a boost of Iref if needed; vcas settles last with its own 10 ns time
+       constant, and a boost through Rc would lift vcas out of the supply.
+     - medium
+     - No boost. Setting 0 is judged by g1 and vb settling and by the envelope, and the
+       wake bench runs it beside the supported settings at every corner.
+     - wake bench: setting0_wakeup_ns and setting0_settle_margin_ns at every corner.
+   * - RV5
+     - Cblk of 35 by 35 um would be drawn as 30 by 30 um by the kit's generator (a
+       26% smaller capacitor) and fail LVS.
+     - medium
+     - Cblk is two 25 by 25 um units in the schematic and the drawing, and Lg was set
+       again for it. The layout script fails on the generator's size message.
+     - LVS of lna_core in signoff/lna_core.toml; the layout build stops on a clamped
+       size.
+   * - RV6
+     - ready and bypass were separate flops, so an enable pulse shorter than the flops'
+       reset pulse width could clear the bypass but not ready, and leave the bypass
+       closed for good.
+     - low
+     - One state flop: bypass = ~ready.
+     - RTL (rtl/ophlna_seq.sv). The self-checking sequencer bench that checks it is not
+       built yet and is listed in signoff/pending.

@@ -1,38 +1,0 @@
-.subckt seq_quad_cosim clk rst_n en1 en2 en3 en4 hold1_1 hold0_1 hold1_2 hold0_2 hold1_3 hold0_3
-+ hold1_4 hold0_4 bias_en1 bypass1 ready1 bias_en2 bypass2 ready2 bias_en3 bypass3 ready3
-+ bias_en4 bypass4 ready4 vdd vss
-
-* INPUT BRIDGES
-* one threshold at half supply, as in seq_cosim
-Ainputs [%vd(clk vss) %vd(rst_n vss) %vd(en1 vss) %vd(en2 vss) %vd(en3 vss) %vd(en4 vss)
-+ %vd(hold1_1 vss) %vd(hold0_1 vss) %vd(hold1_2 vss) %vd(hold0_2 vss)
-+ %vd(hold1_3 vss) %vd(hold0_3 vss) %vd(hold1_4 vss) %vd(hold0_4 vss)]
-+ [clk_d rst_n_d en1_d en2_d en3_d en4_d h11_d h01_d h12_d h02_d h13_d h03_d h14_d h04_d] quad_inputs
-.model quad_inputs adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=20p fall_delay=20p
-
-* FOUR SEQUENCERS
-* Icarus holds one simulation in each ngspice process, so one d_cosim carries all four
-Aseq [clk_d rst_n_d en1_d en2_d en3_d en4_d h11_d h01_d h12_d h02_d h13_d h03_d h14_d h04_d]
-+ [be1_d by1_d rd1_d be2_d by2_d rd2_d be3_d by3_d rd3_d be4_d by4_d rd4_d] quad_rtl
-.model quad_rtl d_cosim simulation="ivlng" delay=300p sim_args=["$ROOT/build/rtl/seq_quad.vvp"]
-
-* OUTPUT BRIDGES
-Aoutputs [be1_d by1_d rd1_d be2_d by2_d rd2_d be3_d by3_d rd3_d be4_d by4_d rd4_d]
-+ [be1_o by1_o rd1_o be2_o by2_o rd2_o be3_o by3_o rd3_o be4_o by4_o rd4_o] quad_outputs
-.model quad_outputs dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd} input_load=1f t_rise=100p t_fall=100p
-
-* Each 2 kOhm stands for the output drive of a small standard cell.
-Rbias_en1 be1_o bias_en1 2k
-Rbypass1 by1_o bypass1 2k
-Rready1 rd1_o ready1 2k
-Rbias_en2 be2_o bias_en2 2k
-Rbypass2 by2_o bypass2 2k
-Rready2 rd2_o ready2 2k
-Rbias_en3 be3_o bias_en3 2k
-Rbypass3 by3_o bypass3 2k
-Rready3 rd3_o ready3 2k
-Rbias_en4 be4_o bias_en4 2k
-Rbypass4 by4_o bypass4 2k
-Rready4 rd4_o ready4 2k
-
-.ends seq_quad_cosim
