@@ -16,7 +16,7 @@ DONT_USE     = -dont_use *lpflow* -dont_use *probe*   # power-domain and probe c
 
 SEQ_RTL = rtl/ophlna_seq.sv
 
-.PHONY: all rtl synth venv test main sizing plots layout
+.PHONY: all rtl synth venv test main sizing plots layout crossings
 
 all: rtl synth venv layout
 
@@ -71,7 +71,9 @@ build/venv/.done: requirements.txt
 # The open items are printed whatever the verdict, and the verdict is the exit status.
 test: all
 	PYTHONPATH=python $(PYTHON) -m pytest -q tests
-	status=0; $(SIGNOFF) run signoff/ophlna.toml || status=$$?; \
+	status=0; \
+		$(SIGNOFF) run signoff/lna_core.toml || status=$$?; \
+		$(SIGNOFF) run signoff/ophlna.toml || status=$$?; \
 		echo; echo "OPEN ITEMS (signoff/pending)"; cat signoff/pending; exit $$status
 
 # TYPICAL RF AND WAKE BENCHES
@@ -99,3 +101,9 @@ build/layout/lna_core.mag: layout/lna_core.tcl
 	LAYOUT_DIR=$(@D) $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $< > $(@D)/magic.log 2> $(@D)/magic.err
 	@if grep -i "must be\|out of range\|error" $(@D)/magic.err; then rm -f $@; exit 1; fi
 	@test -f $@
+
+# CROSSINGS OF THE RANGES
+# outside CI; the results are recorded in doc/benches.rst
+crossings: all
+	$(PYTHON) tools/crossings.py signoff/ophlna.toml build/crossings/ophlna.toml
+	$(SIGNOFF) sim build/crossings/ophlna.toml rf stability startup wake --samples 0 --out build/crossings/run

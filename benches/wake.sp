@@ -88,12 +88,24 @@ save v(load1) v(load2) v(load3) v(load4) v(load5) v(load6)
 + v(x4.xdut.xcore.g1) v(x5.xdut.xcore.g1) v(x6.xdut.xcore.g1)
 + v(x1.xdut.xcore.vb) v(x2.xdut.xcore.vb) v(x3.xdut.xcore.vb)
 + v(x4.xdut.xcore.vb) v(x5.xdut.xcore.vb) v(x6.xdut.xcore.vb)
++ v(x3.xdut.xcore.byp) v(x3.xdut.xcore.byp_b)
 * The last release (setting 3, late phase) comes about 240 ns in, so the record ends
 * about five Rbig (Cblk + Cgs) time constants after it. The largest step is one linearized
-* sample (24 a carrier period); 10 ps moved the envelope figures by under 0.05 dB and
-* doubled the run time of the extracted core.
+* sample (24 a carrier period). On the schematic it moved the envelope figures by at most
+* 0.04 dB against 20 ps; with 10 ps the extracted core ran past 30 minutes at tt.
 tran 27.7778p 900n 0 27.7778p
 meas tran supply_v avg v(vdd1) from=800n to=900n
+
+* SWITCH GATE RAMPS
+* copy 3 at its release, 10 to 90% of the supply
+let ramp_low = 0.1*supply_v
+let ramp_high = 0.9*supply_v
+meas tran switch_n_fall trig v(x3.xdut.xcore.byp) val=$&ramp_high fall=last targ v(x3.xdut.xcore.byp) val=$&ramp_low fall=last
+meas tran switch_p_rise trig v(x3.xdut.xcore.byp_b) val=$&ramp_low rise=last targ v(x3.xdut.xcore.byp_b) val=$&ramp_high rise=last
+let switch_n_fall_ns = 1e9*switch_n_fall
+let switch_p_rise_ns = 1e9*switch_p_rise
+print switch_n_fall_ns switch_p_rise_ns
+
 linearize
 let out1 = v(load1)
 let out2 = v(load2)

@@ -25,12 +25,12 @@ XCblk1 g1 gin sky130_fd_pr__cap_mim_m3_1 W=25 L=25 mult=1 m=1
 XCblk2 g1 gin sky130_fd_pr__cap_mim_m3_1 W=25 L=25 mult=1 m=1
 
 * BYPASS
-* About 1.5 kOhm in series, so the closed bypass costs under 1 dB of gain (0.7 dB at
-* ff_hot). More leaves g1 short at the earliest release of setting 1 at ss_cold.
+* About 1.5 kOhm in series, so the closed bypass costs under 1 dB of gain (0.6 dB at
+* most). More leaves g1 short at the earliest release of setting 1 at ss_cold.
 XRsw vb sw vss sky130_fd_pr__res_high_po w=0.69 l=2.4
 * Low-threshold devices, because at ss_cold the gate sits near 0.78 V and a regular pair
-* is almost off there. About 1 kOhm closed at ss_cold; no larger, because the junction
-* capacitance on sw shunts Rsw at 1.5 GHz and adds to the closed-bypass loss.
+* is almost off there. Kept small, because the junction capacitance on sw shunts Rsw at
+* 1.5 GHz and adds to the closed-bypass loss.
 XMtn sw byp g1 vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
 XMtp sw byp_b g1 vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=2

@@ -13,18 +13,23 @@ figures where the arithmetic is more than a measure.
      - Figures
      - CPU time at one corner
    * - rf
-     - .op, .ac at 1.5 GHz (three pad capacitances), .noise with KLU off
-     - gain_db, nf_db, nf_estimate_db, s11_db (three values), core_ma, mirror_ratio
-     - 2.7 s (tt)
+     - .op, .ac at 1.5 GHz (three pad capacitances), .noise with KLU off, then a probe
+       finger of M1 at M1's terminal voltages (.op, .noise) and a test current across M1's
+       channel (.ac)
+     - gain_db, nf_db, nf_estimate_db, alpha, s11_db (three values), core_ma, mirror_ratio
+     - 4.5 s (tt)
    * - twotone
      - two transients of 106 ns, records of one 20 ns period from 86 ns, at -32 and -26 dBm
        per tone, reltol 1e-6
      - iip3_dbm, im3_slope, fund_slope
-     - 19 s (tt)
+     - 102 s (tt)
    * - wake
-     - one transient of 0.9 us with four copies and one d_cosim of four sequencers
-     - wakeup_ns, wakeup_shortest_ns, tran_gain_db, power_mw, settle_margin_ns
-     - 51 s (tt)
+     - one transient of 0.9 us with six copies and one d_cosim of six sequencers, largest
+       step 27.8 ps
+     - wakeup_ns, wakeup_shortest_ns, closed_deficit_db, release_step_db, release_dip_db,
+       settle_margin_ns, setting0_wakeup_ns, tran_gain_db, power_mw, switch_n_fall_ns,
+       switch_p_rise_ns
+     - about 15 min (78 CPU minutes for the five corners)
    * - sleep
      - transient of 26 clock periods, sequencer as the kit's cell transistors
      - idd_ua
@@ -32,14 +37,14 @@ figures where the arithmetic is more than a measure.
    * - stability
      - .op, .sp from 10 MHz to 10 GHz, Touchstone to scikit-rf
      - mu_min, core_ma
-     - 3.0 s (tt)
+     - 3.6 s (tt)
    * - startup
      - transient of 14 us: 10 us supply ramp, then a 200 ns enable toggle
      - core_ma twice
-     - 2.2 s (tt)
+     - 4.3 s (tt)
    * - sizing
      - one finger against current density, .op and .noise at each point
-     - Q_L, widths and noise figures of the power-constrained optimum
+     - Q_L, widths, alpha and noise figures of the power-constrained optimum
      - 2.3 s (tt), no row
    * - rf_sweep
      - .ac and .noise from 1 to 2 GHz, for the datasheet
@@ -47,24 +52,59 @@ figures where the arithmetic is more than a measure.
      - 2.7 s (tt), no row
 
 The times are user CPU seconds of ``signoff sim signoff/ophlna.toml BENCH --corner C
---samples 0``, measured one bench at a time, and include the sign-off command's own
-start-up. A whole ``signoff run`` took 8.3 CPU minutes and 82 s on 8 cores, with 16
-mismatch samples each for the rf and startup rows.
+--samples 0`` on the extracted core, measured one bench at a time, and include the
+sign-off command's own start-up. The sizing and rf_sweep times are from the schematic
+build. A whole ``signoff run signoff/ophlna.toml`` took 74 CPU minutes and 15 minutes on
+8 cores, with 16 mismatch samples each for the rf and startup rows. ``signoff run
+signoff/lna_core.toml`` (DRC, LVS, extraction, the rf bench at five corners and the layout
+fault) took about a minute.
 
 Known limits of the benches
 ---------------------------
 
 - sleep: the kit's standard-cell netlists carry no junction areas, so the clock gate's
   switched capacitance, and with it idd_ua, is somewhat low. Their leakage is simulated.
-- rf and stability: M1's and MB's operating point is read by device name, which holds
-  for the schematic only.
+- rf: the extraction renames the core's devices, so M1's operating point comes from a
+  probe finger of the bench held at M1's terminal voltages. M1's drain is read as
+  ``xdut.xcore.xcascode_d1``, the extracted core's flat name, because signoff renames a
+  drawn cell's inner nets only on paths that start at the deck's own instance of the cell,
+  and the rf deck reaches lna_core through ophlna. The bench therefore does not run with
+  ``--schematic``.
+- rf: the probe fingers take their own mismatch draw, not M1's, so the spread of
+  nf_estimate_db under mismatch overstates M1's.
+- stability: mu_min is set near 10 GHz, where the pad and Ct make both ports almost
+  lossless (|S11| and |S22| of 0.9998 at ss_cold), so it reads 1.0002 to 1.0021 and
+  falls towards 1 from above. At 1.5 GHz mu is 1.30.
 - wake: the sequencers run in d_cosim and draw no current, so power_mw is the analog
   circuit's alone; the sleep bench is the one that simulates the logic as transistors.
+- wake: six RF phases are tried at the releases. Runs on the schematic with other phases
+  showed dips up to 0.2 dB larger than these six give.
 - Noise in transients: ngspice's devices are silent in a transient, so every noise figure
   here comes from ``.noise``.
 
 Runs outside CI
 ---------------
+
+On the extracted core, at this build:
+
+- Crossings of the ranges (``make crossings``, which writes build/crossings/ophlna.toml
+  with ``tools/crossings.py``): the rf, stability, startup and wake benches at ss at
+  -40 C and at 85 C with low passives, ff at 85 C and 1.98 V with high passives, and ff at
+  85 C and 1.62 V with low passives. Every binding row held: gain at least 18.0 dB (ff
+  with high passives), NF at most 1.99 dB, S11 at most -12.6 dB (ff at 1.62 V), mu at
+  least 1.0004, core current at least 2.88 mA after the ramp and after the toggle,
+  wake-up at most 43.6 ns at settings 1 and 3, gain after wake-up at least 17.8 dB, power
+  at most 7.7 mW. Setting 0 woke within 43.6 ns at all four. Slow and cold is the
+  ss_cold corner of every run. The sleep bench was not run at the crossings; its row is
+  set at ff_hot only. The four wake runs took 54 CPU minutes.
+- Wake bench step: the wake bench at tt with a largest step of 10 ps did not finish
+  within signoff's 30 minutes.
+- Noise estimate: the rf bench at tt with Ls from 0.4 to 1.3 nH (Lg set again for each)
+  read nf_estimate_db = 4.54 to 4.56 dB, and S11 from -7 to -26 dB. A copy of the
+  extracted netlist without its five largest wiring capacitances at g1 and d1 lowered
+  the channel-noise term by 6%.
+
+On the first build's schematic:
 
 - Gate resistance (DR10): the rf bench at tt with Rg set to 1 uOhm read nf_db = 1.36 dB,
   against 1.51 dB with Rg = 1.6 Ohm.

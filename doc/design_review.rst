@@ -41,7 +41,8 @@ R3 came from a second reading of the plan and the specification.
      - Budget at ss_cold values, at least 15 ns of margin before the earliest release.
        The stack now runs at a mirror ratio of 14 (more Iref) and the bypass switch uses
        low-threshold devices, which conduct at ss_cold.
-     - wake bench settle_margin_ns at ss_cold.
+     - wake bench settle_margin_ns at ss_cold. Since Rsw was added (RV1) it reads 10.0 ns
+       on the extracted core, under the 15 ns aimed for; no row reads it.
    * - DR4
      - A diode-connected MB sat far from M1's drain voltage, so the core current moved
        with supply through the Early effect.
@@ -87,8 +88,9 @@ R3 came from a second reading of the plan and the specification.
    * - DR9
      - A wake deck of two phases run in sequence would cost CI its margin.
      - medium
-     - Four copies in one transient of 0.9 us, faults aimed at short benches.
-     - doc/benches.rst records each bench's CPU time.
+     - Copies in one transient of 0.9 us (six since setting 0 is run beside the supported
+       settings), faults aimed at short benches.
+     - doc/benches.rst records each bench's CPU time and the whole run's.
    * - DR10
      - Lg sized against Cgs alone, and no gate resistance in the kit's model.
      - low

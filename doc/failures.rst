@@ -86,8 +86,8 @@ the second instance, and the bench gave no figure.
 
 Cause: Icarus's libvvp holds one simulation in each process.
 
-Fix: one d_cosim instance runs ``benches/seq_quad.sv``, which holds four ophlna_seq
-instances side by side.
+Fix: one d_cosim instance runs ``benches/seq_bank.sv``, which holds the bench's
+ophlna_seq instances (now six) side by side.
 
 IM3 lines under the solver's error
 ----------------------------------
@@ -102,20 +102,117 @@ error, which is set by the supply node's 1.8 V rather than by the load's swing.
 Fix: the bench runs at reltol 1e-6, takes its floor from the supply node, and measures at
 -32 and -26 dBm, where the IM3 lines are 45 to 590 uV.
 
-Stretch wake-up row missed
---------------------------
+Stretch wake-up row missed at the release
+-----------------------------------------
 
-wakeup_shortest_ns is 115 to 118 ns at tt, ss_hot and the fast corners against the
-100 ns stretch row (``signoff run``, schematic). While the bypass is closed the gate
-sees vb through the switch, and the gain is 2.4 dB short of final at tt, so the envelope
-enters the 1 dB band only at the release, which comes 77.9 to 114.4 ns after enable at
-setting 1.
+The first build read wakeup_shortest_ns = 115 to 118 ns at tt, ss_hot and the fast
+corners, against the 100 ns stretch row (``signoff run``, schematic). With the bypass
+closed, the gate saw vb through the switch alone and the gain was 2.4 dB short of final
+at tt, so the envelope entered its 1 dB band only at the release, 77.9 to 114.4 ns after
+enable at setting 1.
 
-Attempt 1: 1.6 kOhm of res_high_po in series with the switch, to load the gate less
-while it charges. The wake bench at tt, ss_cold and ff_cold gave the same wake-up
-figures within 2 ns, so the change was taken out. The input resonance puts the gate near
-900 Ohm, so the switch path would have to be near 8 kOhm to cost under 1 dB, and the gate
-would then settle in about 120 ns.
+Attempt 1 (first build): 1.6 kOhm of res_high_po in series with the switch. The wake
+bench at tt, ss_cold and ff_cold gave the same wake-up figures within 2 ns, and the
+change was taken out. The design review later showed why: the switch opened in about
+100 ps, and that step rang the input resonance, so the envelope left its band again for
+2 to 3 ns after the release whatever the series resistance.
 
-The row stays printed as missed. Meeting it needs setting 0, which needs the stack to
-settle within about 23 ns at ss_cold, against 56 ns now.
+Attempt 2: Rsw in series with a smaller switch, whose gates now ramp for more than 10 ns
+at the release, and bypass taken from the ready flop. The closed-bypass loss is 0.43 to
+0.61 dB, so the envelope enters its band as soon as the bias has settled, and the
+largest dip at the release is 0.14 dB. The stretch row, read at setting 1, is met on the
+extracted core: 27.6 to 63.0 ns over the corners (``signoff run
+signoff/ophlna.toml``). Setting 0 still misses it at ss_cold (next sections).
+
+Closed-bypass loss of the first switch with a series resistor
+--------------------------------------------------------------
+
+With 2 kOhm of res_high_po in series with the first bypass switch (lvt, 8 um nfet and
+16 um pfet), one-copy transients with the release at 200 ns read a closed-bypass loss of
+0.60 dB at tt and 0.72 dB at ff_hot (schematic), against 0.43 dB in the plan. 3 kOhm cut
+the ff_hot loss only to 0.60 dB.
+
+Cause: the switch's junction and overlap capacitance on the node between it and the
+resistor (about 40 fF) shunts the resistor at 1.5 GHz, so the closed path loads the gate
+with less than its DC resistance.
+
+Fix: a switch of half the size (4 um nfet, 8 um pfet). The closed-bypass loss is now 0.3
+to 0.65 dB over the corners (wake bench, closed_deficit_db).
+
+Setting 0 releases before the gate has settled
+----------------------------------------------
+
+The wake bench with setting 0 as the shortest setting read, for the copy whose enable
+comes 1 ns before a clock edge, a wake-up of 185 ns at ss_cold and 75 ns at ss_hot
+(schematic), against 29 to 63 ns for every other copy. Its bypass opened 39.9 ns after
+enable, and g1 reached its final value within 5 mV only 63 to 69 ns after enable at the
+slow corners, so the gate then crept up through Rbig.
+
+Cause: Iref charges the vcas decoupling and, through vb, Rsw and the switch, Cblk and
+Cgs, about 4 pC at ss_cold, at 100 to 150 uA. Rsw, which keeps the closed-bypass loss
+under 1 dB, adds a time constant of about 9 ns at the gate.
+
+Fix: none within the plan, which allows no boost of Iref. Settings 1 to 3 are supported;
+setting 0 is still run at every corner and printed as setting0_wakeup_ns.
+
+Input resonance below 1.5 GHz on the extracted core
+---------------------------------------------------
+
+The first rf run on the extracted core (``signoff sim signoff/lna_core.toml rf --corner
+tt``) read S11 from -12.8 to -10.7 dB over the pad range, with its minimum at 1.41 to
+1.43 GHz, and a gain of 19.2 dB against 20.2 dB on the schematic.
+
+Cause: the drawn gate adds capacitance (114 fF from g1 to gin across Cblk, 43 fF from g1
+to vss, 32 fF from g1 to s1), and the drawn gate resistance is 2.4 Ohm, not 1.6 Ohm.
+
+Fix: Lg is 14.8 nH and Rg 2.4 Ohm. S11 is -15.5 to -19.2 dB at tt and at most -13.1 dB at
+every corner, on the extracted core.
+
+M1's drain read as a floating node on the extracted core
+--------------------------------------------------------
+
+The rf bench read M1's drain as ``xdut.xcore.xcascode.d1``. On the extracted core that
+node does not exist, because the flat netlist names the net ``xcascode_d1``, so the bench
+drove a floating node: m1_vds read -0.004 V and no estimate was printed.
+
+Cause: signoff renames a drawn cell's inner nets only on paths that start at the deck's
+own instance of that cell, while the rf deck reaches lna_core through ophlna.
+
+Fix: the rf bench reads ``xdut.xcore.xcascode_d1``, the extracted core's own name, and
+the layout labels that net. The bench then cannot run on a schematic lna_core
+(``--schematic``).
+
+Wake bench run time on the extracted core
+-----------------------------------------
+
+The six-copy wake bench took 1045 CPU seconds at ss_cold on the extracted core, 24 times
+its 43 s on the schematic, against the factor of 10 in the plan. Five corners would have
+cost about 90 CPU minutes.
+
+Cause: the extraction keeps one device a finger, so each copy has about 250 transistors,
+and the transient was held to a 20 ps step.
+
+Fix: the largest step is one linearized sample, 27.8 ps. On the schematic this halved the
+run time and moved the envelope figures by under 0.05 dB.
+
+Shaeffer and Lee noise estimate above 4 dB
+------------------------------------------
+
+The estimate with induced gate noise reads 4.55 dB at tt, 4.02 dB at ss_cold and 5.66 dB
+at ss_hot on the extracted core (``signoff sim signoff/ophlna.toml rf``). At ff_cold and
+ff_hot alpha is 1.06 and 1.08, outside the derivation, and no estimate is printed. The
+.noise figure is 1.14 to 2.28 dB.
+
+Cause: the estimate multiplies the simulated channel-noise term of M1 by chi (9.5 at
+tt), and that term is about five times the derivation's matched-input value. The gate
+is driven at 0.88 V per volt of EMF, 40% of the Q_L/2 of an ideal series resonance,
+because the cascode node swings 1.8 times as far as vgs, in antiphase, through Cgd, and
+Cblk and the gate wiring load the gate (the capacitance seen by the loop current is
+1.33 pF against a Cgg of 0.49 pF). Moving Ls from 0.4 to 1.3 nH with Lg retuned, or
+taking out the five largest wiring capacitances of the extraction at g1 and d1 (which
+lowered the channel term by 6%, about 0.13 dB of the estimate), does not answer it.
+
+Fix: none yet. It stands as a risk to the main figure in signoff/pending. The answers
+within the 6 mW that remain are a larger cascode gm or a lower-swing cascode node to cut
+the Miller charge, and an explicit capacitor from g1 to s1 with fewer M1 fingers at the
+same current.

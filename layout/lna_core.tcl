@@ -167,6 +167,20 @@ proc column_via {x y0 y1} {
     rect via1 [expr {$x - 0.13}] $y0 [expr {$x + 0.13}] $y1
 }
 
+# S/D columns of a finger row: the inner odd contacts go to the strap band on one side of
+# the row, the rest (dummies included) to the other
+proc row_columns {contacts nf cy inner} {
+    set bands [list [expr {$cy + 0.3}] [expr {$cy + 2.2}] [expr {$cy - 2.2}] [expr {$cy - 0.3}]]
+    if {$inner == "down"} { set bands [concat [lrange $bands 2 3] [lrange $bands 0 1]] }
+    for {set i 0} {$i < [llength $contacts]} {incr i} {
+        if {$i % 2 == 1 && $i > 1 && $i < $nf + 3} {
+            column_via [lindex $contacts $i] [lindex $bands 0] [lindex $bands 1]
+        } else {
+            column_via [lindex $contacts $i] [lindex $bands 2] [lindex $bands 3]
+        }
+    }
+}
+
 # FINGER ARRAYS
 # An array row: the device in the middle and two dummy fingers at each end, in one
 # diffusion, with the gates contacted at both ends and strapped across the pads
@@ -263,22 +277,8 @@ for {set k 0} {$k < $cascode_rows} {incr k} {
     set c2 [row_contacts $m2_row $xc2]
     set up0 [expr {$cy + 0.2}] ; set up1 [expr {$cy + 2.3}]
     set lo0 [expr {$cy - 2.3}] ; set lo1 [expr {$cy - 0.2}]
-    for {set i 0} {$i < [llength $c1]} {incr i} {
-        set x [lindex $c1 $i]
-        if {$i % 2 == 1 && $i > 1 && $i < $m1_row + 3} {
-            column_via $x [expr {$up0 + 0.1}] [expr {$up1 - 0.1}]
-        } else {
-            column_via $x [expr {$lo0 + 0.1}] [expr {$lo1 - 0.1}]
-        }
-    }
-    for {set i 0} {$i < [llength $c2]} {incr i} {
-        set x [lindex $c2 $i]
-        if {$i % 2 == 1 && $i > 1 && $i < $m2_row + 3} {
-            column_via $x [expr {$lo0 + 0.1}] [expr {$lo1 - 0.1}]
-        } else {
-            column_via $x [expr {$up0 + 0.1}] [expr {$up1 - 0.1}]
-        }
-    }
+    row_columns $c1 $m1_row $cy up
+    row_columns $c2 $m2_row $cy down
     rect m2 [expr {[lindex $c1 3] - 0.25}] $up0 [expr {[lindex $c2 end] + 0.25}] $up1
     rect m2 [expr {[lindex $c1 0] - 0.25}] $lo0 [expr {[lindex $c1 end] + 0.25}] $lo1
     rect m2 [expr {[lindex $c2 3] - 0.25}] $lo0 [expr {[lindex $c2 end-3] + 0.25}] $lo1
@@ -342,14 +342,7 @@ set cb [row_contacts $mb_fingers $xc1]
 set cc [row_contacts $mbc_fingers $xc2]
 set up0 [expr {$yr + 0.2}] ; set up1 [expr {$yr + 2.3}]
 set lo0 [expr {$yr - 2.3}] ; set lo1 [expr {$yr - 0.2}]
-for {set i 0} {$i < [llength $cb]} {incr i} {
-    set x [lindex $cb $i]
-    if {$i % 2 == 1 && $i > 1 && $i < $mb_fingers + 3} {
-        column_via $x [expr {$up0 + 0.1}] [expr {$up1 - 0.1}]
-    } else {
-        column_via $x [expr {$lo0 + 0.1}] [expr {$lo1 - 0.1}]
-    }
-}
+row_columns $cb $mb_fingers $yr up
 set last_x 0
 for {set i 0} {$i < [llength $cc]} {incr i} {
     set x [lindex $cc $i]

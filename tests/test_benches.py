@@ -1,30 +1,16 @@
 import math
-import re
 import shutil
 from pathlib import Path
 
 import numpy as np
 import pytest
 
+from bench_run import log_text, run
 from ophlna import benches
 from ophlna.noise import BOLTZMANN, T0
 
 CASES = Path(__file__).parent / "cases"
 SOURCE_DENSITY = 4 * BOLTZMANN * T0 * 50.0
-
-
-def run(bench, folder, monkeypatch, capsys, log=None):
-    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
-    if log is not None:
-        (folder / "run.log").write_text(log)
-    code = benches.main([bench])
-    out = capsys.readouterr().out
-    figures = {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", out, re.MULTILINE)}
-    return code, figures, out
-
-
-def log_text(values):
-    return "".join(f"{name} = {value!r}\n" for name, value in values.items())
 
 
 # RF

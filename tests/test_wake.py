@@ -1,24 +1,10 @@
 import math
-import re
 
 import numpy as np
 import pytest
 
-from ophlna import benches, wake
-
-
-def run(folder, monkeypatch, capsys, log):
-    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
-    (folder / "run.log").write_text(log)
-    code = benches.main(["wake"])
-    out = capsys.readouterr().out
-    figures = {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", out, re.MULTILINE)}
-    return code, figures, out
-
-
-def log_text(values):
-    return "".join(f"{name} = {value!r}\n" for name, value in values.items())
-
+from bench_run import log_text, run
+from ophlna import wake
 
 F0 = 1.5e9
 PERIOD = 1 / F0
@@ -440,7 +426,7 @@ def write_case(folder):
 
 def test_wake_from_files(tmp_path, monkeypatch, capsys):
     log = write_case(tmp_path)
-    code, figures, _ = run(tmp_path, monkeypatch, capsys, log_text(log))
+    code, figures, _ = run("wake", tmp_path, monkeypatch, capsys, log_text(log))
     assert code == 0
     assert figures["wakeup_ns"] == pytest.approx(164.0, abs=PERIOD * 1e9)
     assert figures["wakeup_shortest_ns"] == pytest.approx(95.0, abs=PERIOD * 1e9)
@@ -456,7 +442,7 @@ def test_wake_from_files(tmp_path, monkeypatch, capsys):
 def test_wake_garbled_hold_setting(tmp_path, monkeypatch, capsys, name, value):
     log = write_case(tmp_path)
     log[name] = value
-    code, figures, _ = run(tmp_path, monkeypatch, capsys, log_text(log))
+    code, figures, _ = run("wake", tmp_path, monkeypatch, capsys, log_text(log))
     assert code == 1 and not figures
 
 
@@ -466,7 +452,7 @@ def test_wake_shortest_setting_missing_from_the_copies(tmp_path, monkeypatch, ca
     log["shortest_supported_hold"] = shortest
     if shortest == 3.0:
         log["copy5_hold"] = log["copy6_hold"] = 2.0
-    code, figures, _ = run(tmp_path, monkeypatch, capsys, log_text(log))
+    code, figures, _ = run("wake", tmp_path, monkeypatch, capsys, log_text(log))
     assert code == 1 and not figures
 
 
@@ -474,14 +460,14 @@ def test_wake_shortest_setting_missing_from_the_copies(tmp_path, monkeypatch, ca
 def test_wake_missing_log_figure(tmp_path, monkeypatch, capsys, name):
     log = write_case(tmp_path)
     del log[name]
-    code, figures, _ = run(tmp_path, monkeypatch, capsys, log_text(log))
+    code, figures, _ = run("wake", tmp_path, monkeypatch, capsys, log_text(log))
     assert code == 1 and not figures
 
 
 def test_wake_missing_column(tmp_path, monkeypatch, capsys):
     log = write_case(tmp_path)
     (tmp_path / "wake.dat").write_text((tmp_path / "wake.dat").read_text().replace("vb6", "vbx"))
-    code, figures, _ = run(tmp_path, monkeypatch, capsys, log_text(log))
+    code, figures, _ = run("wake", tmp_path, monkeypatch, capsys, log_text(log))
     assert code == 1 and not figures
 
 
@@ -490,12 +476,12 @@ def test_wake_garbled_value(tmp_path, monkeypatch, capsys):
     lines = (tmp_path / "wake.dat").read_text().splitlines()
     lines[200] = lines[200].replace(lines[200].split()[3], "nan", 1)
     (tmp_path / "wake.dat").write_text("\n".join(lines) + "\n")
-    code, figures, _ = run(tmp_path, monkeypatch, capsys, log_text(log))
+    code, figures, _ = run("wake", tmp_path, monkeypatch, capsys, log_text(log))
     assert code == 1 and not figures
 
 
 def test_wake_missing_record(tmp_path, monkeypatch, capsys):
     log = write_case(tmp_path)
     (tmp_path / "wake.dat").unlink()
-    code, figures, out = run(tmp_path, monkeypatch, capsys, log_text(log))
+    code, figures, out = run("wake", tmp_path, monkeypatch, capsys, log_text(log))
     assert code == 1 and not figures

@@ -26,7 +26,7 @@ def rf_plot(run, out):
     axis.axvline(1.5, color="grey", linewidth=0.5)
     axis.set_xlabel("frequency (GHz)")
     axis.set_ylabel("dB")
-    axis.set_title("ophlna, tt, schematic (signoff sim rf_sweep --corner tt)", fontsize=9)
+    axis.set_title("ophlna, tt, extracted core (signoff sim rf_sweep --corner tt)", fontsize=9)
     axis.grid(True, linewidth=0.3)
     axis.legend(fontsize=8)
     figure.tight_layout()
@@ -34,18 +34,21 @@ def rf_plot(run, out):
 
 
 def wake_plot(run, out):
-    names = ["time"] + [f"{name}{k}" for k in (1, 4) for name in ("out", "byp")]
+    copies = ((1, "setting 0 (not supported)"), (3, "setting 1"), (5, "setting 3"))
+    names = ["time"] + [f"{name}{k}" for k, _ in copies for name in ("out", "byp")]
     data = tables.read_table(run / "wake" / "tt" / "wake.dat", names)
     figure, axis = plt.subplots(figsize=(6, 3.6), dpi=100)
-    for k, label in ((1, "hold 1, en before the edge"), (4, "hold 3, en after the edge")):
+    for k, label in copies:
         start, _, amplitude = envelope.demodulate(data["time"], data[f"out{k}"], F0)
         gain = 20 * np.log10(np.maximum(np.abs(amplitude), 1e-9) / EMF)
-        axis.plot(start * 1e9, gain, label=f"gain, {label}")
+        line, = axis.plot(start * 1e9, gain, label=f"gain, {label}")
+        release = data["time"][np.flatnonzero(data[f"byp{k}"] > 0.9)[-1]]
+        axis.axvline(release * 1e9, color=line.get_color(), linewidth=0.6, linestyle="--")
     axis.set_ylim(-10, 25)
-    axis.set_xlim(50, 400)
-    axis.set_xlabel("time (ns); en rises at 86 ns (copy 1) and 88 ns (copy 4)")
+    axis.set_xlim(30, 300)
+    axis.set_xlabel("time (ns); en rises at 47.7 ns, dashed lines mark the releases")
     axis.set_ylabel("envelope gain (dB)")
-    axis.set_title("ophlna wake-up, tt, schematic (signoff sim wake --corner tt)", fontsize=9)
+    axis.set_title("ophlna wake-up, tt, extracted core (signoff sim wake --corner tt)", fontsize=9)
     axis.grid(True, linewidth=0.3)
     axis.legend(fontsize=8, loc="lower right")
     figure.tight_layout()

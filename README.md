@@ -5,16 +5,17 @@ It is an inductively degenerated cascode on 1.8 V devices, sized by Shaeffer and
 power-constrained noise optimisation, and it draws about 6 mW. The receiver sleeps between
 fixes, so the LNA is duty-cycled: its gate-bias resistor is bypassed while the bias
 settles, and a small SystemVerilog sequencer releases the bypass after a pin-set number of
-26 MHz clock cycles. The amplifier is awake and at full gain within 200 ns of enable at
-every corner.
+26 MHz clock cycles. The closed bypass costs under 1 dB of gain, so the amplifier is
+within 1 dB of full gain as soon as its bias has settled, 28 to 63 ns after enable over
+the corners. The core (M1, M2, the bias mirror and the switches) is drawn in Magic.
 
 ```
  vdd ──────────────────────────────────────┬──────────┐
                                            Ld 4.5 nH  Ct 1.9 pF (MIM)
                                            ├──────────┴──── rfout ─ 2 pF ─ mixer 1 kOhm || 200 fF
- 50 Ohm ─ pad 0.5 pF ─ Lg 16.3 nH ─ Rg ─ Cblk ─ g1 ─┐     M2 (70 x 5 um, gate vcas, 1.8 pF to vss)
-                                   2.45 pF │        M1 ──┘  (140 x 5 um)
-                             Rbig || bypass│        │
+ 50 Ohm ─ pad 0.5 pF ─ Lg 14.8 nH ─ Rg ─ Cblk ─ g1 ─┐     M2 (70 x 5 um, gate vcas, 1.8 pF to vss)
+                                   2.54 pF │        M1 ──┘  (140 x 5 um)
+                   Rbig || (Rsw + bypass)  │        │
  beta_bias ─ Iref ─ Rc / MBc / MB stack ───┘        Ls 1.05 nH ─ vss
                    (vb, vcas)   ▲
           pd_switch: bias_en, bypass  ◄── ophlna_seq (clk, rst_n, en, hold_cycles[1:0])
@@ -22,47 +23,58 @@ every corner.
 
 ## Results
 
-All figures come from the schematic netlists with junction areas and estimated wire
-loads, in the run `make test` (which runs `signoff run signoff/ophlna.toml`) at this
-commit. No layout is drawn yet, so no figure is from an extracted netlist, and the
-Verilog-A model is not built yet, so none is from the model.
+Every figure below comes from `signoff run signoff/ophlna.toml` (run by `make test`) at
+this commit, with lna_core simulated as its Magic extraction (capacitance only) and
+beta_bias, the lumped inductors and the sequencer as schematics. signoff's own table calls
+these rows "met on the schematic" because beta_bias is not drawn; every run folder's
+`cells.spice` holds the extracted lna_core. None is from the model, which is not built
+yet.
 
 | Figure | Limit | tt | Worst corner | Source |
 |---|---|---|---|---|
-| Gain, source EMF to load, 1.5 GHz | at least 15 dB | 20.2 dB | 18.7 dB (ss_cold) | rf bench, schematic |
-| Noise figure, .noise | at most 4.0 dB | 1.51 dB | 1.96 dB (ss_hot) | rf bench, schematic |
-| Noise figure, estimate with induced gate noise | printed only | 5.2 dB | 7.4 dB (ff_hot) | rf bench and ophlna.sizing, schematic |
-| S11, pad 0.35 to 0.65 pF | at most -10 dB | -15.4 dB | -14.6 dB (ff_hot) | rf bench, schematic |
-| IIP3, 1.50 and 1.55 GHz | at least -15 dBm | +1.1 dBm | typical only | twotone bench, schematic |
-| Supply power | at most 12 mW | 6.0 mW | 10.6 mW (ff_hot, printed) | wake bench, schematic |
-| Wake-up, enable to envelope within 1 dB | at most 250 ns | 193 ns | 194 ns (ff_cold) | wake bench, schematic, sequencer in d_cosim |
-| Wake-up at the shortest supported setting (stretch) | at most 100 ns | 115 ns | 118 ns (ff_cold) | wake bench, schematic; unmet |
-| Gain after wake-up, whole circuit with logic | at least 15 dB | 20.2 dB | 18.6 dB (ss_cold) | wake bench, schematic |
-| Supply current powered down, sequencer included | at most 2 uA | | 0.53 uA (ff_hot) | sleep bench, schematic and the kit's cell transistors |
-| Least mu, 10 MHz to 10 GHz | above 1 | 1.005 | 1.004 (ss_cold) | stability bench, schematic |
-| Core current after a supply ramp and an enable toggle | at least 1 mA | 3.05 mA | 1.95 mA (ss_cold) | startup bench, schematic |
-| Gain, NF and start-up under mismatch, 16 samples | as above | 19.9 dB, 1.55 dB, 2.83 mA (worst samples) | | rf and startup benches, schematic |
+| Gain, source EMF to load, 1.5 GHz | at least 15 dB | 19.4 dB | 17.6 dB (ss_cold) | rf bench, extracted core |
+| Noise figure, .noise | at most 4.0 dB | 1.68 dB | 2.28 dB (ss_hot) | rf bench, extracted core |
+| Noise figure, estimate with induced gate noise | printed only | 4.55 dB | 5.66 dB (ss_hot); none at ff (alpha above 1) | rf bench, extracted core |
+| S11, pad 0.35 to 0.65 pF | at most -10 dB | -15.5 dB | -13.1 dB (ff_cold) | rf bench, extracted core |
+| IIP3, 1.50 and 1.55 GHz | at least -15 dBm | +1.3 dBm | typical only | twotone bench, extracted core |
+| Supply power | at most 12 mW | 6.0 mW | 10.6 mW (ff_hot, printed) | wake bench, extracted core |
+| Wake-up, enable to envelope within 1 dB, settings 1 and 3 | at most 250 ns | 39.0 ns | 63.0 ns (ss_cold) | wake bench, extracted core, sequencer in d_cosim |
+| Wake-up at the shortest supported setting, 1 (stretch) | at most 100 ns | 39.0 ns | 63.0 ns (ss_cold) | wake bench, extracted core; met |
+| Gain after wake-up, whole circuit with logic | at least 15 dB | 19.3 dB | 17.3 dB (ss_cold) | wake bench, extracted core |
+| Supply current powered down, sequencer included | at most 2 uA | | 0.53 uA (ff_hot) | sleep bench, extracted core and the kit's cell transistors |
+| Least mu, 10 MHz to 10 GHz | above 1 | 1.0009 | 1.0002 (ss_cold) | stability bench, extracted core |
+| Core current after a supply ramp and an enable toggle | at least 1 mA | 3.05 mA | 1.94 mA (ss_cold) | startup bench, extracted core |
+| Gain, NF and start-up under mismatch, 16 samples | as above | 19.0 dB, 1.75 dB, 2.82 mA (worst samples) | | rf and startup benches, extracted core |
+| Noise figure of the core alone (signoff/lna_core.toml) | at most 4.0 dB | 1.68 dB | 2.28 dB (ss_hot) | rf bench, extracted core |
 
-The rows that have no bench yet (the model's gain, the sequencer's own bench and reset
-test, and the sequencer's layout) are open, and stand in `signoff/pending` with every
-other part of the specification that is not built yet. The stretch wake-up row is missed
-because the closed bypass costs more than 1 dB of gain at most corners, so the wake-up
-ends at the release, which comes 77.9 to 114.4 ns after enable at setting 1. The setting
-0 is not supported (see the datasheet).
+The drawn core passes signoff's DRC (Magic and KLayout), LVS with netgen and the
+extraction in `signoff run signoff/lna_core.toml`, which ends in SIGNOFF PASS. Both
+planted faults (the start-up injector left out, and a missing via on the mirror in the
+layout script) are caught.
+
+The rows with no bench yet (the model's gain, the sequencer's own bench and reset test,
+and the sequencer's layout) are open and stand in `signoff/pending`, with every other
+part of the specification that is not built yet. The noise estimate with induced gate
+noise reads above the 4.0 dB of the main figure at tt and at the slow corners. It is
+printed and not judged, but it is a risk to the main figure, and it is listed in
+`signoff/pending` with its cause (see below and `doc/failures.rst`).
 
 ## Setting up and running
 
-The project needs the machine's own tools: ngspice, Icarus Verilog, Yosys, the sky130A
-kit under `$PDK_ROOT`, and `signoff`, the sign-off command. Only a last line of
+The project needs the machine's own tools: ngspice, Icarus Verilog, Yosys, Magic, Netgen,
+KLayout, the sky130A kit under `$PDK_ROOT`, and `signoff`, the sign-off command. Only a last line of
 `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that everything
 that failed stands in `signoff/pending`.
 
 ```
 make main     # builds the sequencer and the Python environment, then runs the typical rf and wake benches
-make test     # Python tests, then signoff run signoff/ophlna.toml, then prints signoff/pending
+make layout   # draws lna_core into build/layout with layout/lna_core.tcl
+make test     # Python tests, signoff run on signoff/lna_core.toml and signoff/ophlna.toml, then prints signoff/pending
 ```
 
-`make plots` redraws the datasheet plots and `make sizing` runs the sizing sweep. The
+`make plots` redraws the datasheet plots (the layout plot needs `$PYTHON_EXE` with the
+klayout module), `make sizing` runs the sizing sweep, and `make crossings` runs the rf,
+stability, startup and wake benches at the crossings of the ranges, outside CI. The
 Python packages are pinned in `requirements.txt` and installed from PyPI into
 `build/venv`; every package named in the specification is served there.
 
@@ -71,20 +83,40 @@ Python packages are pinned in `requirements.txt` and installed from PyPI into
 A plain ngspice `.noise` has no induced gate noise (the kit's nfet_01v8 uses tnoimod = 1),
 so it rewards a vanishing gate width. The `ophlna.sizing` module therefore also applies
 Shaeffer and Lee's expressions (Low-Noise Amplifiers, section MOS LNA, equations (25) to
-(28) and (44) to (47)), with delta/gamma = 2 and |c| = 0.395 as assumptions. The rf bench
-prints both figures: `nf_db` from `.noise`, and `nf_estimate_db`, which multiplies the
-simulated channel-noise term of M1 by chi of equation (28) at the simulated operating point
-(alpha = gm/gd0 from a one-finger probe at VDS = 0, Q_L = 1/(w0 Cgg Rs)).
+(28) and (44) to (48)), with delta/gamma = 2 and |c| = 0.395 as assumptions. The rf bench
+prints both figures:
 
-The estimate is high (5.2 dB at tt) because the kit's device gives alpha = gm/gd0 of 1.1
-to 1.9 over the corners: drain-induced barrier lowering raises gm at M1's 0.4 V of VDS above the
-conductance at zero VDS, and chi grows with alpha squared. It is printed, not judged.
+- `nf_db` is the noise figure from `.noise` with a noiseless source and F = 1 + S_in /
+  (4 k 290 K 50 Ohm). It holds every noise source that the kit's models carry, and it is
+  the figure that the specification's rows judge.
+- `nf_estimate_db` adds induced gate noise: it multiplies M1's channel-noise term by chi
+  of equation (28). The channel term is the drain noise of one finger held at M1's
+  terminal voltages, times 140, carried to the load by the simulated transimpedance of a
+  test current across M1's channel. Extraction renames the core's devices, so the finger
+  is a device of the bench.
 
-The sizing sweep (`make sizing`, one finger against current density at 3.3 mA) gives
-Q_L = 3.92 from equation (46), hence W = 793 um, and a swept optimum of 478 um, with
-noise figures within 0.05 dB of each other (1.57 and 1.52 dB for the device alone). M1
-has 140 fingers of 5 um (700 um, Q_L = 4.3 at the simulated Cgg), on the wide side of
-that flat optimum because a wider M1 needs a smaller Lg, whose loss dominates the noise.
+alpha = gm/gd0 takes gd0 at zero VDS for the channel that M1 has, that is at M1's own
+overdrive. The kit's model keeps its drain-induced barrier lowering in the output
+conductance rather than in vth, so M1's threshold is taken as vth lowered by
+gds/gm (VDS - VDSAT). alpha is then 0.86 to 0.91 at tt and the slow corners and 1.06 to
+1.08 at the fast corners, where the bench prints no estimate because the derivation holds
+for alpha up to 1. The bench prints `alpha_at_vgs` (gd0 at M1's VGS, 1.1 to 2.0) beside it.
+
+The estimate is 4.55 dB at tt, 4.02 dB at ss_cold and 5.66 dB at ss_hot, over the 4.0 dB
+limit of the main figure. The channel term it multiplies is about five times the
+derivation's matched-input value: the gate is driven at 0.88 V per volt of EMF, 40% of an
+ideal series resonance, mainly because the cascode node swings 1.8 times vgs and its
+Miller charge through Cgd loads the gate. Neither Ls nor the layout's wiring moves the
+estimate by more than about 0.15 dB. We treat it as a risk to the main figure, not as a measured
+noise figure. The answers that remain within the 6 mW (a cascode node that swings less,
+or an added capacitance from g1 to s1 with fewer M1 fingers at the same current) are not
+built.
+
+The sizing sweep (`make sizing`, one finger against current density at 3.3 mA, the same
+alpha) gives Q_L = 3.92 from equation (46), hence W = 793 um, and a swept optimum of
+658 um at Q_L = 4.55 and alpha = 0.91, with noise figures of 1.07 and 1.05 dB for the
+device alone. M1 has 140 fingers of 5 um (700 um, Q_L = 4.3 at the simulated Cgg),
+between the two.
 
 ## Ports
 
@@ -101,9 +133,13 @@ The sequencer's ports are in `doc/datasheet.rst`.
 ## Files
 
 - `circuit/`: one block a file (cascode, gate_bias, pd_switch, beta_bias, lna_core, ophlna).
+- `layout/lna_core.tcl`: the drawn core, from the kit's Magic device generators.
 - `rtl/ophlna_seq.sv`: the sequencer. `tools/synth_to_spice.py` types its Yosys netlist out
-  as kit cells for the sleep bench.
+  as kit cells for the sleep bench; `tools/plots.py` and `tools/layout_plot.py` draw the
+  datasheet's plots, and `tools/crossings.py` writes the crossings' configuration.
 - `benches/`: ngspice decks, one for each group of figures; `python/ophlna/`: the
   measurement and sizing code that their post steps run.
-- `signoff/`: the configuration, the locked limits (an unchanged copy) and the open items.
+- `signoff/`: the configurations (ophlna, kind models, and lna_core, kind analog), the
+  locked limits (unchanged copies) and the open items.
+- `tests/faults/`: the planted faults, each a patch that signoff applies to a copy.
 - `doc/`: datasheet, design review, design failures and bench run times.
