@@ -100,7 +100,8 @@ On the extracted core, at this build:
 - Wake bench step: the wake bench at tt with a largest step of 10 ps did not finish
   within signoff's 30 minutes.
 - Noise estimate: the rf bench at tt with Ls from 0.4 to 1.3 nH (Lg set again for each)
-  read nf_estimate_db = 4.54 to 4.56 dB, and S11 from -7 to -26 dB. A copy of the
+  read nf_estimate_db = 4.54 to 4.56 dB, and S11 from -7 to -26 dB. With Lg from 15.5 to
+  16.5 nH and Ls from 1.05 to 1.5 nH it read 4.52 to 4.63 dB. A copy of the
   extracted netlist without its five largest wiring capacitances at g1 and d1 lowered
   the channel-noise term by 6%.
 

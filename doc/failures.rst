@@ -212,7 +212,16 @@ Cblk and the gate wiring load the gate (the capacitance seen by the loop current
 taking out the five largest wiring capacitances of the extraction at g1 and d1 (which
 lowered the channel term by 6%, about 0.13 dB of the estimate), does not answer it.
 
-Fix: none yet. It stands as a risk to the main figure in signoff/pending. The answers
-within the 6 mW that remain are a larger cascode gm or a lower-swing cascode node to cut
-the Miller charge, and an explicit capacitor from g1 to s1 with fewer M1 fingers at the
-same current.
+Attempt 1: a cascode node that swings less, from M2 of 140 fingers (with MBc of 10, to
+keep the replica ratio) and Lg set again. On the schematic at tt (the rf bench with its
+drain probe pointed at the schematic's net) the estimate read 4.10 dB against 3.99 dB for
+the present M2, each at its best Lg: the wider M2's own capacitance on the cascode node
+took back what the lower swing gave. Not kept.
+
+Attempt 2: Lg and Ls away from the match, from 15.5 to 16.5 nH and 1.05 to 1.5 nH on the
+extracted core at tt. The estimate read 4.52 to 4.63 dB, so the match is within 0.03 dB
+of the least estimate. Not kept.
+
+Fix: none yet. It stands as a risk to the main figure in signoff/pending. The answer
+within the 6 mW that remains is an explicit capacitor from g1 to s1 with fewer M1 fingers
+at the same current, which needs its own sizing sweep and a new drawing of the core.
