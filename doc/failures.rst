@@ -215,8 +215,8 @@ lowered the channel term by 6%, about 0.13 dB of the estimate), does not answer 
 Attempt 1: a cascode node that swings less, from M2 of 140 fingers (with MBc of 10, to
 keep the replica ratio) and Lg set again. On the schematic at tt (the rf bench with its
 drain probe pointed at the schematic's net) the estimate read 4.10 dB against 3.99 dB for
-the present M2, each at its best Lg: the wider M2's own capacitance on the cascode node
-took back what the lower swing gave. Not kept.
+the present M2, each at its best Lg. The wider M2's own capacitance on the cascode node
+probably takes back what the lower swing gives. Not kept.
 
 Attempt 2: Lg and Ls away from the match, from 15.5 to 16.5 nH and 1.05 to 1.5 nH on the
 extracted core at tt. The estimate read 4.52 to 4.63 dB, so the match is within 0.03 dB

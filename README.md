@@ -107,10 +107,10 @@ limit of the main figure. The channel term it multiplies is about five times the
 derivation's matched-input value: the gate is driven at 0.88 V per volt of EMF, 40% of an
 ideal series resonance, mainly because the cascode node swings 1.8 times vgs and its
 Miller charge through Cgd loads the gate. Neither Ls nor the layout's wiring moves the
-estimate by more than about 0.15 dB. We treat it as a risk to the main figure, not as a measured
-noise figure. The answers that remain within the 6 mW (a cascode node that swings less,
-or an added capacitance from g1 to s1 with fewer M1 fingers at the same current) are not
-built.
+estimate by more than about 0.15 dB, and a cascode of twice the width did not lower it
+on the schematic. We treat it as a risk to the main figure, not as a measured noise
+figure. The answer that remains within the 6 mW, an added capacitance from g1 to s1 with
+fewer M1 fingers at the same current, is not built.
 
 The sizing sweep (`make sizing`, one finger against current density at 3.3 mA, the same
 alpha) gives Q_L = 3.92 from equation (46), hence W = 793 um, and a swept optimum of
