@@ -57,7 +57,8 @@ sign-off command's own start-up. The sizing and rf_sweep times are from the sche
 build. A whole ``signoff run signoff/ophlna.toml`` took 74 CPU minutes and 15 minutes on
 8 cores, with 16 mismatch samples each for the rf and startup rows. ``signoff run
 signoff/lna_core.toml`` (DRC, LVS, extraction, the rf bench at five corners and the layout
-fault) took about a minute.
+fault) took about a minute. A whole ``.ci/run`` on a clean clone (build, Python tests, both
+configurations) took 16 min 52 s on 8 cores and 80 CPU minutes.
 
 Known limits of the benches
 ---------------------------
