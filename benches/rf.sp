@@ -54,7 +54,7 @@ XMzero zero_s zero_g zero_s 0 sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1
 * M1's channel-noise term is the probe finger's own drain noise, times 140, carried to the
 * load by the simulated transimpedance of a test current in parallel with M1's channel. The
 * derivation's matched-input expression, gamma/alpha w0/(Q_L wT), would leave out the pad,
-* Cblk, Rg, Cgd and M2, and reads about a quarter of the simulated term at tt. The test
+* Cblk, Rg, Cgd and M2, and reads about a fifth of the simulated term at tt. The test
 * current has no AC value except in the last analysis.
 Itest xdut.xcore.xcascode_d1 xdut.s1 dc 0 ac 0
 

@@ -1,7 +1,6 @@
 import math
 import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
@@ -54,8 +53,9 @@ def estimate_lines(probe, f_sim, gain, rs, f0):
               figure("m1_channel_factor", f_channel)]
     if gd0 > 0 and probe["gds0_at_vgs"] > 0:
         output += [figure("alpha", gm / gd0), figure("alpha_at_vgs", probe["probe_gm"] / probe["gds0_at_vgs"])]
-    if cgg > 0:
-        output.append(figure("q_l", sizing.quality_factor(f0, cgg, rs)))
+    q_l = sizing.quality_factor(f0, cgg, rs) if cgg > 0 else None
+    if q_l is not None:
+        output.append(figure("q_l", q_l))
 
     reasons = []
     try:
@@ -75,7 +75,7 @@ def estimate_lines(probe, f_sim, gain, rs, f0):
         except ValueError as error:
             reasons.append(str(error))
         else:
-            output += [figure("chi", sizing.chi(sizing.quality_factor(f0, cgg, rs), gm / gd0)),
+            output += [figure("chi", sizing.chi(q_l, gm / gd0)),
                        figure("nf_estimate_db", noise.to_db(f_estimate))]
     if reasons:
         output.append("no nf_estimate_db: " + "; ".join(reasons))

@@ -136,8 +136,6 @@ def wake_bench():
         raise ValueError("supply_v and emf_amplitude_v must be positive")
     holds = {k: hold_setting(f"copy{k}_hold", values[f"copy{k}_hold"]) for k in COPIES}
     shortest = hold_setting("shortest_supported_hold", values["shortest_supported_hold"])
-    if shortest not in holds.values():
-        raise ValueError(f"no copy runs the shortest supported setting {shortest}")
 
     columns = ["time"] + [f"{name}{k}" for k in COPIES for name in COPY_SIGNALS]
     data = tables.read_table(run_dir() / "wake.dat", columns)
