@@ -3,61 +3,47 @@ PDK      ?= sky130A
 CELL_DIR ?= $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd
 
 IVERILOG ?= iverilog
-YOSYS    ?= yosys
 PYTHON   ?= build/venv/bin/python
 PYTHON3  ?= /usr/bin/python3
 PYTHON_EXE ?= python3   # needs the klayout module, for the layout plot only
 SIGNOFF  ?= signoff
 
 CELL_VERILOG = $(CELL_DIR)/verilog/primitives.v $(CELL_DIR)/verilog/sky130_fd_sc_hd.v
-CELL_SPICE   = $(CELL_DIR)/spice/sky130_fd_sc_hd.spice
-CELL_LIB     = $(CELL_DIR)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
-DONT_USE     = -dont_use *lpflow* -dont_use *probe*   # power-domain and probe cells
 
 SEQ_RTL = rtl/ophlna_seq.sv
 
-.PHONY: all rtl synth venv test main sizing plots layout crossings
+.PHONY: all rtl venv test main sizing plots records layout crossings model flow
 
-all: rtl synth venv layout
+all: rtl venv layout model flow
 
-rtl: build/rtl/ophlna_seq.vvp build/rtl/seq_bank.vvp
+rtl: build/rtl/seq_bank.vvp
 
-synth: build/synth/ophlna_seq.spice
-
-# SEQUENCER FOR D_COSIM
-# The kit's cell models go in as libraries, so the sequencer stays the only top
-# module, which is the one that d_cosim connects to.
-build/rtl/ophlna_seq.vvp: $(SEQ_RTL)
-	@mkdir -p $(@D)
-	$(IVERILOG) -g2012 -DFUNCTIONAL -DUNIT_DELAY= -s ophlna_seq -o $@ $(SEQ_RTL) \
-		$(addprefix -l ,$(CELL_VERILOG))
-
-# SIX SEQUENCERS FOR THE WAKE BENCH
+# SIX SEQUENCERS FOR D_COSIM
+# The kit's cell models go in as libraries, so the bank stays the only top module, which is
+# the one that d_cosim connects to.
 build/rtl/seq_bank.vvp: benches/seq_bank.sv $(SEQ_RTL)
 	@mkdir -p $(@D)
 	$(IVERILOG) -g2012 -DFUNCTIONAL -DUNIT_DELAY= -s seq_bank -o $@ benches/seq_bank.sv $(SEQ_RTL) \
 		$(addprefix -l ,$(CELL_VERILOG))
 
-# SEQUENCER AS CELLS
-# abc in Yosys hangs when TMPDIR is long.
-build/synth/ophlna_seq.v: $(SEQ_RTL)
-	@mkdir -p $(@D)
-	TMPDIR=/tmp $(YOSYS) -q -l build/synth/yosys.log -p "\
-		read_liberty -lib $(CELL_LIB); \
-		read_verilog -sv $(SEQ_RTL); \
-		hierarchy -check -top ophlna_seq; \
-		synth -top ophlna_seq -flatten; \
-		dfflibmap -liberty $(CELL_LIB) $(DONT_USE); \
-		abc -liberty $(CELL_LIB) $(DONT_USE); \
-		hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO; \
-		opt_clean -purge; \
-		check -assert; \
-		tee -o build/synth/ophlna_seq.stat stat -liberty $(CELL_LIB); \
-		write_verilog -noattr -noexpr -nohex -nodec $@"
+# BEHAVIOURAL MODEL
+OPENVAF ?= openvaf
 
-build/synth/ophlna_seq.spice: build/synth/ophlna_seq.v tools/synth_to_spice.py | build/venv/.done
-	$(PYTHON) tools/synth_to_spice.py $< --cells $(CELL_SPICE) --liberty $(CELL_LIB) \
-		--rename 'hold_cycles[0]=hold0' --rename 'hold_cycles[1]=hold1' -o $@
+model: build/model/ophlna.osdi
+
+build/model/ophlna.osdi: model/ophlna.va
+	@mkdir -p $(@D)
+	$(OPENVAF) $< -o $@
+
+# ROUTED SEQUENCER
+# The stock OpenROAD flow, then the routed netlist with its wire capacitance for the sleep bench.
+FLOW_FILES = flow/run_flow.sh flow/config.mk flow/constraint.sdc flow/routed_netlist.tcl \
+	python/ophlna/routed_netlist.py
+
+flow: build/flow/ophlna_seq_routed.spice
+
+build/flow/ophlna_seq_routed.spice: $(SEQ_RTL) $(FLOW_FILES)
+	PYTHON=$(PYTHON3) flow/run_flow.sh
 
 # PYTHON ENVIRONMENT
 venv: build/venv/.done
@@ -85,9 +71,16 @@ sizing: all
 	$(SIGNOFF) sim signoff/ophlna.toml sizing --corner tt
 
 plots: all
-	$(SIGNOFF) sim signoff/ophlna.toml rf_sweep wake --corner tt --samples 0
-	$(PYTHON) tools/plots.py build/signoff/ophlna.sim.rf_sweep+wake/spec doc
+	$(SIGNOFF) sim signoff/ophlna.toml rf_sweep wake model_records --corner tt --samples 0 \
+		--out build/plots
+	$(PYTHON) tools/plots.py build/plots/spec doc
 	$(PYTHON_EXE) tools/layout_plot.py build/layout/lna_core.gds doc/lna_core_layout.png
+
+# LONG RECORDS ON THE MODEL
+# IIP3 against input power, NF and gain from 1 to 2 GHz, and the gain with a blocker at
+# 1.8 GHz; outside CI, and recorded in doc/datasheet.rst
+records: all
+	$(SIGNOFF) sim signoff/ophlna.toml model_records --corner tt --out build/records
 
 # DRAWN CORE
 # The kit's generators report a clamped size only on stderr, so any such line fails the build.

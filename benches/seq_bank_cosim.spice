@@ -4,7 +4,8 @@
 + bias_en4 bypass4 ready4 bias_en5 bypass5 ready5 bias_en6 bypass6 ready6 vdd vss
 
 * INPUT BRIDGES
-* one threshold at half supply, as in seq_cosim
+* One threshold at half supply, because a bridge with two thresholds sends an unknown
+* level on every edge, and Verilog takes both 0 to x and x to 1 as a rising clock edge.
 Ainputs [%vd(clk vss) %vd(rst_n vss) %vd(en1 vss) %vd(en2 vss) %vd(en3 vss) %vd(en4 vss)
 + %vd(en5 vss) %vd(en6 vss) %vd(hold1_1 vss) %vd(hold0_1 vss) %vd(hold1_2 vss) %vd(hold0_2 vss)
 + %vd(hold1_3 vss) %vd(hold0_3 vss) %vd(hold1_4 vss) %vd(hold0_4 vss)

@@ -1,7 +1,7 @@
-ophlna sleep bench: supply current powered down, clock running, synthesised sequencer on vdd
+ophlna sleep bench: supply current powered down, clock running, routed sequencer on vdd
 .include ../circuit/lna_core.spice
 .include ../circuit/ophlna.spice
-.include ../build/synth/ophlna_seq.spice
+.include ../build/flow/ophlna_seq_routed.spice
 * gear, because trapezoidal integration rings on the supply current by about 1 uA
 .options method=gear
 
@@ -18,7 +18,7 @@ Rrst rst_src rst_n 1k
 Rhold0 hold0 vdd 1k
 Rhold1 hold1 vdd 1k
 
-* SEQUENCER AS THE KIT'S TRANSISTORS
+* ROUTED SEQUENCER AS THE KIT'S TRANSISTORS WITH ITS WIRE CAPACITANCE
 Xseq clk rst_n en hold0 hold1 bias_en bypass ready vdd 0 ophlna_seq
 
 * LNA WITH ITS SOURCE AND LOAD

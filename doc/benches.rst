@@ -50,6 +50,27 @@ figures where the arithmetic is more than a measure.
      - .ac and .noise from 1 to 2 GHz, for the datasheet
      - none (data files)
      - 2.7 s (tt), no row
+   * - model (command)
+     - block simulations of the extracted core (.op, .ac, .noise, a drain-current sweep, a
+       305 ns bias transient), the whole circuit's .ac and .noise, then the model's .ac,
+       .noise and two-tone, and the transistors' two-tone
+     - gain_error_db, model and transistor gain, NF and IIP3, bias_settle_ns
+     - 88 s (tt), most of it the transistors' two-tone
+   * - model_records (command)
+     - block simulations, then on the model: 19 two-tone levels, .ac and .noise from 1 to
+       2 GHz, 21 blocker levels
+     - iip3_dbm, NF over the band, gain with a blocker
+     - 31 s (tt), no row
+   * - seq (command)
+     - Icarus logic bench and reset test; block simulations at tt, then two ngspice runs of
+       six sequencers in d_cosim with six model copies
+     - failures, reset_unknowns
+     - 11 s
+   * - flow (command)
+     - OpenSTA on the routed database, one Liberty corner at a time, check_antennas, the
+       route DRC report and the clock net's pins
+     - six slack and violation figures
+     - 1.7 s, after ``make flow`` (56 CPU seconds, 50 s on two threads)
 
 The times are user CPU seconds of ``signoff sim signoff/ophlna.toml BENCH --corner C
 --samples 0`` on the extracted core, measured one bench at a time, and include the
@@ -63,8 +84,15 @@ configurations) took 16 min 52 s on 8 cores and 80 CPU minutes.
 Known limits of the benches
 ---------------------------
 
-- sleep: the kit's standard-cell netlists carry no junction areas, so the clock gate's
+- sleep: the routed sequencer is the kit's cell netlists with one capacitor to ground a
+  net (the SPEF total). The cell netlists carry no junction areas, so the clock gate's
   switched capacitance, and with it idd_ua, is somewhat low. Their leakage is simulated.
+- model: the drain-current polynomial is fitted over 0.1 V about M1's bias, so the
+  records mark the input level above which the gate swings further, and give no figure
+  beyond it. The model's IIP3 is printed only where its IM3 line rises at 3 dB/dB.
+- seq: the bank around the model fits the model at tt only, so it checks the release
+  against the typical bias settling; the wake bench checks the transistors at every
+  corner.
 - rf: the extraction renames the core's devices, so M1's operating point comes from a
   probe finger of the bench held at M1's terminal voltages. M1's drain is read as
   ``xdut.xcore.xcascode_d1``, the extracted core's flat name, because signoff renames a
@@ -105,6 +133,15 @@ On the extracted core, at this build:
   16.5 nH and Ls from 1.05 to 1.5 nH it read 4.52 to 4.63 dB. A copy of the
   extracted netlist without its five largest wiring capacitances at g1 and d1 lowered
   the channel-noise term by 6%.
+
+- Blocker on the transistors: the model_records blocker deck with the extracted ophlna in
+  place of the model, at tt, with a 1.8 GHz blocker at -40 and -16 dBm, gave 19.392 and
+  19.394 dB of gain at 1.5 GHz (one run each).
+- Planted faults, each from a patched copy of this tree: the vcas decoupling sized 3 by
+  3 um gave gain_db = 13.17 dB in the rf bench at tt, and the model bench at tt read the
+  model's gain 12.66 dB against the transistors' 13.17 dB. The clock gate bypassed gave
+  idd_ua = 7.76 uA in the sleep bench at ff_hot after ``make flow``, and the flow bench
+  failed on clkbuf_0_clk hanging on clk.
 
 On the first build's schematic:
 

@@ -5,7 +5,47 @@ ophlna is a 1.5 GHz inductively degenerated cascode LNA on SKY130 1.8 V devices,
 self-biased bias cell, a bypassed gate-bias resistor and a sequencer for fast wake-up.
 Every figure here comes from the run named beside it, with lna_core (M1, M2, the bias
 mirror and the switches) simulated as its Magic extraction and beta_bias, the inductors
-and the sequencer as schematics. Nothing is from the model yet.
+and the sequencer as schematics, unless it is marked as a figure of the model.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - rfin
+     - in
+     - RF input behind the pad; 50 Ohm source, pad and ESD capacitance 0.35 to 0.65 pF
+   * - rfout
+     - out
+     - tank node; sits at vdd through Ld, so the mixer must be AC-coupled
+   * - bias_en
+     - in
+     - from ophlna_seq; high starts the bias, low cuts it and pulls g1, vb and vcas down
+   * - byp_in
+     - in
+     - from ophlna_seq; high closes the gate-bias bypass
+   * - vdd, vss
+     - supply
+     - 1.62 to 1.98 V, -40 to 85 C
+
+Integration in a receiver
+-------------------------
+
+- Lg (14.8 nH, Q of at least 30) and Ls (1.05 nH) are off the core, and Ld (4.5 nH,
+  Q 8) sits between vdd and rfout. They are tuned against the extracted core with a
+  0.5 pF pad; another pad needs Lg set again.
+- The mixer input is coupled through about 2 pF. A load returned to ground directly at
+  rfout draws about 2 mA in sleep.
+- ophlna_seq runs from the receiver's 26 MHz reference. The clock may run through sleep,
+  since the sequencer gates it. hold_cycles must be 1, 2 or 3, and en can rise at any
+  phase of the clock.
+- The LNA is within 1 dB of its final gain 28 to 63 ns after en over the corners, and
+  ready rises 77 to 192 ns after en, depending on the setting and the clock phase. A
+  receiver that waits for ready loses nothing but time.
 
 Typical performance
 -------------------
@@ -80,6 +120,9 @@ setting 1. It is 10 ns at ss_cold, under the 15 ns of the plan, and no row reads
 Choices for 1.8 V devices
 -------------------------
 
+- Thin oxide only. The 5 V devices need channels of 0.5 um and more, so their Cgs is
+  several times larger for the same gm, and Lg could not reach a Q_L near 4 at 3.3 mA.
+  The cost is the headroom of a cascode at 1.62 V and the linearity below.
 - M1 and M2 are nfet_01v8 at L = 0.15 um, the thin-oxide device with the highest fT on the
   kit (about 17 GHz at M1's 4.4 uA/um). M1 has 140 fingers of 5 um with its gate contacted
   at both ends. The drawn gate has about 2.4 Ohm: 0.96 Ohm of poly body and 0.74 Ohm of
@@ -106,6 +149,15 @@ Choices for 1.8 V devices
   extracted core).
 - All resistors are res_high_po, whose temperature coefficient the models keep;
   res_xhigh_po is avoided. All designed capacitors are cap_mim_m3_1.
+- Linearity is what 1.8 V costs first. M1 runs at about 30 mV over its threshold to reach
+  Q_L near 4 at 3.3 mA, and its drain sits 0.33 V over VDSAT, so the IIP3 is +1.3 dBm at
+  tt and about -3.6 dBm at ff_hot (model bench's own two-tone on the transistors). The
+  row asks for -15 dBm.
+- Sleep current is what 1.8 V costs next. Thin-oxide leakage rises steeply with
+  temperature, so at ff_hot the stacked core, the bias cell and the switch drivers leak
+  a fraction of a microampere, and a free-running clock on the sequencer's flops would
+  add several microamperes (7.76 uA with the clock gate bypassed, the planted fault). The
+  clock gate keeps the whole LNA at 0.53 uA (sleep bench, ff_hot, routed sequencer).
 
 Operating point (tt, extracted core, rf bench)
 -----------------------------------------
@@ -160,6 +212,9 @@ External components and fixtures
 Sequencer
 ---------
 
+The sequencer is rtl/ophlna_seq.sv, laid out by the stock OpenROAD flow on sky130hd
+(``make flow``): 60 cells, five flops and the clock gate, on a 60 by 60 um die.
+
 .. list-table::
    :header-rows: 1
 
@@ -192,7 +247,39 @@ Sequencer
 Any low level on en clears the synchroniser, the count and ready, so every rising edge
 restarts the full hold. While en or rst_n is low the clock is gated by the kit's
 sky130_fd_sc_hd__dlclkp_1 and every flop is held in reset, so the running clock costs
-only the gate's own clock pin (0.53 uA for the whole LNA at ff_hot, sleep bench).
+only the gate's own clock pin (0.53 uA for the whole LNA at ff_hot, sleep bench on the
+routed netlist with its wire capacitance).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Result
+     - Run
+   * - Self-checking logic bench (273 cases, 6962 checks, every setting at 12 clock
+       phases, en low for 5, 20 and 45 ns, reset in each state, stopped clock)
+     - 0 failures
+     - seq bench, Icarus
+   * - Bank of six sequencers around the model, twice (every setting at both phases,
+       four en pulses): release window, bypass against ready, bias never off with the
+       bypass open, model bias settled at the release
+     - 0 failures
+     - seq bench, ngspice with d_cosim, model fitted at tt
+   * - Reset test (192 units, unknown inputs and clock)
+     - 0 unknown output bits
+     - seq bench, Icarus
+   * - Setup and hold slack, ss -40 C 1.60 V, 5% derate
+     - 21.8 ns and 0.69 ns
+     - flow bench
+   * - Setup and hold slack, ff -40 C 1.95 V, 5% derate
+     - 22.6 ns and 0.13 ns
+     - flow bench
+   * - Route DRC and antenna violations
+     - 0 and 0
+     - flow bench
+   * - Cells on the ungated clock
+     - the clock gate only
+     - flow bench
 
 Supported hold settings are 1 to 3. At setting 1 the earliest release is 77 ns after
 enable, and g1 and vb have settled within 5 mV at least 10 ns before it at every corner
@@ -200,6 +287,82 @@ enable, and g1 and vb have settled within 5 mV at least 10 ns before it at every
 release comes first, at the slow corners g1 is not yet settled (it needs 63 to 69 ns at
 ss_cold) and then creeps up through Rbig, so that copy wakes at 206 ns at ss_cold. It meets
 the 250 ns limit but not the 100 ns goal, so setting 0 is not supported.
+
+Model
+-----
+
+model/ophlna.va follows the circuit: the series input network (Lg with its loss and Rg),
+Cblk, Rbig and the closed bypass at g1, M1 as gm with square and cubic terms and its body
+effect, Cgs1 and Cgd1, the cascode node with its junctions, M2 with Cgs2 and Cgd2 to a
+vcas node that has its decoupling, the tank and Ls with their losses, and the wiring
+capacitance between the core's signal nets. Drain noise and resistor noise are included.
+A bias state follows bias_en with the settling time measured on the transistors, faster
+with the bypass closed.
+
+The model bench takes every parameter from block simulations at the corner: one finger of
+M1 and of M2 at their terminal voltages (gm, gmb, gds, the terminal capacitances at
+1.5 GHz, drain noise), a sweep of M1's drain current for the polynomial, the junction
+area and perimeter of each net and the wiring capacitors read from the extraction, the
+kit's MIM and resistor devices of the netlist, and a transient of the bias wake-up with
+the bypass closed. The whole circuit's gain is only compared with, never fitted to.
+
+.. image:: model_tt.png
+
+From ``signoff sim signoff/ophlna.toml model --corner C`` (model against the extracted
+core at the same corner):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Gain, model / transistors (dB)
+     - NF, model / transistors (dB)
+     - IIP3, model / transistors (dBm)
+     - Bias settled (ns)
+   * - tt
+     - 19.47 / 19.39
+     - 1.67 / 1.68
+     - +1.4 / +1.3
+     - 41.1
+   * - ss_cold
+     - 17.22 / 17.56
+     - 1.58 / 1.58
+     - -4.2 / -2.5
+     - 67.9
+   * - ss_hot
+     - 17.41 / 17.74
+     - 2.27 / 2.28
+     - -2.1 / none (IM3 slope 2.64)
+     - 59.3
+   * - ff_cold
+     - 19.78 / 19.41
+     - 1.12 / 1.14
+     - +3.7 / none (IM3 slope 2.51)
+     - 29.7
+   * - ff_hot
+     - 19.54 / 19.19
+     - 1.67 / 1.70
+     - none (IM3 slope 0.82) / -3.6
+     - 31.5
+
+The gain agrees within 0.37 dB and the noise figure within 0.03 dB. The IIP3 is printed
+only where the IM3 line rises at 3 dB/dB. At ff_hot the model's square and cubic terms
+nearly cancel, so its IM3 falls to the solver's floor and the model says nothing there.
+
+Long records on the model (``make records``, that is ``signoff sim signoff/ophlna.toml
+model_records --corner tt``):
+
+- IIP3 against input power, tones at 1.50 and 1.55 GHz from -44 to -8 dBm. The IM3 line
+  stands clear of the solver's floor from -30 dBm, where the IIP3 is +2.2 dBm. From
+  -22 dBm the gate swings more than the 0.1 V over which the drain current was fitted,
+  so the higher levels are outside the model. No 1 dB compression shows up to -8 dBm.
+- NF against frequency from 1 to 2 GHz: at most 1.79 dB from 1.4 to 1.6 GHz, least
+  1.65 dB at 1.45 GHz, on the transistors' curve within 0.03 dB at 1.5 GHz (plot).
+- Gain at 1.5 GHz with a blocker at 1.8 GHz: 19.47 dB with small blockers and 0.18 dB
+  higher with -16 dBm, the last level inside the fit. The model does not show a 1 dB
+  desensitisation in that range. The same record on the transistors at tt (outside CI,
+  one run each) gave 19.392 dB and 19.394 dB, so the model's cubic term overstates the
+  expansion, and the blocking record is a bound on the model, not a figure of the IP.
 
 Layout
 ------

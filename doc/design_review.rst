@@ -21,10 +21,10 @@ R3 came from a second reading of the plan and the specification.
        draws no current at all.
      - high
      - Every flop is held in reset and the clock is gated by the kit's dlclkp while en or
-       rst_n is low. The sleep bench runs the synthesised sequencer as the kit's
-       transistors on vdd, with the clock running.
-     - sleep bench at ff_hot (idd_ua). The planted copy with the clock gate bypassed is
-       not built yet and is listed in signoff/pending.
+       rst_n is low. The sleep bench runs the routed sequencer as the kit's transistors
+       on vdd, with the clock running.
+     - sleep bench at ff_hot (idd_ua, 0.53 uA). The planted fault
+       tests/faults/clock_gate_bypassed.patch reads 7.76 uA there and fails the row.
    * - DR2
      - With no extra hold cycles the bypass opens 38.5 ns after en, before the stack can
        settle at ss_cold, and wake-up then creeps through Rbig for 260 to 410 ns.
@@ -33,7 +33,7 @@ R3 came from a second reading of the plan and the specification.
        its earliest release at every corner. The wake bench runs both enable phases at the
        shortest and the longest supported setting.
      - wake bench at every corner (wakeup_ns, wakeup_shortest_ns, settle_margin_ns). The
-       sequencer bench that sweeps every setting is not built yet.
+       seq bench checks every setting's release window at 12 clock phases.
    * - DR3
      - The ss_cold wake budget used typical currents and capacitances; the stack would
        settle at 64 to 83 ns against an earliest release at 76.9 ns.
@@ -56,16 +56,19 @@ R3 came from a second reading of the plan and the specification.
        limit.
      - medium
      - The model's topology follows the circuit, Cgd1 to the cascode node and M2 included.
-     - Nothing yet: the model is not built and is listed in signoff/pending.
+     - model bench at every corner (gain_error_db at most 0.37 dB). The model carries
+       Cgd1, the cascode node with the extraction's junctions, M2 and the vcas node with
+       its decoupling, all from block simulations at the corner.
    * - DR6
      - A 20 ns low pulse on en after ready discharges the gate while the synchroniser
        never sees it, so the gate recovers through Rbig alone.
      - medium
      - Any low level on en clears the synchroniser, the count and ready, and sets the
        bypass asynchronously.
-     - The RTL implements it, and one wake run at tt with a 20 ns low pulse after ready,
-       outside CI, restarted the full hold (doc/benches.rst). The self-checking sequencer
-       bench that checks it in CI is not built yet and is listed in signoff/pending.
+     - seq bench: en low for 5, 20 and 45 ns at four offsets, during synchronisation,
+       during the count and after ready, in the logic bench, and four pulse cases in the
+       bank around the model. One wake run at tt with a 20 ns low pulse after ready,
+       outside CI, restarted the full hold (doc/benches.rst).
    * - DR7
      - A zero-current two-port passes mu, a stuck bypass settles the envelope low but
        steady, and one start-up reading after both events hides a failed restart.
@@ -118,7 +121,10 @@ R3 came from a second reading of the plan and the specification.
      - medium
      - The sleep bench must run on the flow's routed netlist with wire loads, and the flow
        bench must fail when any cell but the clock gate hangs on the ungated clock.
-     - Nothing yet: the flow is not built. The rule is in the pending row seq_flow_sleep.
+     - The sleep bench includes the routed netlist that make flow writes (the kit's
+       cells with one capacitor a net from the SPEF). The flow bench fails when a cell
+       other than the clock gate has a pin on clk. CTS left clk unbuffered, with the
+       clock gate as its one sink.
    * - R3
      - A mixer load returned to ground at rfout, which sits at vdd through Ld, draws
        1.98 mA in sleep.
@@ -195,5 +201,5 @@ to RV6 changed the circuit as follows.
        closed for good.
      - low
      - One state flop: bypass = ~ready.
-     - RTL (rtl/ophlna_seq.sv). The self-checking sequencer bench that checks it is not
-       built yet and is listed in signoff/pending.
+     - RTL (rtl/ophlna_seq.sv). The seq bench checks that bypass is the inverse of ready
+       at every change, in the logic bench and in the bank around the model.

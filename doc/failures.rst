@@ -222,6 +222,88 @@ Attempt 2: Lg and Ls away from the match, from 15.5 to 16.5 nH and 1.05 to 1.5 n
 extracted core at tt. The estimate read 4.52 to 4.63 dB, so the match is within 0.03 dB
 of the least estimate. Not kept.
 
-Fix: none yet. It stands as a risk to the main figure in signoff/pending. The answer
-within the 6 mW that remains is an explicit capacitor from g1 to s1 with fewer M1 fingers
-at the same current, which needs its own sizing sweep and a new drawing of the core.
+Attempt 3: an explicit MIM capacitor from g1 to s1, with fewer M1 fingers at the same
+current (MB scaled with M1 to keep the ratio of 14), Rg scaled with the fingers, and Lg,
+Ls and Ct set again for the match and the tank. On the schematic at tt (``signoff sim
+signoff/ophlna.toml rf --schematic``, run from a copy of this tree with the drain probe
+pointed at the schematic's net) the estimate read 4.78 dB at 112 fingers and 6.96 dB at
+70, against 4.08 dB for the present M1 set again the same way; at 112 fingers it read
+4.04 dB at ss_cold and 5.75 dB at ss_hot. nf_db stayed at 1.53 to 1.63 dB at tt and the
+gain rose by up to 2.6 dB. The bench takes Q_L for chi from M1's own Cgg, so Q_L doubles
+at 70 fingers although the loop's Q_L stays near 4.3. With the loop's Q_L in chi the same
+runs read 2.54 dB at 70 fingers, but that reading of the derivation is not adopted, and
+the core is not drawn for it. Not kept.
+
+Fix: none. Three attempts are recorded, and the best figure stays the present design's
+4.55 dB at tt, 4.02 dB at ss_cold and 5.66 dB at ss_hot on the extracted core. It stands
+as a risk to the main figure in signoff/pending.
+
+Model gain 1.7 dB over the transistors
+--------------------------------------
+
+The first model with M1, M2 and the cascode node from one finger of each (probe fingers
+with their own junctions) read 21.1 dB against 19.4 dB at tt (``signoff sim
+signoff/ophlna.toml model --corner tt``), with the input resonance and the cascode node
+both off.
+
+Cause: two things the fingers did not carry. The extraction puts 407 um2 of junction
+area with 2638 um of perimeter on d1 and 291 um2 on s1, 2.4 times the interior fingers'
+share, because the dummies and row ends add their diffusion. And vcas is not an AC
+ground at 1.5 GHz: the 1.8 pF decoupling leaves it swinging at 39% of d1, driven mostly
+from rfout through Cgd2, which takes 0.7 dB off M2's effective gm.
+
+Fix: the model has a vcas node with Cgs2, Cgd2, the decoupling and the bias network's
+resistance, and the junctions of s1, d1 and rfout come from the extraction's own area and
+perimeter of each net. The error is 0.08 to 0.37 dB over the corners.
+
+Model noise figure 0.4 dB under the transistors
+-----------------------------------------------
+
+With the gain mended the model read NF 1.26 dB against 1.68 dB at tt. A split of the
+output noise showed that Lg's loss resistor, between two internal nodes of the model,
+gave no noise in ``.noise``, although Rg beside it did.
+
+Cause: not found. The resistor and its white_noise contribution compiled without a
+message in OpenVAF.
+
+Fix: Lg's loss and Rg are one noisy resistor of their sum. The model's output noise is
+then 5.76 nV/sqrt(Hz) against 5.74 for the transistors, with the same split (M1 36%, the
+gate resistors 33%, M2 19%), and the NF agrees within 0.03 dB at every corner.
+
+Sequencer bank around the model stopped on the time step
+--------------------------------------------------------
+
+The bank of six sequencers in d_cosim with six model copies ran for ten minutes on one
+case list and stopped with "timestep too small" on the supply on another.
+
+Cause: the model first let DC flow through M2's gds from rfout at vdd, so every change
+of the bias state stepped a current through the ideal Ld, and trapezoidal integration
+rang on it at the sequencer's edges.
+
+Fix: the model takes rfout about vdd, so no DC flows through its devices, and the bank
+runs with gear integration. Both lists take about 1 s each.
+
+Port buffers on the path that starts the bias
+---------------------------------------------
+
+The stock flow buffered every port with clkdlybuf4s15_1, which added about 0.5 ns at the
+slow corner from en to bias_en.
+
+Cause: buffer_ports picks that cell when it is left to choose.
+
+Fix: BUFFER_PORTS_ARGS names buf_2. en to bias_en is 1.14 ns at the slow corner.
+
+Model IIP3 missing at ff_hot
+----------------------------
+
+The model bench prints no model IIP3 at ff_hot: its IM3 slope is 0.82 dB/dB between -32
+and -26 dBm per tone, while the transistors read -3.6 dBm there.
+
+Cause: at ff_hot the fitted square and cubic terms of M1 nearly cancel through the
+degeneration, so the model's IM3 line falls to the solver's floor. The transistors have
+nonlinearity that the model leaves out (M1's output conductance, M2 and the body).
+
+Fix: none. The row judges only the gain, and the IIP3 is printed where it is valid. The
+blocking record shows the same limit: the model's cubic term raises the gain by 0.18 dB
+with a -16 dBm blocker where the transistors moved by 0.002 dB, so the records are
+bounds on the model, as the datasheet says.

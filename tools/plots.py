@@ -55,14 +55,48 @@ def wake_plot(run, out):
     figure.savefig(out / "wake_tt.png")
 
 
+def model_plot(run, out):
+    ac = tables.read_table(run / "rf_sweep" / "tt" / "rf_sweep_ac.dat", ["frequency", "gain_db"])
+    spectrum = tables.read_table(run / "rf_sweep" / "tt" / "rf_sweep_noise.dat", ["frequency", "inoise_emf"])
+    nf = [noise.noise_figure_db(value ** 2, 50.0) for value in spectrum["inoise_emf"]]
+    records = run / "model_records" / "tt"
+    sweep = tables.read_table(records / "frequency_sweep.dat", ["frequency", "gain_db", "nf_db"])
+    tones = tables.read_table(records / "iip3_sweep.dat", ["pin_dbm", "fund_dbv", "im3_dbv", "vgs_peak_v"])
+
+    figure, (left, right) = plt.subplots(1, 2, figsize=(8, 3.6), dpi=100)
+    left.plot(ac["frequency"] / 1e9, ac["gain_db"], color="C0", label="gain, transistors")
+    left.plot(sweep["frequency"] / 1e9, sweep["gain_db"], color="C0", linestyle="--", label="gain, model")
+    left.plot(spectrum["frequency"] / 1e9, nf, color="C2", label="NF, transistors")
+    left.plot(sweep["frequency"] / 1e9, sweep["nf_db"], color="C2", linestyle="--", label="NF, model")
+    left.set_xlim(1.0, 2.0)
+    left.set_xlabel("frequency (GHz)")
+    left.set_ylabel("dB")
+    left.grid(True, linewidth=0.3)
+    left.legend(fontsize=7)
+
+    inside = tones["vgs_peak_v"] <= 0.1
+    right.plot(tones["pin_dbm"], tones["fund_dbv"], color="C0", label="fundamental")
+    right.plot(tones["pin_dbm"], tones["im3_dbv"], color="C3", label="IM3")
+    right.axvline(tones["pin_dbm"][inside][-1], color="grey", linewidth=0.6, linestyle="--")
+    right.set_xlabel("power per tone (dBm); dashed: edge of the fit")
+    right.set_ylabel("line at the load (dBV)")
+    right.grid(True, linewidth=0.3)
+    right.legend(fontsize=7)
+    figure.suptitle("ophlna model against transistors, tt (signoff sim rf_sweep model_records --corner tt)",
+                    fontsize=9)
+    figure.tight_layout()
+    figure.savefig(out / "model_tt.png")
+
+
 def main():
     if len(sys.argv) != 3:
-        print("usage: python tools/plots.py RUN_FOLDER DOC_FOLDER (RUN_FOLDER holds rf_sweep/tt and wake/tt)",
-              file=sys.stderr)
+        print("usage: python tools/plots.py RUN_FOLDER DOC_FOLDER "
+              "(RUN_FOLDER holds rf_sweep/tt, wake/tt and model_records/tt)", file=sys.stderr)
         return 2
     run, out = Path(sys.argv[1]), Path(sys.argv[2])
     rf_plot(run, out)
     wake_plot(run, out)
+    model_plot(run, out)
     return 0
 
 

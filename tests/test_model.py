@@ -1,0 +1,221 @@
+import math
+
+import numpy as np
+import pytest
+
+from ophlna import model
+
+CORE = """\
+* an extracted core in the form that Magic writes
+.subckt lna_core gin s1 out iref vcas bias_en byp_in pd pd_b vdd vss
+X0 out vcas xcascode_d1 vss sky130_fd_pr__nfet_01v8 ad=0.825 pd=5.33 as=0.825 ps=5.33 w=5 l=0.15
+X1 xcascode_d1 vcas out vss sky130_fd_pr__nfet_01v8 ad=0.825 pd=5.33 as=0.825 ps=5.33 w=5 l=0.15
+X2 xcascode_d1 xcascode_d1 xcascode_d1 vss sky130_fd_pr__nfet_01v8 ad=0.825 pd=5.33 as=213.5
++ ps=1.3854k w=5 l=0.15
+X6 s1 g1 xcascode_d1 vss sky130_fd_pr__nfet_01v8 ad=0.825 pd=5.33 as=0.825 ps=5.33 w=5 l=0.15
+X7 xcascode_d1 g1 s1 vss sky130_fd_pr__nfet_01v8 ad=0.825 pd=5.33 as=0.825 ps=5.33 w=5 l=0.15
+X8 s1 g1 xcascode_d1 vss sky130_fd_pr__nfet_01v8 ad=0.825 pd=5.33 as=0.825 ps=5.33 w=5 l=0.15
+X13 vb iref vss sky130_fd_pr__res_high_po_0p69 l=3.2
+X153 xgate_bias_sw byp g1 vss sky130_fd_pr__nfet_01v8_lvt ad=1.16 pd=8.58 as=1.16 ps=8.58 w=4 l=0.15
+X176 vb xgate_bias_sw vss sky130_fd_pr__res_high_po_0p69 l=2.4
+X200 g1 gin sky130_fd_pr__cap_mim_m3_1 l=25 w=25
+X222 g1 vb vss sky130_fd_pr__res_high_po_0p35 l=36
+X253 vcas iref vss sky130_fd_pr__res_high_po_0p69 l=2.4
+Cw0 g1 xcascode_d1 2e-15
+Cw1 g1 vss 3e-15
+Cw2 vss g1 1e-15
+Cw3 s1 xcascode_d1 4e-15
+Cw4 bias_en byp 5e-17
+.ends
+"""
+
+
+def structure(text=CORE):
+    return model.core_structure(model.subckt_lines(text, "lna_core"))
+
+
+# NETLIST OF THE DRAWN CORE
+
+def test_fingers_counted_by_gate_and_channel():
+    fingers, _, _, devices = structure()
+    assert fingers == {"m1": 3, "m2": 2}
+    assert len(devices["cblk"]) == 1 and len(devices["rvcas"]) == 2
+    assert len(devices["switch"]) == 1
+
+
+def test_junctions_summed_over_the_net_with_continuation_lines():
+    _, junctions, _, _ = structure()
+    area, perimeter, count = junctions["d1"]
+    assert area == pytest.approx(0.825 * 6 + 213.5)
+    assert perimeter == pytest.approx(5.33 * 6 + 1385.4)
+    assert count == 7
+
+
+def test_wiring_goes_to_the_model_parameter_of_its_nets():
+    _, _, wiring, _ = structure()
+    parameters = model.wiring_parameters(wiring)
+    assert parameters["cgd1"] == pytest.approx(2e-15)
+    assert parameters["cg1"] == pytest.approx(4e-15)
+    assert parameters["c_s1_d1"] == pytest.approx(4e-15)
+    assert "cgs1" not in parameters
+
+
+def test_schematic_core_is_refused():
+    text = CORE.replace("X0 out vcas", "xcascode g1 s1 out vcas vss cascode\nX0 out vcas")
+    with pytest.raises(ValueError, match="schematic"):
+        structure(text)
+
+
+def test_garbled_capacitor_fails():
+    with pytest.raises(ValueError, match="capacitor"):
+        structure(CORE.replace("Cw1 g1 vss 3e-15", "Cw1 g1 vss 3e-15x"))
+
+
+def test_missing_device_fails():
+    with pytest.raises(ValueError, match="rbig"):
+        structure(CORE.replace("X222 g1 vb vss sky130_fd_pr__res_high_po_0p35 l=36\n", ""))
+
+
+def test_missing_subckt_fails():
+    with pytest.raises(ValueError, match="lna_core"):
+        model.subckt_lines(CORE.replace(".ends", ""), "lna_core")
+
+
+def test_device_line_renamed_for_a_block():
+    line = "X222 g1 vb vss sky130_fd_pr__res_high_po_0p35 l=36"
+    assert model.renamed(line, ["a", "0", "0"], "B") == "XB222 a 0 0 sky130_fd_pr__res_high_po_0p35 l=36"
+
+
+def test_spice_numbers():
+    assert model.spice_number("14.8n") == pytest.approx(14.8e-9)
+    assert model.spice_number("1.3854k") == pytest.approx(1385.4)
+    assert model.spice_number("2meg") == pytest.approx(2e6)
+    with pytest.raises(ValueError):
+        model.spice_number("14.8nH")
+
+
+def test_top_netlist_values():
+    top = "Llg rfin nlg 14.8n\nXCt rfout vdd sky130_fd_pr__cap_mim_m3_1 W=31 L=31 mult=1 m=1\n"
+    assert model.circuit_value(top, "Llg") == pytest.approx(14.8e-9)
+    assert model.circuit_value(top, "XCt") == (31.0, 31.0)
+    with pytest.raises(ValueError, match="Rlg"):
+        model.circuit_value(top, "Rlg")
+
+
+# MEASUREMENTS
+
+def test_drain_polynomial_known_answer():
+    vgs0 = 0.73
+    vgs = np.arange(vgs0 - 0.12, vgs0 + 0.12, 0.005)
+    x = vgs - vgs0
+    current = 3e-3 + 0.052 * x + 0.36 * x**2 - 1.1 * x**3 + 0.4 * x**4
+    gm, a2, a3 = model.drain_polynomial(vgs, current, vgs0)
+    assert gm == pytest.approx(0.052, rel=1e-3)
+    assert a2 == pytest.approx(0.36, rel=1e-3)
+    assert a3 == pytest.approx(-1.1, rel=1e-3)
+
+
+def test_drain_polynomial_needs_the_whole_span():
+    vgs = np.arange(0.6, 0.75, 0.005)
+    with pytest.raises(ValueError, match="cover"):
+        model.drain_polynomial(vgs, vgs**2, 0.73)
+
+
+def test_drain_polynomial_refuses_nan():
+    vgs = np.arange(0.5, 0.9, 0.005)
+    current = vgs**2
+    current[10] = math.nan
+    with pytest.raises(ValueError, match="finite"):
+        model.drain_polynomial(vgs, current, 0.7)
+
+
+@pytest.mark.parametrize("final, start_level", [(0.73, 0.0), (0.1, 0.83)])
+def test_settling_of_a_known_exponential_either_way(final, start_level):
+    time = np.arange(0, 300e-9, 0.1e-9)
+    start, tau = 5e-9, 8e-9
+    voltage = np.where(time < start, start_level,
+                       final + (start_level - final) * np.exp(-(time - start) / tau))
+    settled, fitted = model.settling(time, voltage, start)
+    assert settled == pytest.approx(tau * math.log(abs(final - start_level) / 5e-3), abs=0.2e-9)
+    assert fitted == pytest.approx(tau, rel=0.03)
+
+
+def test_settling_refuses_an_unsettled_record():
+    time = np.arange(0, 30e-9, 0.1e-9)
+    voltage = 0.73 * (1 - np.exp(-time / 20e-9)) + 0.01 * np.sin(time / 1e-9)
+    with pytest.raises(ValueError, match="settled|band"):
+        model.settling(time, voltage, 0.0)
+
+
+def test_settling_refuses_a_flat_record():
+    time = np.arange(0, 30e-9, 0.1e-9)
+    with pytest.raises(ValueError, match="band"):
+        model.settling(time, np.full_like(time, 0.7), 0.0)
+
+
+@pytest.mark.parametrize("model_db, transistors_db", [(19.9, 19.4), (19.4, 19.9)])
+def test_gain_error_either_order(model_db, transistors_db):
+    assert model.gain_error_db(model_db, transistors_db) == pytest.approx(0.5)
+
+
+# DECKS AND COMMAND
+
+def test_twotone_deck_takes_its_device_under_test():
+    deck = model.twotone_deck("Ndut rfin rfout en byp vdd 0 lna", "* extra line")
+    assert "Xdut" not in deck and "Ndut rfin rfout en byp vdd 0 lna" in deck
+    assert ".include" not in deck
+    assert deck.splitlines()[1] == "* extra line"
+
+
+def test_model_card_carries_every_value():
+    card = model.model_card({"gm1": 0.0518, "ls": 1.05e-9, "cblk": 2.64e-12})
+    assert card.startswith(".model lna ophlna_lna")
+    assert "cblk=2.64e-12" in card and "gm1=0.0518" in card and "ls=1.05e-09" in card
+
+
+def test_bench_without_its_environment_prints_nothing(monkeypatch, capsys):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"):
+        monkeypatch.delenv(name, raising=False)
+    assert model.main(["bench"]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "SIGNOFF_DIR" in captured.err
+
+
+# LONG RECORDS
+
+def test_tone_volts_for_a_known_power():
+    # 0 dBm available from 50 Ohm is 1 mW, that is 0.632 V peak of EMF
+    assert model.tone_volts(0) == pytest.approx(0.6325, rel=1e-3)
+    assert model.tone_volts(-20) == pytest.approx(0.06325, rel=1e-3)
+
+
+def test_line_amplitude_of_two_known_lines():
+    time = np.arange(0, 10e-9 + 2.5e-12, 5e-12)
+    voltage = 0.3 * np.sin(2 * np.pi * 1.5e9 * time) + 0.02 * np.cos(2 * np.pi * 1.8e9 * time)
+    assert model.line_amplitude(time, voltage, 1.5e9) == pytest.approx(0.3, rel=1e-6)
+    assert model.line_amplitude(time, voltage, 1.8e9) == pytest.approx(0.02, rel=1e-6)
+    with pytest.raises(ValueError, match="coherent"):
+        model.line_amplitude(time, voltage, 1.55e9)
+
+
+def test_swing_about_the_mean():
+    time = np.linspace(0, 1, 1001)
+    assert model.swing(0.7 + 0.05 * np.sin(2 * np.pi * 5 * time)) == pytest.approx(0.05, rel=1e-3)
+
+
+def test_valid_up_to_takes_the_last_level_inside_the_span():
+    levels = np.array([-30.0, -20.0, -10.0])
+    assert model.valid_up_to(levels, np.array([0.02, 0.09, 0.2])) == -20.0
+    with pytest.raises(ValueError):
+        model.valid_up_to(levels, np.array([0.2, 0.3, 0.4]))
+
+
+def test_first_clean_level_skips_the_floor_and_a_wrong_slope():
+    levels = np.array([-40.0, -38.0, -36.0, -34.0, -32.0])
+    im3 = np.array([-112.0, -110.0, -92.0, -86.0, -80.0])
+    peaks = np.full(5, 0.02)
+    # -40 is under the floor, -38 rises at 9 dB/dB, -36 is the first clean level
+    assert model.first_clean_level(levels, im3, peaks, 1.8e-6) == 2
+    with pytest.raises(ValueError):
+        model.first_clean_level(levels, im3 - 40, peaks, 1.8e-6)

@@ -27,8 +27,8 @@ Every figure below comes from `signoff run signoff/ophlna.toml` (run by `make te
 this commit, with lna_core simulated as its Magic extraction (capacitance only) and
 beta_bias, the lumped inductors and the sequencer as schematics. signoff's own table calls
 these rows "met on the schematic" because beta_bias is not drawn; every run folder's
-`cells.spice` holds the extracted lna_core. None is from the model, which is not built
-yet.
+`cells.spice` holds the extracted lna_core. The model's rows compare the Verilog-A model
+with the transistors at the same corner.
 
 | Figure | Limit | tt | Worst corner | Source |
 |---|---|---|---|---|
@@ -46,35 +46,48 @@ yet.
 | Core current after a supply ramp and an enable toggle | at least 1 mA | 3.05 mA | 1.94 mA (ss_cold) | startup bench, extracted core |
 | Gain, NF and start-up under mismatch, 16 samples | as above | 19.0 dB, 1.75 dB, 2.82 mA (worst samples) | | rf and startup benches, extracted core |
 | Noise figure of the core alone (signoff/lna_core.toml) | at most 4.0 dB | 1.68 dB | 2.28 dB (ss_hot) | rf bench, extracted core |
+| Model gain against the transistors, 1.5 GHz | at most 1 dB | 0.08 dB | 0.37 dB (ff_cold) | model bench: model fitted from block simulations of the extracted core |
+| Sequencer self-checking bench, failed checks | 0 | 0 | | seq bench: Icarus logic bench, and the sequencer bank around the model in ngspice |
+| Sequencer reset test, unknown output bits | 0 | 0 | | seq bench, Icarus |
+| Routed sequencer, setup / hold slack, slow corner (5% derate) | at least 0 | 21.8 / 0.69 ns | | flow bench, stock OpenROAD flow on sky130hd |
+| Routed sequencer, setup / hold slack, fast corner (5% derate) | at least 0 | 22.6 / 0.13 ns | | flow bench |
+| Routed sequencer, route DRC and antenna violations | 0 | 0 and 0 | | flow bench |
 
 The drawn core passes signoff's DRC (Magic and KLayout), LVS with netgen and the
-extraction in `signoff run signoff/lna_core.toml`, which ends in SIGNOFF PASS. Both
-planted faults (the start-up injector left out, and a missing via on the mirror in the
-layout script) are caught.
+extraction in `signoff run signoff/lna_core.toml`, which ends in SIGNOFF PASS. The four
+planted faults are caught:
 
-The rows with no bench yet (the model's gain, the sequencer's own bench and reset test,
-and the sequencer's layout) are open and stand in `signoff/pending`, with every other
-part of the specification that is not built yet. The noise estimate with induced gate
-noise reads above the 4.0 dB of the main figure at tt and at the slow corners. It is
-printed and not judged, but it is a risk to the main figure, and it is listed in
-`signoff/pending` with its cause (see below and `doc/failures.rst`).
+- the start-up injector left out of beta_bias (startup row);
+- the vcas decoupling sized 3 by 3 um in place of 30 by 30 (gain row; the model's gain
+  falls with the transistors', from 19.5 to 12.7 dB at tt, so model_gain still holds);
+- a missing via on the mirror in the layout script (LVS of lna_core);
+- the sequencer's clock gate bypassed in the RTL (sleep row at ff_hot, 7.76 uA).
+
+Every locked row now has its bench. `signoff/pending` holds the differential version,
+which is not built, and one risk: the noise estimate with induced gate noise reads above
+the 4.0 dB of the main figure at tt and at the slow corners. It is printed and not
+judged, and three attempts at a design answer are recorded in `doc/failures.rst`.
 
 ## Setting up and running
 
-The project needs the machine's own tools: ngspice, Icarus Verilog, Yosys, Magic, Netgen,
-KLayout, the sky130A kit under `$PDK_ROOT`, and `signoff`, the sign-off command. Only a last line of
+The project needs the machine's own tools: ngspice, Icarus Verilog, OpenVAF, Yosys,
+OpenROAD with the stock OpenROAD-flow-scripts under `$FLOW_HOME`, Magic, Netgen, KLayout,
+the sky130A kit under `$PDK_ROOT`, and `signoff`, the sign-off command. Only a last line of
 `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that everything
 that failed stands in `signoff/pending`.
 
 ```
-make main     # builds the sequencer and the Python environment, then runs the typical rf and wake benches
+make main     # builds everything, then runs the typical rf and wake benches
 make layout   # draws lna_core into build/layout with layout/lna_core.tcl
+make model    # compiles model/ophlna.va with OpenVAF
+make flow     # the sequencer through the stock OpenROAD flow, and its routed netlist for the sleep bench
 make test     # Python tests, signoff run on signoff/lna_core.toml and signoff/ophlna.toml, then prints signoff/pending
 ```
 
 `make plots` redraws the datasheet plots (the layout plot needs `$PYTHON_EXE` with the
-klayout module), `make sizing` runs the sizing sweep, and `make crossings` runs the rf,
-stability, startup and wake benches at the crossings of the ranges, outside CI. The
+klayout module), `make records` runs the long records on the model, `make sizing` runs the
+sizing sweep, and `make crossings` runs the rf, stability, startup and wake benches at the
+crossings of the ranges. None of these runs in CI. The
 Python packages are pinned in `requirements.txt` and installed from PyPI into
 `build/venv`; every package named in the specification is served there.
 
@@ -108,9 +121,10 @@ derivation's matched-input value: the gate is driven at 0.88 V per volt of EMF, 
 ideal series resonance, mainly because the cascode node swings 1.8 times vgs and its
 Miller charge through Cgd loads the gate. Neither Ls nor the layout's wiring moves the
 estimate by more than about 0.15 dB, and a cascode of twice the width did not lower it
-on the schematic. We treat it as a risk to the main figure, not as a measured noise
-figure. The answer that remains within the 6 mW, an added capacitance from g1 to s1 with
-fewer M1 fingers at the same current, is not built.
+on the schematic. An added capacitance from g1 to s1 with fewer M1 fingers at the same
+current raised it on the schematic (4.78 dB at 112 fingers against 4.08 dB for the
+present M1 retuned the same way), because the bench takes Q_L for chi from M1's own Cgg.
+We treat the estimate as a risk to the main figure, not as a measured noise figure.
 
 The sizing sweep (`make sizing`, one finger against current density at 3.3 mA, the same
 alpha) gives Q_L = 3.92 from equation (46), hence W = 793 um, and a swept optimum of
@@ -134,8 +148,10 @@ The sequencer's ports are in `doc/datasheet.rst`.
 
 - `circuit/`: one block a file (cascode, gate_bias, pd_switch, beta_bias, lna_core, ophlna).
 - `layout/lna_core.tcl`: the drawn core, from the kit's Magic device generators.
-- `rtl/ophlna_seq.sv`: the sequencer. `tools/synth_to_spice.py` types its Yosys netlist out
-  as kit cells for the sleep bench; `tools/plots.py` and `tools/layout_plot.py` draw the
+- `model/ophlna.va`: the behavioural model, compiled by OpenVAF; `python/ophlna/model.py`
+  fits it from block simulations and runs it.
+- `rtl/ophlna_seq.sv`: the sequencer; `flow/` takes it through the stock OpenROAD flow and
+  types the routed netlist out for the sleep bench. `tools/plots.py` and `tools/layout_plot.py` draw the
   datasheet's plots, and `tools/crossings.py` writes the crossings' configuration.
 - `benches/`: ngspice decks, one for each group of figures; `python/ophlna/`: the
   measurement and sizing code that their post steps run.

@@ -1,7 +1,8 @@
 # Test cases
 
-The decks here are written for the tests. Every other file here is generated from the deck
-of the same stem by `ngspice -b DECK` in this folder, and is kept as ngspice wrote it:
+The decks here are written for the tests. Every other file here, the flow tests' cases
+aside, is generated from the deck of the same stem by `ngspice -b DECK` in this folder, and
+is kept as ngspice wrote it:
 
 | Generated file | Deck |
 |---|---|
@@ -13,3 +14,7 @@ of the same stem by `ngspice -b DECK` in this folder, and is kept as ngspice wro
 
 attenuator_3db.sp is run by the tests themselves at three temperatures, so it has no
 stored output.
+
+The flow tests' cases are written by hand: two small gate netlists (flow_gated.v with only the
+clock gate on clk, flow_ungated.v with a flop on clk as well), their constraints
+(flow_case.sdc) and one net's parasitics (flow_case.spef).
