@@ -75,11 +75,12 @@ figures where the arithmetic is more than a measure.
 The times are user CPU seconds of ``signoff sim signoff/ophlna.toml BENCH --corner C
 --samples 0`` on the extracted core, measured one bench at a time, and include the
 sign-off command's own start-up. The sizing and rf_sweep times are from the schematic
-build. A whole ``signoff run signoff/ophlna.toml`` took 74 CPU minutes and 15 minutes on
-8 cores, with 16 mismatch samples each for the rf and startup rows. ``signoff run
-signoff/lna_core.toml`` (DRC, LVS, extraction, the rf bench at five corners and the layout
-fault) took about a minute. A whole ``.ci/run`` on a clean clone (build, Python tests, both
-configurations) took 16 min 52 s on 8 cores and 80 CPU minutes.
+build. In a whole ``signoff run signoff/ophlna.toml`` the rows took 16 minutes on 8
+cores, with 16 mismatch samples each for the rf and startup rows, and the three planted
+faults 99 s. ``signoff run signoff/lna_core.toml`` (DRC, LVS, extraction, the rf bench at
+five corners and the layout fault) took about a minute. A whole ``.ci/run`` on a clean
+clone (build with the OpenROAD flow, Python tests, both configurations) took 19 min 19 s
+on 8 cores and 93 CPU minutes.
 
 Known limits of the benches
 ---------------------------

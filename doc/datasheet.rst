@@ -308,7 +308,7 @@ the bypass closed. The whole circuit's gain is only compared with, never fitted 
 
 .. image:: model_tt.png
 
-From ``signoff sim signoff/ophlna.toml model --corner C`` (model against the extracted
+From the model bench in ``signoff run signoff/ophlna.toml`` (model against the extracted
 core at the same corner):
 
 .. list-table::

@@ -54,8 +54,8 @@ with the transistors at the same corner.
 | Routed sequencer, route DRC and antenna violations | 0 | 0 and 0 | | flow bench |
 
 The drawn core passes signoff's DRC (Magic and KLayout), LVS with netgen and the
-extraction in `signoff run signoff/lna_core.toml`, which ends in SIGNOFF PASS. The four
-planted faults are caught:
+extraction in `signoff run signoff/lna_core.toml`, and both configurations end in SIGNOFF
+PASS. The four planted faults are caught:
 
 - the start-up injector left out of beta_bias (startup row);
 - the vcas decoupling sized 3 by 3 um in place of 30 by 30 (gain row; the model's gain
