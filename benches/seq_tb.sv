@@ -80,6 +80,25 @@ module seq_tb;
                          en, rst_n, hold, bias_en, bypass, ready, expected_ready);
     endfunction
 
+    // QUIET CLOCK
+    // The flops' clock is probed inside the sequencer: once ready is set, and while en or
+    // rst_n is low, no rising edge may reach them. ready is read before the edge's own
+    // updates, so the edge that sets ready is not counted against it.
+    int gated_edges = 0;
+    int edges_after_ready = 0;
+    int edges_asleep = 0;
+
+    always @(posedge dut.gated_clk) begin
+        gated_edges = gated_edges + 1;
+        if (awake !== 1'b1) begin
+            edges_asleep = edges_asleep + 1;
+            fail("no clock edge at the flops asleep", levels());
+        end else if (ready !== 1'b0) begin
+            edges_after_ready = edges_after_ready + 1;
+            fail("no clock edge at the flops after ready", levels());
+        end
+    end
+
     // STIMULUS TIMING
     // en or rst_n moving on a rising clock edge would race the reference model, so the
     // bench counts that as a failure of its own.
@@ -386,7 +405,8 @@ module seq_tb;
 
         start_case("end");
         periods(2.0);
-        $display("SUMMARY cases %0d checks %0d releases %0d failures %0d", cases, checks, releases, failures);
+        $display("SUMMARY cases %0d checks %0d releases %0d failures %0d gated_edges %0d edges_after_ready %0d edges_asleep %0d",
+                 cases, checks, releases, failures, gated_edges, edges_after_ready, edges_asleep);
         $finish;
     end
 

@@ -12,6 +12,7 @@ module ophlna_seq (
 );
 
     logic       awake;       // en and rst_n, also the asynchronous clear of every flop
+    logic       clock_enable;
     logic       gated_clk;
     logic [1:0] sync;
     logic [1:0] count;
@@ -24,11 +25,16 @@ module ophlna_seq (
     assign bias_en = awake;
 
     // CLOCK GATE
-    // The kit's latch-based gate keeps every flop's clock pin still while asleep, so
-    // the running reference clock costs only the gate's own clock pin.
+    // The kit's latch-based gate keeps every flop's clock pin still while asleep, so the
+    // running reference clock costs only the gate's own clock pin. It also closes once
+    // ready is set, so no flop or clock buffer toggles through reception, where the clock's
+    // harmonics fall in band. ready changes just after a rising edge, while the latch is
+    // opaque, so the gate closes cleanly at the next low phase.
+    assign clock_enable = awake & ~ready;
+
     sky130_fd_sc_hd__dlclkp_1 clock_gate (
         .CLK  (clk),
-        .GATE (awake),
+        .GATE (clock_enable),
         .GCLK (gated_clk)
     );
 

@@ -135,9 +135,10 @@ def test_settling_of_a_known_exponential_either_way(final, start_level):
     start, tau = 5e-9, 8e-9
     voltage = np.where(time < start, start_level,
                        final + (start_level - final) * np.exp(-(time - start) / tau))
-    settled, fitted = model.settling(time, voltage, start)
+    settled, fitted, swing = model.settling(time, voltage, start)
     assert settled == pytest.approx(tau * math.log(abs(final - start_level) / 5e-3), abs=0.2e-9)
     assert fitted == pytest.approx(tau, rel=0.03)
+    assert swing == pytest.approx(abs(final - start_level))
 
 
 def test_settling_refuses_an_unsettled_record():
@@ -151,6 +152,84 @@ def test_settling_refuses_a_flat_record():
     time = np.arange(0, 30e-9, 0.1e-9)
     with pytest.raises(ValueError, match="band"):
         model.settling(time, np.full_like(time, 0.7), 0.0)
+
+
+def exponential(time, start, tau, final=0.7):
+    return np.where(time < start, 0.0, final * (1 - np.exp(-(time - start) / tau)))
+
+
+@pytest.mark.parametrize("g1_tau, vb_tau, last", [(13e-9, 6e-9, "g1"), (6e-9, 13e-9, "vb")])
+def test_bias_settling_takes_the_later_node_either_way(g1_tau, vb_tau, last):
+    time = np.arange(0, 300e-9, 0.1e-9)
+    nodes = {"g1": exponential(time, 5e-9, g1_tau), "vb": exponential(time, 5e-9, vb_tau)}
+    results, found = model.bias_settling(time, nodes, 5e-9)
+    assert found == last
+    assert results[last][0] == pytest.approx(13e-9 * math.log(0.7 / 5e-3), abs=0.2e-9)
+
+
+def test_bias_settling_without_nodes_fails():
+    with pytest.raises(ValueError):
+        model.bias_settling(np.arange(0, 1e-7, 1e-9), {}, 0.0)
+
+
+def test_earliest_release_of_each_setting():
+    assert model.earliest_release(0) == pytest.approx(38.4615e-9)
+    assert model.earliest_release(1) == pytest.approx(76.923e-9)
+    assert model.earliest_release(3) == pytest.approx(153.846e-9)
+    with pytest.raises(ValueError):
+        model.earliest_release(4)
+
+
+def test_state_error_known_answer():
+    time = np.arange(0, 120e-9, 0.1e-9)
+    state = exponential(time, 5e-9, 13.4e-9, final=1.0)
+    # 0.7 V exp(-76.9 / 13.4) at setting 1, and exp(-38.5 / 13.4) at setting 0
+    assert model.state_error(time, state, 5e-9 + 76.923e-9, 0.7) == pytest.approx(2.25e-3, rel=0.02)
+    assert model.state_error(time, state, 5e-9 + 38.4615e-9, 0.7) == pytest.approx(39.6e-3, rel=0.02)
+
+
+@pytest.mark.parametrize("moment, state", [
+    (130e-9, None),
+    (50e-9, "nan"),
+    (50e-9, "over"),
+])
+def test_state_error_refuses_a_bad_record(moment, state):
+    time = np.arange(0, 120e-9, 0.1e-9)
+    values = exponential(time, 5e-9, 13.4e-9, final=1.0)
+    if state == "nan":
+        values[100] = math.nan
+    if state == "over":
+        values = 2 * values
+    with pytest.raises(ValueError):
+        model.state_error(time, values, moment, 0.7)
+
+
+# Settle margins in seconds and model errors in volts, as at ss_cold and at tt.
+SS_COLD_MARGINS = {0: -29e-9, 1: 9e-9}
+SS_COLD_ERRORS = {0: 40e-3, 1: 2.3e-3}
+
+
+def test_settle_check_passes_setting_1_and_fails_setting_0_at_ss_cold():
+    assert model.settle_failures(SS_COLD_MARGINS, SS_COLD_ERRORS, "ss_cold") == []
+
+
+@pytest.mark.parametrize("margin, error", [(-1e-9, 2.3e-3), (9e-9, 5.5e-3)])
+def test_settle_check_fails_an_unsettled_setting_1(margin, error):
+    failures = model.settle_failures({0: -29e-9, 1: margin}, {0: 40e-3, 1: error}, "tt")
+    assert len(failures) == 1 and "setting 1" in failures[0]
+
+
+@pytest.mark.parametrize("margin, error", [(1e-9, 40e-3), (-29e-9, 4.5e-3)])
+def test_settle_check_fails_a_settled_setting_0_at_ss_cold_only(margin, error):
+    margins, errors = {0: margin, 1: 40e-9}, {0: error, 1: 1e-4}
+    failures = model.settle_failures(margins, errors, "ss_cold")
+    assert len(failures) == 1 and "setting 0" in failures[0]
+    assert model.settle_failures(margins, errors, "ff_hot") == []
+
+
+def test_settle_check_without_its_figures_fails():
+    with pytest.raises(ValueError):
+        model.settle_failures({1: 9e-9}, SS_COLD_ERRORS, "ss_cold")
 
 
 @pytest.mark.parametrize("model_db, transistors_db", [(19.9, 19.4), (19.4, 19.9)])
@@ -171,6 +250,20 @@ def test_model_card_carries_every_value():
     card = model.model_card({"gm1": 0.0518, "ls": 1.05e-9, "cblk": 2.64e-12})
     assert card.startswith(".model lna ophlna_lna")
     assert "cblk=2.64e-12" in card and "gm1=0.0518" in card and "ls=1.05e-09" in card
+
+
+def test_bench_without_its_corner_prints_nothing(monkeypatch, capsys, tmp_path):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.setenv(name, str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    osdi = tmp_path / "ophlna.osdi"
+    osdi.write_bytes(b"")
+    monkeypatch.setattr(model, "OSDI", osdi)
+    assert model.main(["bench"]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "SIGNOFF_CORNER" in captured.err
 
 
 def test_bench_without_its_environment_prints_nothing(monkeypatch, capsys):

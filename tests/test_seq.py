@@ -12,7 +12,11 @@ FAULTS = Path(__file__).parent / "faults"
 LOGIC_GOOD = """\
 FAIL en low 5 ns, 2.0 ns after the release, hold 1 | ready as the model | 812.000 ns | en 1 rst_n 1 hold 1
 FAIL en low 5 ns, 2.0 ns after the release, hold 1 | release window | 900.000 ns | release 40.000 ns after the wake
-SUMMARY cases 12 checks 340 releases 11 failures 2
+FAIL release, hold 2, en 1.000 ns after an edge | no clock edge at the flops after ready | 1000.000 ns | en 1
+FAIL release, hold 2, en 1.000 ns after an edge | no clock edge at the flops after ready | 1038.462 ns | en 1
+FAIL release, hold 2, en 1.000 ns after an edge | no clock edge at the flops after ready | 1076.923 ns | en 1
+FAIL reset 5 ns asleep, hold 0 | no clock edge at the flops asleep | 1200.000 ns | en 0
+SUMMARY cases 12 checks 340 releases 11 failures 6 gated_edges 90 edges_after_ready 3 edges_asleep 1
 seq_tb.sv:369: $finish called at 130023100750 (1fs)
 """
 
@@ -47,9 +51,12 @@ def project_copy(tmp_path, patch=None):
 # PARSERS
 
 def test_logic_parser_counts_failures():
-    assert seq.logic_failures(LOGIC_GOOD) == 2
+    assert seq.logic_failures(LOGIC_GOOD) == 6
+    counts = seq.logic_counts(LOGIC_GOOD)
+    assert (counts["gated_edges"], counts["edges_after_ready"], counts["edges_asleep"]) == (90, 3, 1)
     clean = "\n".join(line for line in LOGIC_GOOD.splitlines() if not line.startswith("FAIL"))
-    assert seq.logic_failures(clean.replace("failures 2", "failures 0")) == 0
+    clean = clean.replace("failures 6", "failures 0").replace("ready 3", "ready 0").replace("asleep 1", "asleep 0")
+    assert seq.logic_failures(clean) == 0
 
 
 def test_reset_parser_counts_unknown_bits():
@@ -61,10 +68,15 @@ def test_reset_parser_counts_unknown_bits():
     "",
     LOGIC_GOOD.replace("SUMMARY", "SUMMARY_"),
     LOGIC_GOOD + "SUMMARY cases 12 checks 340 releases 11 failures 2\n",
-    LOGIC_GOOD.replace("failures 2", "failures two"),
-    LOGIC_GOOD.replace("failures 2", "failures 0"),
+    LOGIC_GOOD.replace("failures 6", "failures two"),
+    LOGIC_GOOD.replace("failures 6", "failures 0"),
     LOGIC_GOOD.replace("releases 11", "releases 0"),
     LOGIC_GOOD.replace("checks 340 ", ""),
+    LOGIC_GOOD.replace("gated_edges 90", "gated_edges 0"),
+    LOGIC_GOOD.replace(" edges_asleep 1", ""),
+    # the late edges listed under another check, and the two kinds swapped
+    LOGIC_GOOD.replace("flops after ready | 1000", "flops asleep | 1000"),
+    LOGIC_GOOD.replace("edges_after_ready 3 edges_asleep 1", "edges_after_ready 1 edges_asleep 3"),
 ])
 def test_logic_parser_refuses_missing_or_garbled(text):
     with pytest.raises(seq.SeqError):
@@ -91,7 +103,8 @@ def test_product_passes(tmp_path, monkeypatch, capsys):
     monkeypatch.chdir(ROOT)
     code, out, _ = run_seq(tmp_path, monkeypatch, capsys)
     assert code == 0
-    assert figures(out) == {"failures": "0", "reset_unknowns": "0"}
+    assert figures(out) == {"failures": "0", "reset_unknowns": "0", "edges_after_ready": "0",
+                            "edges_asleep": "0"}
 
 
 def test_count_kept_over_en_low_fails(tmp_path, monkeypatch, capsys):
@@ -102,6 +115,21 @@ def test_count_kept_over_en_low_fails(tmp_path, monkeypatch, capsys):
     assert int(values["failures"]) > 0
     assert values["reset_unknowns"] == "0"
     assert "| ready as the model |" in err
+
+
+def test_clock_gate_left_open_after_ready_fails(tmp_path, monkeypatch, capsys):
+    copy = project_copy(tmp_path)
+    rtl = copy / "rtl/ophlna_seq.sv"
+    text = rtl.read_text()
+    assert ".GATE (clock_enable)," in text
+    rtl.write_text(text.replace(".GATE (clock_enable),", ".GATE (awake),"))
+    monkeypatch.chdir(copy)
+    code, out, err = run_seq(tmp_path, monkeypatch, capsys)
+    assert code == 0
+    values = figures(out)
+    assert int(values["edges_after_ready"]) > 0
+    assert values["edges_asleep"] == "0"
+    assert int(values["failures"]) == int(values["edges_after_ready"])
 
 
 def test_ready_without_reset_fails(tmp_path, monkeypatch, capsys):

@@ -4,6 +4,7 @@ import pytest
 from ophlna import seq_model
 
 VDD = 1.8
+SWING = 0.7
 PERIOD = seq_model.PERIOD
 TIME = np.arange(0, 600e-9, 0.1e-9)
 
@@ -43,54 +44,64 @@ def test_crossings_refuse_a_garbled_record():
 
 @pytest.mark.parametrize("hold", [0, 1, 2, 3])
 def test_a_correct_copy_passes(hold):
-    assert seq_model.copy_failures("case", hold, TIME, waves(hold=hold), VDD) == []
+    assert seq_model.copy_failures("case", hold, TIME, waves(hold=hold), VDD, SWING) == []
 
 
 @pytest.mark.parametrize("offset", [1.9, 3.2])
 def test_a_release_out_of_its_window_fails(offset):
     wave = waves(release_at=90e-9 + offset * PERIOD)
-    failures = seq_model.copy_failures("case", 1, TIME, wave, VDD)
+    failures = seq_model.copy_failures("case", 1, TIME, wave, VDD, SWING)
     assert len(failures) == 1 and "expected in" in failures[0]
 
 
 def test_a_release_read_against_another_setting_fails():
-    failures = seq_model.copy_failures("case", 2, TIME, waves(hold=1), VDD)
+    failures = seq_model.copy_failures("case", 2, TIME, waves(hold=1), VDD, SWING)
     assert failures and "expected in" in failures[0]
 
 
 def test_bypass_closed_with_ready_high_fails():
-    failures = seq_model.copy_failures("case", 1, TIME, waves(bypass_shift=5e-9), VDD)
+    failures = seq_model.copy_failures("case", 1, TIME, waves(bypass_shift=5e-9), VDD, SWING)
     assert any("bypass closed with ready high" in failure for failure in failures)
 
 
 def test_bypass_open_with_ready_low_fails():
-    failures = seq_model.copy_failures("case", 1, TIME, waves(bypass_shift=-5e-9), VDD)
+    failures = seq_model.copy_failures("case", 1, TIME, waves(bypass_shift=-5e-9), VDD, SWING)
     assert any("bypass open with ready low" in failure for failure in failures)
 
 
 def test_bias_off_with_the_bypass_open_fails():
     wave = waves()
     wave["bias_en"] = step(300e-9, rising=False)
-    failures = seq_model.copy_failures("case", 1, TIME, wave, VDD)
+    failures = seq_model.copy_failures("case", 1, TIME, wave, VDD, SWING)
     assert any("bias off with the bypass open" in failure for failure in failures)
 
 
+# The release comes 2.5 periods (96.2 ns) after en at setting 1: 0.7 V exp(-96.2 / 18) is
+# 3.4 mV and exp(-96.2 / 20) 5.7 mV, against the 5 mV band.
+def test_a_model_settled_within_the_band_at_the_release_passes():
+    assert seq_model.copy_failures("case", 1, TIME, waves(hold=1, tau=18e-9), VDD, SWING) == []
+
+
 def test_an_unsettled_model_at_the_release_fails():
-    failures = seq_model.copy_failures("case", 0, TIME, waves(hold=0, tau=60e-9), VDD)
-    assert len(failures) == 1 and "bias state" in failures[0]
+    failures = seq_model.copy_failures("case", 1, TIME, waves(hold=1, tau=20e-9), VDD, SWING)
+    assert len(failures) == 1 and "model bias" in failures[0]
+
+
+def test_setting_0_is_not_judged_on_settling():
+    assert seq_model.copy_failures("case", 0, TIME, waves(hold=0, tau=60e-9), VDD, SWING) == []
 
 
 def test_a_release_during_a_short_enable_fails():
     wave = waves(release_at=130e-9)
     wave["en"] = step(90e-9) - step(140e-9)
-    failures = seq_model.copy_failures("case", 3, TIME, wave, VDD)
+    failures = seq_model.copy_failures("case", 3, TIME, wave, VDD, SWING)
     assert any("shorter than the hold" in failure for failure in failures)
 
 
 def test_no_enable_fails():
     wave = waves()
     wave["en"] = np.zeros_like(TIME)
-    assert seq_model.copy_failures("case", 1, TIME, wave, VDD) == ["case: en never rises"]
+    assert seq_model.copy_failures("case", 1, TIME, wave, VDD, SWING) == ["case: en never rises"]
 
 
 def test_cases_fill_the_bank():

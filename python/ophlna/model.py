@@ -16,6 +16,11 @@ F0 = 1.5e9
 W0 = 2 * math.pi * F0
 RS = 50.0
 SETTLE_BAND = 5e-3
+SETTLE_NODES = ("g1", "vb")
+CLOCK_PERIOD = 38.4615e-9       # sequencer clock, 26 MHz
+SHORTEST_SETTING = 1            # shortest supported hold setting
+UNSUPPORTED_SETTING = 0
+BINDING_CORNER = "ss_cold"      # slowest bias settling
 FIT_SPAN = 0.1
 NGSPICE_INIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
@@ -204,7 +209,66 @@ def settling(time, voltage, start, band=SETTLE_BAND):
     # the final value is the last sample, so it holds only with a settled last quarter
     if settled > 0.75 * (float(time[-1]) - start):
         raise ValueError("the voltage has not settled in the first three quarters of the record")
-    return settled, settled / math.log(swing / band)
+    return settled, settled / math.log(swing / band), swing
+
+
+def bias_settling(time, nodes, start, band=SETTLE_BAND):
+    """settling() of each bias node, and the name of the node that settles last."""
+    if not nodes:
+        raise ValueError("no bias node to settle")
+    results = {name: settling(time, voltage, start, band) for name, voltage in nodes.items()}
+    return results, max(results, key=lambda name: results[name][0])
+
+
+# SETTLING AT THE RELEASE
+
+def earliest_release(setting, period=CLOCK_PERIOD):
+    """Earliest release of a hold setting after enable, with en just before a clock edge."""
+    if setting not in (0, 1, 2, 3):
+        raise ValueError(f"no hold setting {setting}")
+    return (setting + 1) * period
+
+
+def state_error(time, state, moment, swing):
+    """The model's bias error at a moment: the unsettled share of its bias state times the
+    swing of the node that the state was fitted to."""
+    time = np.asarray(time, dtype=float)
+    state = np.asarray(state, dtype=float)
+    if time.shape != state.shape or len(time) < 2 or not np.all(np.isfinite(state)):
+        raise ValueError("the bias state must be finite and match its time scale")
+    if not time[0] <= moment <= time[-1]:
+        raise ValueError(f"{moment * 1e9:.2f} ns is outside the bias state record")
+    if np.any(state < -0.01) or np.any(state > 1.01):
+        raise ValueError("the bias state leaves 0 to 1")
+    return (1 - float(np.interp(moment, time, state))) * swing
+
+
+def settle_failures(margins, errors, corner, band=SETTLE_BAND):
+    """Failed settle checks. margins holds each setting's earliest release less the time at
+    which g1 and vb are both within the band on the transistors, errors the model's bias
+    error at that release. The shortest supported setting must be settled on both at every
+    corner. At the binding corner setting 0 must be unsettled on both, which shows that the
+    check can fail."""
+    failures = []
+    for setting in (SHORTEST_SETTING, UNSUPPORTED_SETTING):
+        if setting not in margins or setting not in errors:
+            raise ValueError(f"no settle figures for setting {setting}")
+    setting = SHORTEST_SETTING
+    if margins[setting] < 0:
+        failures.append(f"setting {setting}: g1 and vb settle {-margins[setting] * 1e9:.1f} ns "
+                        "after the earliest release")
+    if errors[setting] > band:
+        failures.append(f"setting {setting}: the model's bias is {errors[setting] * 1e3:.2f} mV "
+                        "short at the earliest release")
+    setting = UNSUPPORTED_SETTING
+    if corner == BINDING_CORNER:
+        if margins[setting] >= 0:
+            failures.append(f"setting {setting}: g1 and vb settle before the earliest release at "
+                            f"{corner}, where they must not")
+        if errors[setting] <= band:
+            failures.append(f"setting {setting}: the model's bias is settled at the earliest "
+                            f"release at {corner}, where it must not be")
+    return failures
 
 
 # SIMULATION
@@ -451,9 +515,35 @@ Xdut rfin rfout en byp vdd 0 ophlna
 set wr_singlescale
 set wr_vecnames
 tran 0.2n 305n 0 0.2n
-linearize v(xdut.xcore.g1)
+linearize v(xdut.xcore.g1) v(xdut.xcore.vb)
 let g1 = v(xdut.xcore.g1)
-wrdata settling.dat g1
+let vb = v(xdut.xcore.vb)
+wrdata settling.dat g1 vb
+echo enable_ns = 5.5
+.endc
+.end
+"""
+
+
+def state_deck(env, card):
+    """The model woken as the transistors are in settling_deck, with the bypass closed."""
+    enable = "pwl(0 0 5n 0 6n {vdd})"
+    return f"""ophlna model bias wake-up
+.control
+pre_osdi {OSDI}
+.endc
+.include {env['SIGNOFF_HEADER']}
+{card}
+{FIXTURE.format(vdd="{vdd}", enable=enable, bypass="{vdd}")}
+Ndut rfin rfout en byp vdd 0 lna
+
+.control
+set wr_singlescale
+set wr_vecnames
+tran 0.1n 120n 0 0.1n
+linearize v(ndut#state)
+let state = v(ndut#state)
+wrdata state.dat state
 echo enable_ns = 5.5
 .endc
 .end
@@ -558,13 +648,13 @@ def parameters(blocks, wiring, sweep, settle, top):
     for name, value in wiring_parameters(wiring).items():
         values[name] = values.get(name, 0.0) + value
 
-    settled, tau = settle
+    _, tau, _ = settle
     values["tau_closed"] = tau
     values["tau_open"] = values["rbig"] * (values["cblk"] + n1 * blocks["m1_cgg"] + values["cg1"])
     for name in ("cg1", "csb1", "cd1", "cout", "cvcas"):
         if values[name] < 0:
             raise ValueError(f"{name} = {values[name]:.3g} F is negative")
-    return values, settled
+    return values
 
 
 def fit(folder, env):
@@ -576,14 +666,15 @@ def fit(folder, env):
     blocks = tables.read_figures(log, BLOCK_FIGURES)
     sweep = tables.read_table(folder / "m1_sweep.dat", ["vgs", "drain"])
 
+    # The model's one bias state is fitted to the node that settles last.
     log = ngspice(folder, "settling", settling_deck(env))
     start = tables.read_figures(log, ["enable_ns"])["enable_ns"] * 1e-9
-    record = tables.read_table(folder / "settling.dat", ["time", "g1"])
-    settle = settling(record["time"], record["g1"], start)
+    record = tables.read_table(folder / "settling.dat", ["time", *SETTLE_NODES])
+    nodes, last = bias_settling(record["time"], {name: record[name] for name in SETTLE_NODES}, start)
 
-    values, settled = parameters(blocks, wiring, sweep, settle, top)
+    values = parameters(blocks, wiring, sweep, nodes[last], top)
     (folder / "model_card.spice").write_text(model_card(values))
-    return blocks, values, settled
+    return blocks, values, {"nodes": nodes, "last": last}
 
 
 # BENCH
@@ -597,7 +688,10 @@ def bench():
     if not OSDI.is_file():
         raise FileNotFoundError(f"{OSDI}: no such file (make model)")
     folder = Path(env["SIGNOFF_DIR"])
-    blocks, values, settled = fit(folder, env)
+    corner = os.environ.get("SIGNOFF_CORNER")
+    if not corner:
+        raise ValueError("not set: SIGNOFF_CORNER")
+    blocks, values, settle = fit(folder, env)
     card = model_card(values)
 
     analyses = f"""ac lin 1 {F0:g} {F0:g}
@@ -616,9 +710,8 @@ print model_inoise"""
         figure("model_nf_db", noise.noise_figure_db(model["model_inoise"] ** 2, RS)),
         figure("tran_nf_db", noise.noise_figure_db(blocks["tran_inoise"] ** 2, RS)),
         figure("core_ma", blocks["core_ma"]),
-        figure("bias_settle_ns", settled * 1e9),
-        figure("tau_closed_ns", values["tau_closed"] * 1e9),
     ]
+    output += settle_figures(folder, env, card, settle, corner)
 
     extra = f".control\npre_osdi {OSDI}\n.endc\n.include {env['SIGNOFF_HEADER']}\n{card}"
     tone_folder = folder / "model_twotone"
@@ -633,6 +726,35 @@ print model_inoise"""
     iip3, slope, _, reason = twotone_figures(tone_folder, log)
     output.append(f"no tran_iip3_dbm: {reason}" if reason else figure("tran_iip3_dbm", iip3))
     output.append(figure("tran_im3_slope", slope))
+    return output
+
+
+def settle_figures(folder, env, card, settle, corner):
+    """Settling of g1 and vb at the earliest release of settings 0 and 1, on the transistors
+    and on the model fitted at this corner."""
+    nodes, last = settle["nodes"], settle["last"]
+    settled = nodes[last][0]
+    run = folder / "model_state"
+    log = ngspice(run, "state", state_deck(env, card))
+    start = tables.read_figures(log, ["enable_ns"])["enable_ns"] * 1e-9
+    record = tables.read_table(run / "state.dat", ["time", "state"])
+
+    margins, errors = {}, {}
+    for setting in (UNSUPPORTED_SETTING, SHORTEST_SETTING):
+        release = earliest_release(setting)
+        margins[setting] = release - settled
+        errors[setting] = state_error(record["time"], record["state"], start + release, nodes[last][2])
+    failures = settle_failures(margins, errors, corner)
+    for line in failures:
+        print(f"model: settle check: {line}", file=sys.stderr)
+
+    output = [figure(f"{name}_settle_ns", nodes[name][0] * 1e9) for name in SETTLE_NODES]
+    output += [figure("bias_settle_ns", settled * 1e9),
+               figure("tau_closed_ns", nodes[last][1] * 1e9)]
+    for setting in (UNSUPPORTED_SETTING, SHORTEST_SETTING):
+        output.append(figure(f"setting{setting}_settle_margin_ns", margins[setting] * 1e9))
+        output.append(figure(f"setting{setting}_model_error_mv", errors[setting] * 1e3))
+    output.append(f"settle_failures = {len(failures)}")
     return output
 
 

@@ -14,7 +14,10 @@ RESET_BENCH = Path("benches/seq_reset_tb.sv")
 CELL_FILES = ("primitives.v", "sky130_fd_sc_hd.v")
 DEFINES = ["-DFUNCTIONAL", "-DUNIT_DELAY="]
 
-LOGIC_SUMMARY = re.compile(r"SUMMARY cases (\d+) checks (\d+) releases (\d+) failures (\d+)")
+LOGIC_SUMMARY = re.compile(r"SUMMARY cases (\d+) checks (\d+) releases (\d+) failures (\d+) "
+                           r"gated_edges (\d+) edges_after_ready (\d+) edges_asleep (\d+)")
+QUIET_CLOCK_CHECKS = {"edges_after_ready": "| no clock edge at the flops after ready |",
+                    "edges_asleep": "| no clock edge at the flops asleep |"}
 RESET_SUMMARY = re.compile(r"SUMMARY units (\d+) samples (\d+) unknown_bits (\d+)")
 UNKNOWN_LINE = re.compile(r"UNKNOWN (\d+) \| .+")
 
@@ -76,15 +79,29 @@ def summary(text, pattern, top):
     return [int(group) for group in match.groups()]
 
 
+def logic_counts(text):
+    """Counts of the logic bench's summary, which must agree with its FAIL lines."""
+    values = summary(text, LOGIC_SUMMARY, "seq_tb")
+    counts = dict(zip(("cases", "checks", "releases", "failures", "gated_edges",
+                       "edges_after_ready", "edges_asleep"), values))
+    if min(counts["cases"], counts["checks"], counts["releases"]) == 0:
+        raise SeqError(f"seq_tb ran {counts['cases']} cases, {counts['checks']} checks and "
+                       f"{counts['releases']} releases")
+    # a probe that never sees an edge would pass the quiet-clock checks on a dead net
+    if counts["gated_edges"] == 0:
+        raise SeqError("seq_tb saw no edge of the gated clock")
+    failed = [line for line in text.splitlines() if line.startswith("FAIL ")]
+    if len(failed) != counts["failures"]:
+        raise SeqError(f"seq_tb counts {counts['failures']} failures but lists {len(failed)}")
+    for name, check in QUIET_CLOCK_CHECKS.items():
+        listed = sum(1 for line in failed if check in line)
+        if listed != counts[name]:
+            raise SeqError(f"seq_tb counts {counts[name]} {name} but lists {listed}")
+    return counts
+
+
 def logic_failures(text):
-    """Failed checks of the logic bench, which must agree with its FAIL lines."""
-    cases, checks, releases, failures = summary(text, LOGIC_SUMMARY, "seq_tb")
-    if cases == 0 or checks == 0 or releases == 0:
-        raise SeqError(f"seq_tb ran {cases} cases, {checks} checks and {releases} releases")
-    listed = sum(1 for line in text.splitlines() if line.startswith("FAIL "))
-    if listed != failures:
-        raise SeqError(f"seq_tb counts {failures} failures but lists {listed}")
-    return failures
+    return logic_counts(text)["failures"]
 
 
 def reset_unknowns(text):
@@ -113,30 +130,38 @@ def report(text, prefix):
 
 
 # FAILURE PARTS
-# Each part returns its count of failed checks, and the failures figure is their sum.
+# Each part returns its count of failed checks and any figures of its own; the failures
+# figure is the sum of the counts.
 def logic_part(folder):
     text = simulate("seq_tb", LOGIC_BENCH, folder)
-    failures = logic_failures(text)
+    counts = logic_counts(text)
     report(text, "FAIL ")
-    return failures
+    report(text, "SUMMARY")
+    return counts["failures"], [f"{name} = {counts[name]}" for name in QUIET_CLOCK_CHECKS]
 
 
 def model_part(folder):
     failures = seq_model.model_failures(folder)
     for line in failures:
         print(f"FAIL model | {line}", file=sys.stderr)
-    return len(failures)
+    return len(failures), []
 
 
 FAILURE_PARTS = (logic_part, model_part)
 
 
 def figures(folder):
-    failures = sum(part(folder) for part in FAILURE_PARTS)
+    failures = 0
+    lines = []
+    for part in FAILURE_PARTS:
+        count, own = part(folder)
+        failures += count
+        lines += own
     text = simulate("seq_reset_tb", RESET_BENCH, folder)
     unknowns = reset_unknowns(text)
     report(text, "UNKNOWN")
-    return [f"failures = {failures}", f"reset_unknowns = {unknowns}"]
+    report(text, "SUMMARY")
+    return [f"failures = {failures}", f"reset_unknowns = {unknowns}"] + lines
 
 
 def main():

@@ -10,7 +10,7 @@ PERIOD = 38.4615e-9
 FIRST_EDGE = 10.25e-9           # mid-supply crossing of the first rising clock edge
 EDGE_GAP = 1e-9                 # enable 1 ns before or after a clock edge
 DELAY = 1e-9                    # bridges, 300 ps output delay and 100 ps edges
-SETTLED_STATE = 10 ** (-1 / 20) # bias state at which the gain is within 1 dB
+SUPPORTED_SETTINGS = (1, 2, 3)
 COPIES = 6
 BANK = Path("benches/seq_bank_cosim.spice")
 
@@ -115,9 +115,11 @@ def away_from(time, edges, margin):
     return keep
 
 
-def copy_failures(name, hold, time, waves, vdd, period=PERIOD):
+def copy_failures(name, hold, time, waves, vdd, swing, period=PERIOD, band=model.SETTLE_BAND):
     """Failed checks of one copy: release against its setting, bypass against ready, the
-    bias never off with the bypass open, and the model's bias settled at the release."""
+    bias never off with the bypass open, and at a supported setting the model's bias within
+    the band at the release. swing is the step of the node that the bias state was fitted
+    to, so that the state's unsettled share reads in volts."""
     half = vdd / 2
     en_rise = crossings(time, waves["en"], half, True)
     en_fall = crossings(time, waves["en"], half, False)
@@ -142,11 +144,11 @@ def copy_failures(name, hold, time, waves, vdd, period=PERIOD):
             seen = ", ".join(f"{moment * 1e9:.2f}" for moment in inside) or "none"
             failures.append(f"{name}: release after en at {start * 1e9:.2f} ns expected in "
                             f"({earliest * 1e9:.2f}, {latest * 1e9:.2f}] ns, seen {seen}")
-        else:
-            state = float(np.interp(inside[0], time, waves["state"]))
-            if state < SETTLED_STATE:
-                failures.append(f"{name}: model bias state {state:.3f} at the release "
-                                f"{inside[0] * 1e9:.2f} ns, under {SETTLED_STATE:.3f}")
+        elif hold in SUPPORTED_SETTINGS:
+            error = model.state_error(time, waves["state"], inside[0], swing)
+            if error > band:
+                failures.append(f"{name}: model bias {error * 1e3:.2f} mV short at the release "
+                                f"{inside[0] * 1e9:.2f} ns, over {band * 1e3:g} mV")
 
     # BYPASS AND READY
     switching = (crossings(time, waves["ready"], half, True) + crossings(time, waves["ready"], half, False)
@@ -171,7 +173,7 @@ def copy_failures(name, hold, time, waves, vdd, period=PERIOD):
     return failures
 
 
-def run_failures(folder, cases, vdd):
+def run_failures(folder, cases, vdd, swing):
     names = []
     for number in range(1, len(cases) + 1):
         names += [f"v(en{number})", f"v(bias_en{number})", f"v(bypass{number})",
@@ -182,7 +184,7 @@ def run_failures(folder, cases, vdd):
         waves = {"en": data[f"v(en{number})"], "bias_en": data[f"v(bias_en{number})"],
                  "bypass": data[f"v(bypass{number})"], "ready": data[f"v(ready{number})"],
                  "state": data[f"v(n{number}#state)"]}
-        failures += copy_failures(name, hold, data["time"], waves, vdd)
+        failures += copy_failures(name, hold, data["time"], waves, vdd, swing)
     return failures
 
 
@@ -193,8 +195,9 @@ def model_failures(folder):
         raise FileNotFoundError(f"{model.OSDI}: no such file (make model)")
     vdd = float(env["SIGNOFF_VDD"])
     fit_folder = folder / "model_fit"
-    _, values, _ = model.fit(fit_folder, env)
+    _, values, settle = model.fit(fit_folder, env)
     card = model.model_card(values)
+    swing = settle["nodes"][settle["last"]][2]
 
     failures = []
     for run, cases in CASE_RUNS.items():
@@ -204,5 +207,5 @@ def model_failures(folder):
         log = model.ngspice(run_folder, "bank", deck(env, card, cases, vdd))
         if not re.search(r"^vdd_run = ", log, re.MULTILINE):
             raise RuntimeError(f"{run}: the simulation did not finish")
-        failures += run_failures(run_folder, cases, vdd)
+        failures += run_failures(run_folder, cases, vdd, swing)
     return failures
