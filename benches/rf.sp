@@ -1,4 +1,4 @@
-ophlna rf bench: gain, noise figure and S11 at 1.5 GHz
+ophlna rf bench: gain, noise figure and S11 at 1.5 GHz, and the noise figure with induced gate noise
 .include ../circuit/lna_core.spice
 .include ../circuit/ophlna.spice
 .include ../circuit/beta_bias.spice
@@ -50,13 +50,32 @@ Vzero_s zero_s 0 0
 XMzero zero_s zero_g zero_s 0 sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1
 + ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
 
-* CHANNEL NOISE TRANSFER
+* CHANNEL AND GATE NOISE TRANSFER
 * M1's channel-noise term is the probe finger's own drain noise, times 140, carried to the
 * load by the simulated transimpedance of a test current in parallel with M1's channel. The
 * derivation's matched-input expression, gamma/alpha w0/(Q_L wT), would leave out the pad,
-* Cblk, Rg, Cgd and M2, and reads about a fifth of the simulated term at tt. The test
-* current has no AC value except in the last analysis.
+* Cblk, Rg, Cgd and M2, and reads about half the simulated term at tt. A second test current
+* across M1's gate and source gives the transimpedance that the gate noise sees. Each test
+* current has an AC value only in its own analysis at the end.
 Itest xdut.xcore.xcascode_d1 xdut.s1 dc 0 ac 0
+Igtest xdut.xcore.g1 xdut.s1 dc 0 ac 0
+
+* INDUCED GATE NOISE
+* The gate noise of Low-Noise Amplifiers, section MOS LNA, equations (18) to (23), as currents
+* through M1 from gate to source, correlated with a replica of M1's drain noise that flows
+* from drain to source. Every gain stays zero until the gate-noise analyses at the end.
+* Rgn: uncorrelated part, copied across the gate by Fgn
+* Rdr: drain-noise replica, copied into the channel by Fdr and, turned by 90 degrees in Lq,
+* across the gate by Gc
+Vgn gate_noise 0 0
+Rgn gate_noise 0 1k
+Fgn xdut.xcore.g1 xdut.s1 Vgn 0
+Vdr replica 0 0
+Rdr replica 0 1k
+Fdr xdut.xcore.xcascode_d1 xdut.s1 Vdr 0
+Fq 0 quadrature Vdr 1
+Lq quadrature 0 1n
+Gc xdut.xcore.g1 xdut.s1 quadrature 0 0
 
 .control
 op
@@ -117,11 +136,14 @@ let probe_vth = @m.xmprobe.msky130_fd_pr__nfet_01v8[vth]
 let probe_vdsat = @m.xmprobe.msky130_fd_pr__nfet_01v8[vdsat]
 let probe_gm = @m.xmprobe.msky130_fd_pr__nfet_01v8[gm]
 let probe_cgg = @m.xmprobe.msky130_fd_pr__nfet_01v8[cgg]
+let probe_cgso = @m.xmprobe.msky130_fd_pr__nfet_01v8[cgso]
+let probe_cgdo = @m.xmprobe.msky130_fd_pr__nfet_01v8[cgdo]
+let probe_cgbo = @m.xmprobe.msky130_fd_pr__nfet_01v8[cgbo]
 let probe_gds = @m.xmprobe.msky130_fd_pr__nfet_01v8[gds]
 let gd0_vgs = v(zero_g) - v(zero_s)
 let gd0_vth = @m.xmzero.msky130_fd_pr__nfet_01v8[vth]
 let gd0_gds = @m.xmzero.msky130_fd_pr__nfet_01v8[gds]
-print m1_vgs m1_vds probe_vth probe_vdsat probe_gm probe_cgg probe_gds
+print m1_vgs m1_vds probe_vth probe_vdsat probe_gm probe_cgg probe_cgso probe_cgdo probe_cgbo probe_gds
 print gd0_vgs gd0_vth gd0_gds
 echo m1_fingers = 140
 echo probe_ohm = 1
@@ -129,13 +151,62 @@ echo probe_ohm = 1
 * PROBE DRAIN NOISE
 noise v(probe_d) Vprobe_g lin 1 1.5g 1.5g 1
 let probe_noise = onoise.m.xmprobe.msky130_fd_pr__nfet_01v8.id
-print probe_noise
+let temp_c = @rgn[temp]
+print probe_noise temp_c
 
-* CHANNEL TRANSFER
+* M1'S GATE NOISE
+* The gate capacitance is BSIM's intrinsic cgg with the overlaps (cgso, cgdo, cgbo), which
+* is also what the probe's AC gate current shows. The drain noise is the probe's, read
+* across 1 Ohm in parallel with its gds.
+let m1_cgate = @m.xmprobe.msky130_fd_pr__nfet_01v8[cgg] + @m.xmprobe.msky130_fd_pr__nfet_01v8[cgso]
+let m1_cgate = 140*(m1_cgate + @m.xmprobe.msky130_fd_pr__nfet_01v8[cgdo] + @m.xmprobe.msky130_fd_pr__nfet_01v8[cgbo])
+let m1_gd0 = 140*@m.xmzero.msky130_fd_pr__nfet_01v8[gds]
+let m1_drain_density = 140*(probe_noise*(1 + @m.xmprobe.msky130_fd_pr__nfet_01v8[gds]))^2
+let gate_c = 0.395
+
+* INJECTION SIZE
+* Rgn = 1/(delta gg) with delta = 2 gamma. Gc Lq = c sqrt(2/5) Cgs/gd0, so that the gate gets
+* j c sqrt(delta/(5 gamma)) (w Cgs/gd0) times the replica's current.
+let kt = boltz*(@rgn[temp] - kelvin)
+let gate_gamma = m1_drain_density/(4*kt*m1_gd0)
+let gate_gg = (2*pi*1.5g*m1_cgate)^2/(5*m1_gd0)
+alter Rgn = 1/(2*gate_gamma*gate_gg)
+alter Rdr = 4*kt/m1_drain_density
+alter Fgn gain = sqrt(1 - gate_c^2)
+alter Fdr gain = 1
+alter Gc gain = gate_c*sqrt(2/5)*m1_cgate/(m1_gd0*1n)
+print gate_c gate_gamma
+
+* GATE NOISE, CORRELATED
+noise v(load) Vemf lin 1 1.5g 1.5g 1
+let inoise_gate = inoise_spectrum
+print inoise_gate
+
+* DRAIN NOISE REPLICA
+alter Fgn gain = 0
+alter Gc gain = 0
+noise v(load) Vemf lin 1 1.5g 1.5g 1
+let inoise_replica = inoise_spectrum
+print inoise_replica
+
+* GATE NOISE, UNCORRELATED
+alter Fdr gain = 0
+alter Fgn gain = 1
+noise v(load) Vemf lin 1 1.5g 1.5g 1
+let inoise_gate_uncorrelated = inoise_spectrum
+print inoise_gate_uncorrelated
+alter Fgn gain = 0
+
+* CHANNEL AND GATE TRANSFER
 alter Vemf acmag = 0
 alter Itest acmag = 1
 ac lin 1 1.5g 1.5g
 let channel_transfer_ohm = mag(v(load))
 print channel_transfer_ohm
+alter Itest acmag = 0
+alter Igtest acmag = 1
+ac lin 1 1.5g 1.5g
+let gate_transfer_ohm = mag(v(load))
+print gate_transfer_ohm
 .endc
 .end

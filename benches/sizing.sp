@@ -2,7 +2,8 @@ ophlna sizing sweep: one finger of M1 against current density, for the power-con
 .options sparse
 
 * M1 FINGER
-* held at M1's drain voltage; the 1 Ohm resistor only carries the drain noise to a node
+* held at M1's drain voltage; the 1 Ohm resistor only carries the drain noise to a node.
+* Its gate capacitance is cgg with the overlaps, as in the rf bench.
 Vg g 0 dc 0.6 ac 1
 Vd dsup 0 0.35
 Rd dsup d 1
@@ -30,7 +31,8 @@ while k < 15
   op
   let density = @m.xm.msky130_fd_pr__nfet_01v8[id]/5e-6
   let gm = @m.xm.msky130_fd_pr__nfet_01v8[gm]/5
-  let cgs = @m.xm.msky130_fd_pr__nfet_01v8[cgg]/5
+  let cgs = @m.xm.msky130_fd_pr__nfet_01v8[cgg] + @m.xm.msky130_fd_pr__nfet_01v8[cgso]
+  let cgs = (cgs + @m.xm.msky130_fd_pr__nfet_01v8[cgdo] + @m.xm.msky130_fd_pr__nfet_01v8[cgbo])/5
   let gd0 = @m.xm0.msky130_fd_pr__nfet_01v8[gds]/5
   let gds = @m.xm.msky130_fd_pr__nfet_01v8[gds]/5
   let shift = (v(d) - @m.xm.msky130_fd_pr__nfet_01v8[vdsat])*gds/gm

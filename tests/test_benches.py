@@ -15,24 +15,31 @@ SOURCE_DENSITY = 4 * BOLTZMANN * T0 * 50.0
 
 # RF
 
-# 100 fingers: gm 50 mS, Cgg for Q_L = 4, gd0 100 mS (alpha 0.5), gd0 at M1's VGS 40 mS;
-# shift 25 uS / 0.5 mS * 0.3 V = 15 mV, so both overdrives are 65 mV; the finger's drain noise
-# across 40 kOhm and its own 25 uS reads half its current, which with 50 Ohm of transfer and a
-# gain of 10 gives an M1 channel term of 0.1
+# 100 fingers: gm 50 mS, gate capacitance with overlaps for Q_L = 4, gd0 100 mS (alpha 0.5),
+# gd0 at M1's VGS 40 mS; shift 25 uS / 0.5 mS * 0.3 V = 15 mV, so both overdrives are 65 mV;
+# the finger's drain noise across 40 kOhm and its own 25 uS reads half its current, which with
+# 50 Ohm of transfer and a gain of 10 gives an M1 channel term of 0.1, and gamma = 2 at 290 K.
+# The injection: the replica adds 0.1 and the uncorrelated gate noise 0.04 (through 100 Ohm,
+# 2 S_id (w0 Cgs)^2/(5 gd0^2) = 0.4 S_id 0.005^2/0.01^2), the correlated run 0.13.
 PROBE_OHM = 4e4
 PROBE_CURRENT = math.sqrt(SOURCE_DENSITY * 0.1 * 100 / (100 * 50.0 ** 2))
 RF_LOG = {"rs_ohm": 50.0, "f0_hz": 1.5e9, "inoise_emf": math.sqrt(SOURCE_DENSITY / 2),
           "gain_emf": 10.0, "m1_fingers": 100.0, "m1_vgs": 0.75, "m1_vds": 0.4,
-          "probe_vth": 0.7, "probe_vdsat": 0.1, "probe_gm": 5e-4, "probe_cgg": 5.305165e-15,
+          "probe_vth": 0.7, "probe_vdsat": 0.1, "probe_gm": 5e-4, "probe_cgg": 3.305165e-15,
+          "probe_cgso": 1e-15, "probe_cgdo": 1e-15, "probe_cgbo": 0.0,
           "probe_gds": 2.5e-5, "probe_ohm": PROBE_OHM, "probe_noise": PROBE_CURRENT * PROBE_OHM / 2,
-          "gds0_at_vgs": 4e-4, "gd0_vgs": 0.78, "gd0_vth": 0.715, "gd0_gds": 1e-3,
-          "channel_transfer_ohm": 50.0}
+          "temp_c": 16.85, "gds0_at_vgs": 4e-4, "gd0_vgs": 0.78, "gd0_vth": 0.715, "gd0_gds": 1e-3,
+          "channel_transfer_ohm": 50.0, "gate_transfer_ohm": 1000.0,
+          "inoise_replica": math.sqrt(SOURCE_DENSITY * 0.6),
+          "inoise_gate_uncorrelated": math.sqrt(SOURCE_DENSITY * 0.54),
+          "inoise_gate": math.sqrt(SOURCE_DENSITY * 0.63)}
 
 
 def test_rf(tmp_path, monkeypatch, capsys):
     code, figures, _ = run("rf", tmp_path, monkeypatch, capsys, log_text(RF_LOG))
     assert code == 0
-    # F = 1.5 and F_channel = 0.1; chi = 3.69928 at alpha 0.5 and Q_L 4
+    # F = 1.5 and F_channel = 0.1, equation (15)'s term 2 * 0.1 * 50 * 0.1^2 = 0.1;
+    # chi = 1 - 2 * 0.395 * sqrt(0.1) + 0.1 * 17 = 2.450180 at alpha 0.5 and Q_L 4
     assert figures["nf_db"] == pytest.approx(1.7609, abs=1e-4)
     assert figures["m1_channel_factor"] == pytest.approx(0.1, rel=1e-6)
     assert figures["alpha"] == pytest.approx(0.5, rel=1e-5)
@@ -41,8 +48,13 @@ def test_rf(tmp_path, monkeypatch, capsys):
     assert figures["dibl_shift_mv"] == pytest.approx(15.0, rel=1e-5)
     assert figures["m1_overdrive_mv"] == pytest.approx(65.0, rel=1e-5)
     assert figures["m1_gm"] == pytest.approx(0.05, rel=1e-5)
-    assert figures["chi"] == pytest.approx(3.69928, abs=1e-5)
-    assert figures["nf_estimate_db"] == pytest.approx(10 * math.log10(1.5 + 2.69928 * 0.1), abs=1e-4)
+    assert figures["gamma"] == pytest.approx(2.0, rel=1e-5)
+    assert figures["m1_cgate"] == pytest.approx(5.305165e-13, rel=1e-6, abs=0)
+    assert figures["m1_channel_factor_eq15"] == pytest.approx(0.1, rel=1e-5)
+    assert figures["chi"] == pytest.approx(2.450180, abs=1e-5)
+    assert figures["nf_estimate_db"] == pytest.approx(10 * math.log10(1.5 + 1.450180 * 0.1), abs=1e-4)
+    assert figures["nf_gate_db"] == pytest.approx(10 * math.log10(1.53), abs=1e-4)
+    assert figures["nf_gate_uncorrelated_db"] == pytest.approx(10 * math.log10(1.54), abs=1e-4)
 
 
 @pytest.mark.parametrize("edit, reason", [
@@ -105,9 +117,15 @@ def test_missing_run_log(tmp_path, monkeypatch, capsys):
 
 def test_stability(tmp_path, monkeypatch, capsys):
     shutil.copy(CASES / "attenuator_6db.s2p", tmp_path / "lna.s2p")
-    code, figures, _ = run("stability", tmp_path, monkeypatch, capsys, "core_ma = 3.4\n")
+    code, figures, out = run("stability", tmp_path, monkeypatch, capsys, "core_ma = 3.4\n")
     assert code == 0
-    assert figures == {"mu_min": pytest.approx(4.0, rel=1e-6)}
+    # matched 6 dB attenuator: k = (1 + 1/16) / (2/4), Delta = -S12 S21
+    assert figures["mu_min"] == pytest.approx(4.0, rel=1e-6)
+    assert figures["k_at_mu_min"] == pytest.approx(2.125, rel=1e-6)
+    assert figures["k_min"] == pytest.approx(2.125, rel=1e-6)
+    assert figures["delta_at_mu_min"] == pytest.approx(0.25, rel=1e-6)
+    assert "mu_gain_min" not in figures
+    assert "no mu_gain_min" in out
 
 
 def test_stability_without_current(tmp_path, monkeypatch, capsys):
@@ -175,10 +193,10 @@ def test_sizing(tmp_path, monkeypatch, capsys):
     log = "\n".join(lines) + "\nf0_hz = 1.5e9\ndrain_ma = 3.3\n"
     code, figures, _ = run("sizing", tmp_path, monkeypatch, capsys, log)
     assert code == 0
-    assert figures["ql_optimum"] == pytest.approx(3.92456, abs=1e-5)
-    assert figures["width_ql_um"] == pytest.approx(540.7, abs=0.5)
-    assert figures["width_optimum_um"] == pytest.approx(540.7, rel=0.01)
-    assert figures["ql_at_optimum"] == pytest.approx(3.92456, rel=0.01)
+    assert figures["ql_optimum"] == pytest.approx(2.59860, abs=1e-5)
+    assert figures["width_ql_um"] == pytest.approx(816.6, abs=0.5)
+    assert figures["width_optimum_um"] == pytest.approx(816.6, rel=0.01)
+    assert figures["ql_at_optimum"] == pytest.approx(2.59860, rel=0.01)
     assert figures["nf_optimum_db"] <= figures["nf_at_ql_db"] + 1e-6
     assert figures["alpha_at_optimum"] == pytest.approx(1.0, rel=1e-9)
 

@@ -3,8 +3,8 @@ import math
 import numpy as np
 import pytest
 
-from ophlna.sizing import (chi, dibl_shift, noise_factor_estimate, optimum, power_constrained_sweep,
-                           quality_factor, quality_factor_optimum, width_at_quality_factor,
+from ophlna.sizing import (channel_factor, chi, dibl_shift, noise_factor_estimate, optimum,
+                           power_constrained_sweep, quality_factor_optimum, width_at_quality_factor,
                            width_for_quality_factor)
 
 F0 = 1.5e9
@@ -23,17 +23,26 @@ def square_law_table(points=2001, cgs_per_um=1e-15):
 # EQUATIONS
 
 def test_quality_factor_optimum():
-    # sqrt(5/2) * 0.395 * (1 + sqrt(1 + 3 / 0.395^2 * 1.4)) = 0.624550 * 6.283827
-    assert quality_factor_optimum() == pytest.approx(3.92456, abs=1e-5)
+    # A = 1 - 2 * 0.395 * sqrt(0.4) + 0.4 = 0.900360, Q_L = sqrt(3 * 0.900360 / 0.4)
+    assert quality_factor_optimum() == pytest.approx(2.598596, abs=1e-6)
     assert quality_factor_optimum(0.395, 2.0) == quality_factor_optimum()
+    # without correlation: sqrt(3 * 1.4 / 0.4)
+    assert quality_factor_optimum(0.0) == pytest.approx(3.240370, abs=1e-6)
 
 
 def test_chi():
-    # 1 + 2 * 0.395 * 4 * sqrt(0.4) + 0.4 * 17
-    assert chi(4.0, 1.0) == pytest.approx(9.79856, abs=1e-5)
-    # 1 + 2 * 0.395 * 4 * sqrt(0.1) + 0.1 * 17
-    assert chi(4.0, 0.5) == pytest.approx(3.69928, abs=1e-5)
+    # 1 - 2 * 0.395 * sqrt(0.4) + 0.4 * 17
+    assert chi(4.0, 1.0) == pytest.approx(7.300360, abs=1e-6)
+    # 1 - 2 * 0.395 * sqrt(0.1) + 0.1 * 17
+    assert chi(4.0, 0.5) == pytest.approx(2.450180, abs=1e-6)
     assert chi(4.0, 1.0, delta_over_gamma=0.0) == 1.0
+
+
+def test_chi_cross_term_has_no_q_l_and_falls_for_plus_j():
+    # 2 * 0.395 * sqrt(0.4) = 0.499640 at every Q_L
+    for q_l in (2.0, 4.0, 8.0):
+        assert chi(q_l, 1.0, c=-0.395) - chi(q_l, 1.0, c=0.395) == pytest.approx(2 * 0.499640, abs=1e-6)
+    assert chi(4.0, 1.0, c=-0.395) == pytest.approx(8.299640, abs=1e-6)
 
 
 def test_width_for_quality_factor():
@@ -46,36 +55,43 @@ def test_width_for_quality_factor():
 
 # NOISE ESTIMATE
 
+def test_channel_factor_of_equation_15():
+    # gamma 2, gd0 100 mS, w0 Cgs/gm = 0.005/0.05 at Q_L = 4: 2 * 0.1 * 50 * 0.1^2
+    assert channel_factor(2.0, 0.05, 0.1, CGS_Q4, F0, RS) == pytest.approx(0.1, rel=1e-6)
+    # the same as gamma/alpha w0/(Q_L wT) = 4 * 0.1 / 4
+    assert channel_factor(1.0, 0.05, 0.1, CGS_Q4, F0, RS) == pytest.approx(0.05, rel=1e-6)
+
+
 def test_estimate_adds_the_excess_of_chi():
-    # alpha 0.5 and Q_L 4, so chi is 3.69928
-    estimate = noise_factor_estimate(1.2, 0.1, 0.05, 0.1, CGS_Q4, F0, RS)
-    assert estimate == pytest.approx(1.2 + 2.69928 * 0.1, abs=1e-5)
+    # alpha 0.5 and Q_L 4, so chi is 2.450180, times equation (15)'s term of 0.1
+    estimate = noise_factor_estimate(1.2, 2.0, 0.05, 0.1, CGS_Q4, F0, RS)
+    assert estimate == pytest.approx(1.2 + 1.450180 * 0.1, abs=1e-6)
 
 
 def test_estimate_without_gate_noise_is_the_simulation():
-    assert noise_factor_estimate(1.2, 0.1, 0.05, 0.1, CGS_Q4, F0, RS, delta_over_gamma=0.0) == 1.2
+    assert noise_factor_estimate(1.2, 2.0, 0.05, 0.1, CGS_Q4, F0, RS, delta_over_gamma=0.0) == 1.2
 
 
-def test_estimate_at_the_optimum_gives_equation_48():
-    # only M1's channel noise, at alpha = 1 and the Q_L of equation (46), where
-    # chi = 1 + 1.96087 + 6.56087 = 9.52174 and chi/Q_L = 2.42619, which the derivation rounds to 2.4
+def test_estimate_at_the_optimum():
+    # only M1's channel noise, at alpha = 1 and the optimum Q_L of 2.598596 with wT = 10 w0:
+    # chi = 0.900360 + 0.4 * 6.752701 = 3.601441, so F - 1 = 1.385918 gamma/alpha w0/wT,
+    # where equation (48) has 2.4 from the cross term as printed
     q_l = quality_factor_optimum()
     cgs = 1 / (2 * math.pi * F0 * RS * q_l)
     gm = 2 * math.pi * F0 * cgs / 0.1
     gamma = 1.3
     channel = gamma * 0.1 / q_l
-    estimate = noise_factor_estimate(1 + channel, channel, gm, gm, cgs, F0, RS)
-    assert (estimate - 1) / (gamma * 0.1) == pytest.approx(2.4, abs=0.03)
-    assert (estimate - 1) / (gamma * 0.1) == pytest.approx(2.42619, abs=1e-5)
+    estimate = noise_factor_estimate(1 + channel, gamma, gm, gm, cgs, F0, RS)
+    assert (estimate - 1) / (gamma * 0.1) == pytest.approx(1.385918, abs=1e-6)
 
 
 @pytest.mark.parametrize("arguments", [
-    (1.2, 0.3, 0.05, 0.1, CGS_Q4, F0, RS),
-    (0.9, 0.0, 0.05, 0.1, CGS_Q4, F0, RS),
-    (1.2, -0.1, 0.05, 0.1, CGS_Q4, F0, RS),
-    (1.2, 0.1, 0.0, 0.1, CGS_Q4, F0, RS),
-    (1.2, 0.1, 0.05, 0.1, math.nan, F0, RS),
-    (1.2, 0.1, 0.125, 0.1, CGS_Q4, F0, RS),
+    (0.9, 2.0, 0.05, 0.1, CGS_Q4, F0, RS),
+    (1.2, 0.0, 0.05, 0.1, CGS_Q4, F0, RS),
+    (1.2, -2.0, 0.05, 0.1, CGS_Q4, F0, RS),
+    (1.2, 2.0, 0.0, 0.1, CGS_Q4, F0, RS),
+    (1.2, 2.0, 0.05, 0.1, math.nan, F0, RS),
+    (1.2, math.inf, 0.05, 0.1, CGS_Q4, F0, RS),
 ])
 def test_estimate_refuses_bad_input(arguments):
     with pytest.raises(ValueError):
@@ -84,7 +100,7 @@ def test_estimate_refuses_bad_input(arguments):
 
 def test_estimate_refuses_alpha_above_one():
     with pytest.raises(ValueError, match="alpha"):
-        noise_factor_estimate(1.2, 0.1, 0.1001, 0.1, CGS_Q4, F0, RS)
+        noise_factor_estimate(1.2, 2.0, 0.1001, 0.1, CGS_Q4, F0, RS)
 
 
 # THRESHOLD SHIFT
@@ -104,8 +120,8 @@ def test_dibl_shift_refuses_bad_input(arguments):
 
 # POWER-CONSTRAINED SWEEP
 
-def test_sweep_at_the_optimum_gives_equation_48():
-    # one row at alpha = 1, sized for the Q_L of equation (46), with wT = 10 w0
+def test_sweep_at_the_optimum():
+    # one row at alpha = 1, sized for the optimum Q_L, with wT = 10 w0
     q_l = quality_factor_optimum()
     cgs_per_um = 1e-15
     width = width_for_quality_factor(F0, RS, q_l, cgs_per_um)
@@ -114,7 +130,7 @@ def test_sweep_at_the_optimum_gives_equation_48():
              "gd0_s_um": [gm_per_um], "gamma": [1.3]}
     width_row, factor, q_row = power_constrained_sweep(table, 3.3e-3, F0)
     assert q_row[0] == pytest.approx(q_l, rel=1e-9)
-    assert (factor[0] - 1) / (1.3 * 0.1) == pytest.approx(2.4, abs=0.03)
+    assert (factor[0] - 1) / (1.3 * 0.1) == pytest.approx(1.385918, abs=1e-6)
 
 
 def test_sweep_refuses_alpha_above_one():
@@ -127,21 +143,23 @@ def test_one_row_by_hand():
     table = {"density_ua_um": [10.0], "gm_s_um": [1e-4], "cgs_f_um": [1e-15],
              "gd0_s_um": [2e-4], "gamma": [1.0]}
     width, factor, q_l = power_constrained_sweep(table, 1e-3, F0)
-    # W = 100 um, gm = 10 mS, Cgs = 100 fF, alpha = 0.5, Q_L = 21.2207, chi = 51.4330,
-    # F - 1 = gamma chi w0^2 Cgs^2 Rs / (alpha gm)
+    # W = 100 um, gm = 10 mS, Cgs = 100 fF, alpha = 0.5, Q_L = 21.2207,
+    # chi = 1 - 2 * 0.395 * sqrt(0.1) + 0.1 * (1 + 21.2207^2) = 45.88182,
+    # F - 1 = gamma gd0 Rs (w0 Cgs/gm)^2 chi = 1 * 20m * 50 * 0.0942478^2 * 45.88182
     assert width[0] == pytest.approx(100.0)
     assert q_l[0] == pytest.approx(21.2207, abs=1e-4)
-    assert factor[0] == pytest.approx(1.456861, abs=1e-6)
+    assert factor[0] == pytest.approx(1.407552, abs=1e-6)
 
 
-def test_square_law_device_gives_equation_46():
+def test_square_law_device_gives_the_optimum_q_l():
     table = square_law_table()
     width, factor, q_l = power_constrained_sweep(table, 3.3e-3, F0)
     best = optimum(width, factor)
     assert q_l[best] == pytest.approx(quality_factor_optimum(), rel=0.005)
     assert width[best] == pytest.approx(width_for_quality_factor(F0, RS, quality_factor_optimum(), 1e-15),
                                         rel=0.005)
-    assert width_at_quality_factor(width, q_l, quality_factor_optimum()) == pytest.approx(540.8, abs=0.5)
+    # 1 / (2 pi 1.5 GHz * 50 Ohm * 2.598596 * 1 fF/um)
+    assert width_at_quality_factor(width, q_l, quality_factor_optimum()) == pytest.approx(816.6, abs=0.5)
 
 
 def test_optimum_in_either_row_order():

@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from ophlna.stability import mu, mu_minimum, read_touchstone
+from ophlna.stability import band_figures, mu, mu_minimum, read_touchstone, rollett_k
 
 CASES = Path(__file__).parent / "cases"
 
@@ -46,6 +46,53 @@ def test_complex_reflection():
 def test_negative_resistance_input():
     # S11 = 1.2 from a negative resistance: Delta = -0.01, |0.01 * 1.2| + 0.01 = 0.022
     assert mu(matrix(1.2, 0.1, 0.1, 0.0))[0] == pytest.approx(-0.44 / 0.022)
+
+
+# ROLLETT K AND DELTA
+
+def test_k_of_a_matched_attenuator():
+    assert rollett_k(matrix(0, 0.5, 0.5, 0))[0] == pytest.approx(2.125)
+
+
+def test_k_of_a_potentially_unstable_pair():
+    # |Delta| = 0.35, (1 - 0.25 - 0.25 + 0.1225) / (2 * 0.6)
+    assert rollett_k(matrix(0.5, 3.0, 0.2, 0.5))[0] == pytest.approx(0.6225 / 1.2)
+
+
+def test_unilateral_k_is_infinite():
+    assert np.isinf(rollett_k(matrix(0.5, 5.0, 0.0, 0.25))[0])
+
+
+# GAIN BAND
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_least_mu_where_there_is_gain(tmp_path, order):
+    # S21 above 1 only at points 10 to 20; S22 rises along the sweep, in either order
+    frequency = np.geomspace(10e6, 10e9, 31)
+    s21 = np.where((np.arange(31) >= 10) & (np.arange(31) <= 20), 3.0, 0.5)
+    s22 = np.linspace(0.2, 0.8, 31)[::order]
+    path = write_s2p(tmp_path / "band.s2p", frequency, 0.1, s21, 0.0, s22)
+    figures = band_figures(*read_touchstone(path))
+    assert figures["mu_min"] == pytest.approx(1 / 0.8, rel=1e-6)
+    worst = 20 if order == 1 else 10
+    assert figures["mu_gain_min"] == pytest.approx(1 / s22[worst], rel=1e-6)
+    assert figures["mu_gain_min_hz"] == pytest.approx(frequency[worst], rel=1e-6)
+    assert figures["gain_low_hz"] == pytest.approx(frequency[10], rel=1e-6)
+    assert figures["gain_high_hz"] == pytest.approx(frequency[20], rel=1e-6)
+
+
+def test_delta_and_k_at_the_worst_point(tmp_path):
+    frequency = np.geomspace(10e6, 10e9, 3)
+    s11 = np.array([0.0, 0.5, 0.0])
+    s21 = np.array([0.5, 3.0, 0.5])
+    s12 = np.array([0.5, 0.2, 0.5])
+    path = write_s2p(tmp_path / "mixed.s2p", frequency, s11, s21, s12, s11)
+    figures = band_figures(*read_touchstone(path))
+    assert figures["mu_min_hz"] == pytest.approx(frequency[1], rel=1e-6)
+    assert figures["delta_at_mu_min"] == pytest.approx(0.35, rel=1e-6)
+    assert figures["k_at_mu_min"] == pytest.approx(0.6225 / 1.2, rel=1e-6)
+    assert figures["delta_max"] == pytest.approx(0.35, rel=1e-6)
+    assert figures["mu_gain_min"] == pytest.approx(figures["mu_min"], rel=1e-9)
 
 
 # FILES FROM NGSPICE

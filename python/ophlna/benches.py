@@ -13,9 +13,11 @@ MIN_CORE_MA = 1.0
 # RF
 
 PROBE_FIGURES = ["m1_fingers", "m1_vgs", "m1_vds", "probe_vth", "probe_vdsat", "probe_gm", "probe_cgg",
-                 "probe_gds", "probe_ohm", "probe_noise", "gds0_at_vgs", "gd0_vgs", "gd0_vth", "gd0_gds",
-                 "channel_transfer_ohm"]
+                 "probe_cgso", "probe_cgdo", "probe_cgbo", "probe_gds", "probe_ohm", "probe_noise", "temp_c",
+                 "gds0_at_vgs", "gd0_vgs", "gd0_vth", "gd0_gds", "channel_transfer_ohm"]
+GATE_FIGURES = ["inoise_gate", "inoise_replica", "inoise_gate_uncorrelated", "gate_transfer_ohm"]
 OVERDRIVE_TOLERANCE = 1e-3
+INJECTION_TOLERANCE = 0.02
 
 
 def rf():
@@ -29,35 +31,85 @@ def rf():
 
     try:
         probe = log_figures(PROBE_FIGURES)
+        m1 = m1_figures(probe, rs, gain)
     except ValueError as error:
-        return output + [f"no nf_estimate_db: {error}"]
-    return output + estimate_lines(probe, f_sim, gain, rs, values["f0_hz"])
+        return output + [f"no nf_gate_db: {error}", f"no nf_estimate_db: {error}"]
+    output += [figure(name, m1[name]) for name in
+               ("m1_gm", "m1_cgg", "m1_cgate", "m1_gd0", "gamma", "m1_channel_factor")]
+    output += gate_lines(m1, values["inoise_emf"] ** 2, gain, rs, values["f0_hz"])
+    return output + estimate_lines(probe, m1, f_sim, rs, values["f0_hz"])
 
 
-def estimate_lines(probe, f_sim, gain, rs, f0):
-    """M1's figures from the probe finger, then the estimate with induced gate noise or the reason for none."""
+def m1_figures(probe, rs, gain):
+    """M1 as the probe finger times the finger count."""
     fingers = probe["m1_fingers"]
     resistor = probe["probe_ohm"]
     if fingers < 1 or fingers != round(fingers) or resistor <= 0:
-        return [f"no nf_estimate_db: {fingers:g} fingers and a {resistor:g} Ohm probe resistor make no device"]
-    gm = fingers * probe["probe_gm"]
-    cgg = fingers * probe["probe_cgg"]
+        raise ValueError(f"{fingers:g} fingers and a {resistor:g} Ohm probe resistor make no device")
     gd0 = fingers * probe["gd0_gds"]
+    if gd0 <= 0:
+        raise ValueError(f"gd0 of {gd0:g} S is not positive")
 
     # finger's drain noise current, read across the probe resistor in parallel with its own gds
     current = probe["probe_noise"] * (1 + resistor * probe["probe_gds"]) / resistor
-    f_channel = (fingers * current ** 2 * probe["channel_transfer_ohm"] ** 2
-                 / (4 * noise.BOLTZMANN * noise.T0 * rs * gain ** 2))
+    drain_density = fingers * current ** 2
+    kelvin = probe["temp_c"] + 273.15
+    return {"m1_gm": fingers * probe["probe_gm"],
+            "m1_cgg": fingers * probe["probe_cgg"],
+            "m1_cgate": fingers * (probe["probe_cgg"] + probe["probe_cgso"] + probe["probe_cgdo"]
+                                   + probe["probe_cgbo"]),
+            "m1_gd0": gd0,
+            "drain_density": drain_density,
+            "gamma": drain_density / (4 * noise.BOLTZMANN * kelvin * gd0),
+            "m1_channel_factor": drain_density * probe["channel_transfer_ohm"] ** 2
+                                 / (4 * noise.BOLTZMANN * noise.T0 * rs * gain ** 2)}
 
-    output = [figure("m1_gm", gm), figure("m1_cgg", cgg), figure("m1_gd0", gd0),
-              figure("m1_channel_factor", f_channel)]
-    if gd0 > 0 and probe["gds0_at_vgs"] > 0:
+
+def gate_lines(m1, main, gain, rs, f0):
+    """Noise figures with the injected gate noise, once the injection is seen to be M1's size."""
+    try:
+        gate = log_figures(GATE_FIGURES)
+    except ValueError as error:
+        return [f"no nf_gate_db: {error}"]
+    source = 4 * noise.BOLTZMANN * noise.T0 * rs
+    referral = gate["gate_transfer_ohm"] / gain
+    replica_factor = (gate["inoise_replica"] ** 2 - main) / source
+    gate_factor = (gate["inoise_gate_uncorrelated"] ** 2 - main) / source
+    density = noise.gate_noise_density(m1["drain_density"], m1["m1_gd0"], m1["m1_cgate"], f0,
+                                       sizing.DELTA_OVER_GAMMA)
+    expected = referral ** 2 * density / source
+    output = [figure("gate_referral_ohm", referral), figure("replica_channel_factor", replica_factor),
+              figure("gate_uncorrelated_factor", gate_factor)]
+
+    reasons = []
+    if abs(replica_factor - m1["m1_channel_factor"]) > INJECTION_TOLERANCE * m1["m1_channel_factor"]:
+        reasons.append(f"the drain-noise replica adds {replica_factor:.4g}, not M1's channel term "
+                       f"{m1['m1_channel_factor']:.4g}")
+    if abs(gate_factor - expected) > INJECTION_TOLERANCE * expected:
+        reasons.append(f"the uncorrelated gate noise adds {gate_factor:.4g}, not the {expected:.4g} "
+                       f"that M1's gate noise through {referral:.4g} Ohm gives")
+    if reasons:
+        return output + ["no nf_gate_db: " + "; ".join(reasons)]
+    factor = noise.injected_noise_factor(main, gate["inoise_replica"] ** 2, gate["inoise_gate"] ** 2, rs)
+    return output + [figure("nf_gate_db", noise.to_db(factor)),
+                     figure("nf_gate_uncorrelated_db",
+                            noise.noise_figure_db(gate["inoise_gate_uncorrelated"] ** 2, rs))]
+
+
+def estimate_lines(probe, m1, f_sim, rs, f0):
+    """alpha, Q_L and the estimate with induced gate noise, or the reason for none."""
+    gm, cgate, gd0 = m1["m1_gm"], m1["m1_cgate"], m1["m1_gd0"]
+    output = []
+    if probe["gds0_at_vgs"] > 0:
         output += [figure("alpha", gm / gd0), figure("alpha_at_vgs", probe["probe_gm"] / probe["gds0_at_vgs"])]
-    q_l = sizing.quality_factor(f0, cgg, rs) if cgg > 0 else None
+    q_l = sizing.quality_factor(f0, cgate, rs) if cgate > 0 else None
     if q_l is not None:
         output.append(figure("q_l", q_l))
 
     reasons = []
+    if m1["m1_channel_factor"] > (f_sim - 1.0) * (1.0 + 1e-6):
+        reasons.append(f"M1 channel term {m1['m1_channel_factor']:.4g} exceeds the excess noise factor "
+                       f"{f_sim - 1.0:.4g}")
     try:
         shift = sizing.dibl_shift(probe["probe_gm"], probe["probe_gds"], probe["m1_vds"], probe["probe_vdsat"])
         overdrive = probe["m1_vgs"] - probe["probe_vth"] + shift
@@ -71,11 +123,13 @@ def estimate_lines(probe, f_sim, gain, rs, f0):
 
     if not reasons:
         try:
-            f_estimate = sizing.noise_factor_estimate(f_sim, f_channel, gm, gd0, cgg, f0, rs)
+            f_estimate = sizing.noise_factor_estimate(f_sim, m1["gamma"], gm, gd0, cgate, f0, rs)
         except ValueError as error:
             reasons.append(str(error))
         else:
-            output += [figure("chi", sizing.chi(q_l, gm / gd0)),
+            output += [figure("m1_channel_factor_eq15",
+                              sizing.channel_factor(m1["gamma"], gm, gd0, cgate, f0, rs)),
+                       figure("chi", sizing.chi(q_l, gm / gd0)),
                        figure("nf_estimate_db", noise.to_db(f_estimate))]
     if reasons:
         output.append("no nf_estimate_db: " + "; ".join(reasons))
@@ -90,8 +144,11 @@ def stability_bench():
         # A zero-current two-port is passive and would pass.
         return [f"no mu_min: core current of {core_ma:.3g} mA is under {MIN_CORE_MA:g} mA"]
     frequency, s = stability.read_touchstone(run_dir() / "lna.s2p")
-    value, _ = stability.mu_minimum(frequency, s)
-    return [figure("mu_min", value)]
+    values = stability.band_figures(frequency, s)
+    output = [figure(name, value) for name, value in values.items()]
+    if "mu_gain_min" not in values:
+        output.append("no mu_gain_min: abs(S21) stays at or under 1 over the band")
+    return output
 
 
 # TWO-TONE

@@ -3,20 +3,40 @@ import math
 import numpy as np
 
 # Shaeffer and Lee's power-constrained noise optimisation as given in Low-Noise
-# Amplifiers (LNA), lecture notes, section MOS LNA, equations (25) to (28) and (44) to (47)
+# Amplifiers (LNA), lecture notes, section MOS LNA, equations (25) to (28) and (44) to (47),
+# with the cross term of chi as an ideal circuit gives it (see chi)
 CORRELATION = 0.395
 DELTA_OVER_GAMMA = 2.0
 TABLE_COLUMNS = ("density_ua_um", "gm_s_um", "cgs_f_um", "gd0_s_um", "gamma")
 
 
+def gate_ratio(alpha, delta_over_gamma=DELTA_OVER_GAMMA):
+    """delta alpha^2/(5 gamma), the gate noise against the drain noise."""
+    return delta_over_gamma * np.square(alpha) / 5.0
+
+
 def quality_factor_optimum(c=CORRELATION, delta_over_gamma=DELTA_OVER_GAMMA):
-    ratio = delta_over_gamma / 5.0
-    return c / math.sqrt(ratio) * (1.0 + math.sqrt(1.0 + 3.0 / c ** 2 * (1.0 + ratio)))
+    """Q_L of least F for a square-law device (alpha = 1) at a fixed drain current.
+
+    There wT grows as sqrt(Q_L), so F - 1 goes as chi/Q_L^1.5, and chi = A + ratio Q_L^2 has its
+    least chi/Q_L^1.5 at Q_L = sqrt(3 A/ratio). The same steps on equation (28) as printed give
+    equation (46).
+    """
+    ratio = gate_ratio(1.0, delta_over_gamma)
+    constant = 1.0 - 2.0 * c * math.sqrt(ratio) + ratio
+    return math.sqrt(3.0 * constant / ratio)
 
 
 def chi(q_l, alpha, c=CORRELATION, delta_over_gamma=DELTA_OVER_GAMMA):
-    gate = delta_over_gamma * np.square(alpha) / 5.0
-    return 1.0 + 2.0 * c * q_l * np.sqrt(gate) + gate * (1.0 + np.square(q_l))
+    """Equation (28) with the cross term of an ideal inductively degenerated stage.
+
+    c is the imaginary part of the correlation coefficient, with the gate noise taken as a
+    current through the device from gate to source and the drain noise from drain to source.
+    Matched at resonance, the output noise current is i_d/2 + (wT/(2 w0)) (j - Q_L) i_g, so the
+    cross term is -2 c sqrt(ratio), with no Q_L, and +j0.395 lowers the noise.
+    """
+    ratio = gate_ratio(alpha, delta_over_gamma)
+    return 1.0 - 2.0 * c * np.sqrt(ratio) + ratio * (1.0 + np.square(q_l))
 
 
 def quality_factor(f0, cgs, rs):
@@ -50,24 +70,29 @@ def check_alpha(alpha):
         raise ValueError(f"alpha = gm/gd0 of {alpha:.4g} is outside the derivation's range above 0 and up to 1")
 
 
-def noise_factor_estimate(f_sim, f_channel_sim, gm, gd0, cgs, f0, rs,
+def channel_factor(gamma, gm, gd0, cgs, f0, rs):
+    """M1's channel term of equation (15), gamma gd0 Rs (w0/wT)^2 = gamma/alpha w0/(Q_L wT)."""
+    return gamma * gd0 * rs * np.square(2.0 * math.pi * f0 * cgs / gm)
+
+
+def noise_factor_estimate(f_sim, gamma, gm, gd0, cgs, f0, rs,
                           c=CORRELATION, delta_over_gamma=DELTA_OVER_GAMMA):
     """Adds induced gate noise to a noise factor from .noise.
 
-    The simulated M1 channel term is gamma/alpha * w0/(Q_L wT) (equation (15) without
-    Rg and Rl), which equation (25) multiplies by chi, so only chi - 1 times it is added.
+    Equation (25) is equation (15)'s channel term times chi, so chi - 1 times that term is
+    the gate noise and its correlation. cgs is the gate capacitance with overlaps, which
+    sets Q_L and wT.
     """
-    values = (f_sim, f_channel_sim, gm, gd0, cgs, f0, rs)
+    values = (f_sim, gamma, gm, gd0, cgs, f0, rs)
     if not all(math.isfinite(value) for value in values):
         raise ValueError("noise estimate inputs must be finite")
-    if min(gm, gd0, cgs, f0, rs) <= 0 or f_channel_sim < 0 or f_sim < 1:
+    if min(gamma, gm, gd0, cgs, f0, rs) <= 0 or f_sim < 1:
         raise ValueError("noise estimate inputs out of range")
-    if f_channel_sim > (f_sim - 1.0) * (1.0 + 1e-6):
-        raise ValueError(f"M1 channel term {f_channel_sim:g} exceeds the excess noise factor {f_sim - 1.0:g}")
     alpha = gm / gd0
     check_alpha(alpha)
     q_l = quality_factor(f0, cgs, rs)
-    return f_sim + (chi(q_l, alpha, c, delta_over_gamma) - 1.0) * f_channel_sim
+    term = channel_factor(gamma, gm, gd0, cgs, f0, rs)
+    return f_sim + (chi(q_l, alpha, c, delta_over_gamma) - 1.0) * term
 
 
 def power_constrained_sweep(table, drain_current, f0, rs=50.0,
@@ -87,13 +112,13 @@ def power_constrained_sweep(table, drain_current, f0, rs=50.0,
     width = drain_current / (density * 1e-6)
     gm = gm_per_um * width
     cgs = cgs_per_um * width
-    alpha = gm / (gd0_per_um * width)
+    gd0 = gd0_per_um * width
+    alpha = gm / gd0
     for value in alpha:
         check_alpha(value)
-    omega0 = 2.0 * math.pi * f0
-    omega_t = gm / cgs
-    q_l = 1.0 / (omega0 * cgs * rs)
-    factor = 1.0 + gamma * chi(q_l, alpha, c, delta_over_gamma) * omega0 / (alpha * q_l * omega_t)
+    q_l = 1.0 / (2.0 * math.pi * f0 * cgs * rs)
+    term = channel_factor(gamma, gm, gd0, cgs, f0, rs)
+    factor = 1.0 + term * chi(q_l, alpha, c, delta_over_gamma)
     return width, factor, q_l
 
 

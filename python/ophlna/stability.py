@@ -47,3 +47,36 @@ def mu_minimum(frequency, s, band=BAND_HZ):
     values = mu(s[inside])
     worst = int(np.argmin(values))
     return float(values[worst]), float(frequency[inside][worst])
+
+
+def determinant(s):
+    return s[:, 0, 0] * s[:, 1, 1] - s[:, 0, 1] * s[:, 1, 0]
+
+
+def rollett_k(s):
+    """Rollett's k; a unilateral point (S12 S21 = 0) reads infinite."""
+    s11, s12, s21, s22 = s[:, 0, 0], s[:, 0, 1], s[:, 1, 0], s[:, 1, 1]
+    numerator = 1.0 - np.abs(s11) ** 2 - np.abs(s22) ** 2 + np.abs(determinant(s)) ** 2
+    loop = 2.0 * np.abs(s12 * s21)
+    with np.errstate(divide="ignore"):
+        return np.where(loop > 0, numerator / np.where(loop > 0, loop, 1.0), np.inf)
+
+
+def band_figures(frequency, s, band=BAND_HZ):
+    """mu_min with k and abs(Delta) where it occurs, the least k and largest abs(Delta) over
+    the band, and the least mu where abs(S21) > 1 (None when the gain never exceeds 1)."""
+    value, where = mu_minimum(frequency, s, band)
+    low, high = band
+    inside = (frequency >= low * (1 - 1e-6)) & (frequency <= high * (1 + 1e-6))
+    f, s = frequency[inside], s[inside]
+    worst = int(np.argmin(np.abs(f - where)))
+    k, delta, values = rollett_k(s), np.abs(determinant(s)), mu(s)
+    figures = {"mu_min": value, "mu_min_hz": where, "k_at_mu_min": float(k[worst]),
+               "delta_at_mu_min": float(delta[worst]), "k_min": float(np.min(k)),
+               "delta_max": float(np.max(delta))}
+    gain = np.abs(s[:, 1, 0]) > 1.0
+    if np.any(gain):
+        least = int(np.argmin(np.where(gain, values, np.inf)))
+        figures.update(mu_gain_min=float(values[least]), mu_gain_min_hz=float(f[least]),
+                       gain_low_hz=float(f[gain][0]), gain_high_hz=float(f[gain][-1]))
+    return figures

@@ -13,7 +13,9 @@ is kept as ngspice wrote it:
 | measures.log | measures.sp (the log is ngspice's output) |
 
 attenuator_3db.sp is run by the tests themselves at three temperatures, so it has no
-stored output.
+stored output. gate_noise_ideal.sp, an ideal inductively degenerated stage with the rf
+bench's induced gate noise injection, is also run by the tests themselves, at two
+temperatures and with its correlations in both orders, and has no stored output either.
 
 The flow tests' cases are written by hand: two small gate netlists (flow_gated.v with only the
 clock gate on clk, flow_ungated.v with a flop on clk as well), their constraints
