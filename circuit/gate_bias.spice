@@ -6,9 +6,9 @@
 * cascode gate about 0.45 V above vb, so MB and M1 sit near 0.36 and 0.40 V of VDS. A
 * diode-connected MBc would need 1.69 V at ss_cold, more than the 1.62 V supply.
 XMB x vb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=50 nf=10
-+ ad=7.25 as=8.7 pd=52.9 ps=63.48 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
++ ad=8.25 as=9.7 pd=53.3 ps=63.88 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
 XMBc vb iref x vss sky130_fd_pr__nfet_01v8 L=0.15 W=25 nf=5
-+ ad=4.35 as=4.35 pd=31.74 ps=31.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
++ ad=4.85 as=4.85 pd=31.94 ps=31.94 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
 XRc iref vb vss sky130_fd_pr__res_high_po w=0.69 l=3.2
 
 * CASCODE GATE FILTER

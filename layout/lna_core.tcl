@@ -13,6 +13,7 @@ set rsw_l         2.4
 set rbig_l        36.0
 set cblk_side     25.0      ;# two units in parallel
 set ramp_side     8.0       ;# XCr and XCr_b
+set vcas_side     4.0       ;# XCvcas, at M2's gates
 
 set mtn_w 4.0 ; set mtn_nf 1 ; set mtn_l 0.15   ;# total width
 set mtp_w 8.0 ; set mtp_nf 2 ; set mtp_l 0.35
@@ -81,21 +82,19 @@ proc tap {type x0 y0 x1 y1 {metal 0}} {
     }
 }
 
-# p tap along y0..y1 from x0 to x1 in li, with its diffusion broken where poly crosses
-proc tap_across {x0 y0 x1 y1 holes} {
-    rect li $x0 $y0 $x1 $y1
+# horizontal p tap on vss, strapped in m1 except where an m1 column crosses it (holes:
+# x spans of the crossing columns)
+proc tap_line {x0 x1 y holes} {
+    tap p $x0 [expr {$y - 0.085}] $x1 [expr {$y + 0.085}]
     set start $x0
-    foreach hole [concat [lsort -real $holes] [expr {$x1 + 0.4}]] {
-        set stop [expr {$hole - 0.4}]
-        if {$stop - $start > 0.4} { tap p $start $y0 $stop $y1 }
-        set start [expr {$hole + 0.4}]
+    foreach hole [concat [lsort -real -index 0 $holes] [list [list [expr {$x1 + 0.36}] 0]]] {
+        set stop [expr {[lindex $hole 0] - 0.36}]
+        if {$stop - $start >= 0.17} {
+            rect mcon $start [expr {$y - 0.085}] $stop [expr {$y + 0.085}]
+            rect m1 [expr {$start - 0.06}] [expr {$y - 0.115}] [expr {$stop + 0.06}] [expr {$y + 0.115}]
+        }
+        set start [expr {[lindex $hole 1] + 0.36}]
     }
-}
-
-# mcon on an li tap, under m1
-proc tapmetal {x y} {
-    rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-    rect m1 [expr {$x - 0.145}] [expr {$y - 0.115}] [expr {$x + 0.145}] [expr {$y + 0.115}]
 }
 
 # DEVICE CELLS
@@ -161,243 +160,187 @@ proc gate_bar {cx l nf yc} {
     rect m1   [expr {$x0 + 0.02}] [expr {$yc - 0.115}] [expr {$x1 - 0.02}] [expr {$yc + 0.115}]
 }
 
-# S/D column to an m2 strap between y0 and y1
-proc column_via {x y0 y1} {
-    rect m1 [expr {$x - 0.13}] [expr {$y0 - 0.06}] [expr {$x + 0.13}] [expr {$y1 + 0.06}]
-    rect via1 [expr {$x - 0.13}] $y0 [expr {$x + 0.13}] $y1
-}
-
-# S/D columns of a finger row: the inner odd contacts go to the strap band on one side of
-# the row, the rest (dummies included) to the other
-proc row_columns {contacts nf cy inner} {
-    set bands [list [expr {$cy + 0.3}] [expr {$cy + 2.2}] [expr {$cy - 2.2}] [expr {$cy - 0.3}]]
-    if {$inner == "down"} { set bands [concat [lrange $bands 2 3] [lrange $bands 0 1]] }
-    for {set i 0} {$i < [llength $contacts]} {incr i} {
-        if {$i % 2 == 1 && $i > 1 && $i < $nf + 3} {
-            column_via [lindex $contacts $i] [lindex $bands 0] [lindex $bands 1]
-        } else {
-            column_via [lindex $contacts $i] [lindex $bands 2] [lindex $bands 3]
-        }
-    }
-}
 
 # FINGER ARRAYS
-# An array row: the device in the middle and two dummy fingers at each end, in one
-# diffusion, with the gates contacted at both ends and strapped across the pads
+# A row is the device in the middle and a two-finger dummy at each end. Each dummy sits on
+# a diffusion island of its own, one diffusion gap from the device, with source, drain and
+# gate on vss through an li sheet that reaches the tap lines above and below. A dummy that
+# shares diffusion with a signal net makes Magic count that net's junction twice.
+set pitch [expr {2 * [contact_offset $finger_l 2]}]
+set half_w [expr {$finger_w / 2}]
+set pad [expr {$half_w + 0.275}]            ;# gate pad centre from the row's centre
+set row_pitch 6.5
+set tap_dy [expr {$row_pitch / 2.0}]        ;# tap line from the row's centre
+set island [expr {$pitch + 0.145}]          ;# half width of a dummy island
+
+proc dummy_x {nf} {
+    global pitch island
+    return [expr {$nf * $pitch / 2.0 + 0.145 + 0.27 + $island}]
+}
+
+# outer edge of a row's dummy islands, from the row's centre
+proc row_half {nf} {
+    global island
+    return [expr {[dummy_x $nf] + $island}]
+}
+
 proc finger_row {nf cx cy} {
-    global finger_w finger_l
-    set active [mos nfet_01v8 $nf $finger_w $finger_l botc 1]
-    set dummy [mos nfet_01v8 2 $finger_w $finger_l topc 0 botc 0 viagate 0]
-    set pitch [expr {2 * [contact_offset $finger_l 2]}]
-    set shift [expr {($nf / 2.0 + 1) * $pitch}]
+    global finger_w finger_l pad tap_dy island
+    set active [mos nfet_01v8 $nf $finger_w $finger_l botc 1 viasrc 0 viadrn 0]
+    set dummy [mos nfet_01v8 2 $finger_w $finger_l botc 1 viasrc 0 viadrn 0 viagate 0]
+    set dx [dummy_x $nf]
     place $active $cx $cy
-    place $dummy [expr {$cx - $shift}] $cy
-    place $dummy [expr {$cx + $shift}] $cy
+    place $dummy [expr {$cx - $dx}] $cy
+    place $dummy [expr {$cx + $dx}] $cy
     load lna_core_tree
-    set pad [expr {$finger_w / 2 + 0.275}]
     gate_bar $cx $finger_l $nf [expr {$cy + $pad}]
     gate_bar $cx $finger_l $nf [expr {$cy - $pad}]
-}
-
-proc dummy_gates {nf cx} {
-    global finger_l
-    set pitch [expr {2 * [contact_offset $finger_l 2]}]
-    set half [expr {$nf * $pitch / 2.0}]
-    return [list [expr {$cx - $half - 1.5 * $pitch}] [expr {$cx - $half - 0.5 * $pitch}] \
-                 [expr {$cx + $half + 0.5 * $pitch}] [expr {$cx + $half + 1.5 * $pitch}]]
-}
-
-# all contact x of a row, dummies included, from the left dummy's outer contact
-proc row_contacts {nf cx} {
-    global finger_l
-    set pitch [expr {2 * [contact_offset $finger_l 2]}]
-    set list {}
-    for {set i -2} {$i <= $nf + 2} {incr i} {
-        lappend list [expr {$cx + ($i - $nf / 2.0) * $pitch}]
+    foreach x [list [expr {$cx - $dx}] [expr {$cx + $dx}]] {
+        foreach yc [list [expr {$cy + $pad}] [expr {$cy - $pad}]] {
+            rect poly [expr {$x - 0.405}] [expr {$yc - 0.165}] [expr {$x + 0.405}] [expr {$yc + 0.165}]
+        }
+        rect li [expr {$x - $island + 0.06}] [expr {$cy - $tap_dy}] [expr {$x + $island - 0.06}] \
+            [expr {$cy + $tap_dy}]
     }
-    return $list
 }
 
-# Dummy gates run on as poly columns past the row's last gate strap, and a pair is tied at
-# one end to the net of its own diffusion, so that gate, drain and source are one net.
-proc dummy_stripes {xs y0 y1} {
+# S/D columns: li over the whole finger, and mcon, m1 and via1 only in the strap band on
+# the column's own side (the upper band for contacts i with i % 2 == up), so the m1 of
+# neighbouring columns never runs side by side
+proc row_columns {nf cx cy up} {
     global finger_l
-    foreach x $xs { rect poly [expr {$x - $finger_l / 2}] $y0 [expr {$x + $finger_l / 2}] $y1 }
+    for {set i 0} {$i <= $nf} {incr i} {
+        set x [contact_x $cx $finger_l $nf $i]
+        set side [expr {$i % 2 == $up ? 1 : -1}]
+        set y0 [expr {$cy + $side * 0.3}] ; set y1 [expr {$cy + $side * 2.2}]
+        rect mcon [expr {$x - 0.085}] $y0 [expr {$x + 0.085}] $y1
+        rect m1 [expr {$x - 0.13}] [expr {min($y0, $y1) - 0.06}] [expr {$x + 0.13}] [expr {max($y0, $y1) + 0.06}]
+        rect via1 [expr {$x - 0.13}] $y0 [expr {$x + 0.13}] $y1
+    }
 }
 
-# poly contact joining a pair of dummy columns at height y; with a layer, a via stack up to it
-proc dummy_tie {xa xb y {layer li}} {
-    set xm [expr {($xa + $xb) / 2.0}]
-    rect poly [expr {$xa - 0.075}] [expr {$y - 0.165}] [expr {$xb + 0.075}] [expr {$y + 0.165}]
-    rect pc [expr {$xm - 0.085}] [expr {$y - 0.085}] [expr {$xm + 0.085}] [expr {$y + 0.085}]
-    rect li [expr {$xm - 0.085}] [expr {$y - 0.165}] [expr {$xm + 0.085}] [expr {$y + 0.165}]
-    if {$layer == "li"} { return }
-    rect mcon [expr {$xm - 0.085}] [expr {$y - 0.085}] [expr {$xm + 0.085}] [expr {$y + 0.085}]
-    rect m1 [expr {$xm - 0.2}] [expr {$y - 0.145}] [expr {$xm + 0.2}] [expr {$y + 0.145}]
-    via1 [expr {$xm - 0.15}] [expr {$y - 0.15}] [expr {$xm + 0.15}] [expr {$y + 0.15}]
-    if {$layer == "m3"} { via2 [expr {$xm - 0.15}] [expr {$y - 0.15}] [expr {$xm + 0.15}] [expr {$y + 0.15}] }
-}
+proc last_even {nf} { return [expr {$nf - $nf % 2}] }
+proc last_odd {nf} { return [expr {$nf - 1 + $nf % 2}] }
 
 cellname rename (UNNAMED) lna_core_tree
 
 # CASCODE ARRAY
-# Row k holds M1's share on the left and M2's on the right. Straps per row in m2: d1 in
-# the upper half over both devices, s1 (M1) and out (M2) in the lower half. s1 and out
-# leave on m3 plates over their devices.
+# Row k holds M1's share on the left and M2's on the right. Straps per row in m2: d1 in the
+# upper half over both devices, s1 (M1) and out (M2) in the lower half. s1, d1 and out join
+# their rows on m3 spines over the dummies and in the gap between the devices; the m3 of
+# s1 and out covers only their own bands, never d1's.
 if {$m1_fingers % (2 * $cascode_rows) || $m2_fingers % (2 * $cascode_rows)} {
     error "M1 and M2 fingers must split into an even count per row"
 }
 set m1_row [expr {$m1_fingers / $cascode_rows}]
 set m2_row [expr {$m2_fingers / $cascode_rows}]
-set pitch [expr {2 * [contact_offset $finger_l 2]}]
-set row_pitch 6.5
-set half_w [expr {$finger_w / 2}]
-set bar_in [expr {$half_w + 0.16}]          ;# inner edge of a gate strap
-set bar_out [expr {$half_w + 0.8}]          ;# outer edge of the first and last straps
-set xc1 0.0
-set xc2 [grid [expr {$xc1 + ($m1_row + $m2_row) * $pitch / 2.0 + 6 * $pitch + 1.4}]]
-set m1_left [expr {$xc1 - ($m1_row / 2.0 + 2) * $pitch}]
-set m1_right [expr {$xc1 + ($m1_row / 2.0 + 2) * $pitch}]
-set m2_left [expr {$xc2 - ($m2_row / 2.0 + 2) * $pitch}]
-set m2_right [expr {$xc2 + ($m2_row / 2.0 + 2) * $pitch}]
-set d1_x0 [expr {$m1_right + 0.9}] ; set d1_x1 [expr {$m2_left - 0.9}]
-set g1_x0 [expr {$m1_left - 1.4}] ; set g1_x1 [expr {$m1_left - 0.4}]
-set vcas_x0 [expr {$m2_right + 0.4}] ; set vcas_x1 [expr {$m2_right + 1.4}]
 set top_row [expr {($cascode_rows - 1) * $row_pitch}]
-set casc_lo [expr {-$bar_out}]
-set casc_hi [expr {$top_row + $bar_out}]
-set casc_tap_lo [expr {$casc_lo - 1.1}]
-set casc_tap_hi [expr {$casc_hi + 0.9}]
+set yr [expr {-$row_pitch}]                 ;# replica row
+set casc_lo [expr {-$pad - 0.525}]
+set casc_hi [expr {$top_row + $pad + 0.525}]
+set xc1 0.0
+set xc2 [grid [expr {$xc1 + [row_half $m1_row] + [row_half $m2_row] + 1.0}]]
+set g1_x1 [expr {$xc1 - [row_half $m1_row] - 0.45}] ; set g1_x0 [expr {$g1_x1 - 0.8}]
+set vcas_x0 [expr {$xc2 + [row_half $m2_row] + 0.45}] ; set vcas_x1 [expr {$vcas_x0 + 0.8}]
+set g1_c [expr {($g1_x0 + $g1_x1) / 2}]
+set vcas_c [expr {($vcas_x0 + $vcas_x1) / 2}]
+set s1_x0 [expr {$xc1 - [dummy_x $m1_row] - 0.55}] ; set s1_x1 [expr {$s1_x0 + 1.1}]
+set out_x1 [expr {$xc2 + [dummy_x $m2_row] + 0.55}] ; set out_x0 [expr {$out_x1 - 1.1}]
+set d1_x0 [expr {$xc1 + [row_half $m1_row] + 0.05}] ; set d1_x1 [expr {$xc2 - [row_half $m2_row] - 0.05}]
+set ring_x0 [expr {$g1_x0 - 0.8}] ; set ring_x1 [expr {$vcas_x1 + 0.8}]
+set ring_y0 [expr {$yr - $tap_dy}] ; set ring_y1 [expr {$top_row + $tap_dy}]
+set s1_end [expr {[contact_x $xc1 $finger_l $m1_row $m1_row] + 0.25}]
+set out_start [expr {[contact_x $xc2 $finger_l $m2_row 1] - 0.25}]
 
 for {set k 0} {$k < $cascode_rows} {incr k} {
     set cy [expr {$k * $row_pitch}]
     finger_row $m1_row $xc1 $cy
     finger_row $m2_row $xc2 $cy
-    set c1 [row_contacts $m1_row $xc1]
-    set c2 [row_contacts $m2_row $xc2]
+    row_columns $m1_row $xc1 $cy 1
+    row_columns $m2_row $xc2 $cy 0
     set up0 [expr {$cy + 0.2}] ; set up1 [expr {$cy + 2.3}]
     set lo0 [expr {$cy - 2.3}] ; set lo1 [expr {$cy - 0.2}]
-    row_columns $c1 $m1_row $cy up
-    row_columns $c2 $m2_row $cy down
-    rect m2 [expr {[lindex $c1 3] - 0.25}] $up0 [expr {[lindex $c2 end] + 0.25}] $up1
-    rect m2 [expr {[lindex $c1 0] - 0.25}] $lo0 [expr {[lindex $c1 end] + 0.25}] $lo1
-    rect m2 [expr {[lindex $c2 3] - 0.25}] $lo0 [expr {[lindex $c2 end-3] + 0.25}] $lo1
-    rect via2 [expr {[lindex $c1 0] - 0.1}] [expr {$lo0 + 0.12}] [expr {[lindex $c1 end] + 0.1}] [expr {$lo1 - 0.12}]
-    rect via2 [expr {[lindex $c2 3] - 0.1}] [expr {$lo0 + 0.12}] [expr {[lindex $c2 end-3] + 0.1}] [expr {$lo1 - 0.12}]
+    rect m2 [expr {[contact_x $xc1 $finger_l $m1_row 1] - 0.25}] $up0 [expr {[contact_x $xc2 $finger_l $m2_row $m2_row] + 0.25}] $up1
+    rect via2 [expr {$d1_x0 + 0.1}] [expr {$up0 + 0.12}] [expr {$d1_x1 - 0.1}] [expr {$up1 - 0.12}]
+    rect m2 $s1_x0 $lo0 $s1_end $lo1
+    rect m3 $s1_x0 $lo0 [expr {$s1_end + 0.05}] $lo1
+    rect via2 [expr {$s1_x0 + 0.1}] [expr {$lo0 + 0.12}] [expr {$s1_end - 0.1}] [expr {$lo1 - 0.12}]
+    rect m2 $out_start $lo0 $out_x1 $lo1
+    rect m3 [expr {$out_start - 0.05}] $lo0 $out_x1 $lo1
+    rect via2 [expr {$out_start + 0.1}] [expr {$lo0 + 0.12}] [expr {$out_x1 - 0.1}] [expr {$lo1 - 0.12}]
 
-    # gate straps between rows, joined to the collectors at the array's ends
-    set yb [expr {$cy - $half_w - ($k == 0 ? 0.8 : 0.16)}]
-    if {$k == 0} {
-        rect m1 $g1_x0 $yb [expr {[gate_x $xc1 $finger_l $m1_row [expr {$m1_row - 1}]] + 0.145}] [expr {$cy - $bar_in}]
-        rect m1 [expr {[gate_x $xc2 $finger_l $m2_row 0] - 0.145}] $yb $vcas_x1 [expr {$cy - $bar_in}]
+    # gate pads to the g1 collector (m1) and the vcas collector (m2)
+    foreach yc [list [expr {$cy + $pad}] [expr {$cy - $pad}]] {
+        rect m1 $g1_x0 [expr {$yc - 0.115}] [gate_x $xc1 $finger_l $m1_row 0] [expr {$yc + 0.115}]
+        rect m1 [gate_x $xc2 $finger_l $m2_row [expr {$m2_row - 1}]] [expr {$yc - 0.115}] $vcas_x1 [expr {$yc + 0.115}]
+        via1 [expr {$vcas_x0 + 0.1}] [expr {$yc - 0.13}] [expr {$vcas_x1 - 0.1}] [expr {$yc + 0.13}]
     }
-    set ytop_edge [expr {$k == $cascode_rows - 1 ? $cy + $bar_out : $cy + $row_pitch - $bar_in}]
-    rect m1 $g1_x0 [expr {$cy + $bar_in}] [expr {[gate_x $xc1 $finger_l $m1_row [expr {$m1_row - 1}]] + 0.145}] $ytop_edge
-    rect m1 [expr {[gate_x $xc2 $finger_l $m2_row 0] - 0.145}] [expr {$cy + $bar_in}] $vcas_x1 $ytop_edge
 }
-rect m1 $g1_x0 $casc_lo $g1_x1 $casc_hi
-rect m1 $vcas_x0 $casc_lo $vcas_x1 $casc_hi
-
-# d1 of every row joined on m3 in the gap between M1 and M2
+rect m1 $g1_x0 [expr {-$pad - 0.115}] $g1_x1 [expr {$top_row + $pad + 0.115}]
+rect m2 $vcas_x0 [expr {$ring_y0 - 0.7}] $vcas_x1 [expr {$top_row + $pad + 0.19}]
+rect m3 $s1_x0 -2.3 $s1_x1 [expr {$top_row - 0.2}]
+rect m3 $out_x0 -2.3 $out_x1 [expr {$top_row - 0.2}]
 rect m3 $d1_x0 0.2 $d1_x1 [expr {$top_row + 2.3}]
-for {set k 0} {$k < $cascode_rows} {incr k} {
-    set cy [expr {$k * $row_pitch}]
-    rect via2 [expr {$d1_x0 + 0.1}] [expr {$cy + 0.32}] [expr {$d1_x1 - 0.1}] [expr {$cy + 2.18}]
-}
-set c1 [row_contacts $m1_row $xc1]
-set c2 [row_contacts $m2_row $xc2]
-rect m3 [expr {[lindex $c1 0] - 0.2}] [expr {-$half_w}] [expr {[lindex $c1 end] + 0.3}] [expr {$top_row + $half_w}]
-rect m3 [expr {[lindex $c2 3] - 0.3}] [expr {-$half_w}] [expr {[lindex $c2 end-3] + 0.3}] [expr {$top_row + $half_w}]
-
-# M1's dummies tie to s1 on its plate, M2's to d1 on a bar below the array
-set tie_y [expr {$casc_lo - 0.585}]
-dummy_stripes [concat [dummy_gates $m1_row $xc1] [dummy_gates $m2_row $xc2]] \
-    [expr {$tie_y - 0.165}] [expr {$casc_hi + 0.3}]
-foreach {xa xb} [concat [dummy_gates $m1_row $xc1] [dummy_gates $m2_row $xc2]] {
-    dummy_tie $xa $xb $tie_y m3
-}
-rect m3 [expr {[lindex $c1 0] - 0.2}] [expr {$tie_y - 0.3}] [expr {[lindex $c1 end] + 0.3}] 0
-rect m3 $d1_x0 [expr {$tie_y - 0.3}] [expr {[lindex [dummy_gates $m2_row $xc2] end] + 0.3}] [expr {$tie_y + 0.3}]
-rect m3 $d1_x0 [expr {$tie_y - 0.3}] $d1_x1 0.5
-set vss_x0 [expr {$vcas_x1 + 0.5}] ; set vss_x1 [expr {$vss_x0 + 0.8}]
-set vssl_x0 [expr {$g1_x1 + 0.8}] ; set vssl_x1 [expr {$vssl_x0 + 0.8}]
-tap p [expr {$m1_left - 0.2}] [expr {$casc_tap_lo - 0.17}] $vss_x1 $casc_tap_lo
-
-# taps between rows, so no channel is far from one
-set holes [concat [dummy_gates $m1_row $xc1] [dummy_gates $m2_row $xc2]]
-for {set k 0} {$k < $cascode_rows - 1} {incr k} {
-    set y [expr {($k + 0.5) * $row_pitch}]
-    tap_across [expr {$m1_left - 0.2}] [expr {$y - 0.085}] $vss_x1 [expr {$y + 0.085}] $holes
-    tapmetal [expr {($vss_x0 + $vss_x1) / 2}] $y
-}
-tap p [expr {$m1_left - 0.2}] $casc_tap_hi $vss_x1 [expr {$casc_tap_hi + 0.17}]
 
 # REPLICA ROW
 # MB under M1 and MBc under M2, in their fingers, orientation and dummies. x is strapped
-# like d1, vb leaves MB's gate straps on the side away from g1.
-set yr [expr {$casc_tap_lo - 5.2}]
+# like d1; vb leaves MB's gate pads on the side away from g1.
 finger_row $mb_fingers $xc1 $yr
 finger_row $mbc_fingers $xc2 $yr
-set cb [row_contacts $mb_fingers $xc1]
-set cc [row_contacts $mbc_fingers $xc2]
+row_columns $mb_fingers $xc1 $yr 1
+row_columns $mbc_fingers $xc2 $yr 0
+set vb_x0 [expr {$xc1 + [row_half $mb_fingers] + 0.5}] ; set vb_x1 [expr {$vb_x0 + 0.8}]
+set iref_x0 [expr {$xc2 + [row_half $mbc_fingers] + 0.5}] ; set iref_x1 [expr {$iref_x0 + 0.8}]
+set vssr_x1 [expr {$xc1 - [dummy_x $mb_fingers] + 0.3}] ; set vssr_x0 [expr {$vssr_x1 - 0.6}]
+set vb_c [expr {($vb_x0 + $vb_x1) / 2}]
+set iref_c [expr {($iref_x0 + $iref_x1) / 2}]
 set up0 [expr {$yr + 0.2}] ; set up1 [expr {$yr + 2.3}]
 set lo0 [expr {$yr - 2.3}] ; set lo1 [expr {$yr - 0.2}]
-row_columns $cb $mb_fingers $yr up
-set last_x 0
-for {set i 0} {$i < [llength $cc]} {incr i} {
-    set x [lindex $cc $i]
-    if {$i < 2 || ($i % 2 == 0 && $i < $mbc_fingers + 3)} {
-        column_via $x [expr {$up0 + 0.1}] [expr {$up1 - 0.1}]
-        set last_x $x
-    } else {
-        column_via $x [expr {$lo0 + 0.1}] [expr {$lo1 - 0.1}]
-    }
-}
-set vb_x0 [expr {[lindex $cb end] + 0.6}] ; set vb_x1 [expr {$vb_x0 + 0.8}]
-set iref_x0 [expr {[lindex $cc end] + 0.4}] ; set iref_x1 [expr {$iref_x0 + 0.8}]
-rect m2 [expr {[lindex $cb 3] - 0.25}] $up0 [expr {$last_x + 0.25}] $up1
-rect m2 $vssl_x0 $lo0 [expr {[lindex $cb end] + 0.25}] $lo1
-rect m2 $vb_x0 $lo0 [expr {[lindex $cc end] + 0.25}] $lo1
-via1 [expr {$vssl_x0 + 0.1}] [expr {$lo0 + 0.1}] [expr {$vssl_x1 - 0.1}] [expr {$lo1 - 0.1}]
+rect m2 [expr {[contact_x $xc1 $finger_l $mb_fingers 1] - 0.25}] $up0 \
+    [expr {[contact_x $xc2 $finger_l $mbc_fingers [last_even $mbc_fingers]] + 0.25}] $up1
+rect m2 $vssr_x0 $lo0 [expr {[contact_x $xc1 $finger_l $mb_fingers [last_even $mb_fingers]] + 0.25}] $lo1
+rect m2 $vb_x0 $lo0 [expr {[contact_x $xc2 $finger_l $mbc_fingers [last_odd $mbc_fingers]] + 0.25}] $lo1
+via1 [expr {$vssr_x0 + 0.1}] [expr {$lo0 + 0.1}] [expr {$vssr_x1 - 0.1}] [expr {$lo1 - 0.1}]
 via1 [expr {$vb_x0 + 0.1}] [expr {$lo0 + 0.1}] [expr {$vb_x1 - 0.1}] [expr {$lo1 - 0.1}]
-set mb_pad0 [expr {[gate_x $xc1 $finger_l $mb_fingers 0] - 0.145}]
-set mbc_pad0 [expr {[gate_x $xc2 $finger_l $mbc_fingers 0] - 0.145}]
-foreach sign {1 -1} {
-    rect m1 $mb_pad0 [expr {$yr + $sign * $bar_in}] $vb_x1 [expr {$yr + $sign * $bar_out}]
-    rect m1 $mbc_pad0 [expr {$yr + $sign * $bar_in}] $iref_x1 [expr {$yr + $sign * $bar_out}]
+rect m1 $vssr_x0 $ring_y0 $vssr_x1 [expr {$yr + $tap_dy}]
+foreach yc [list [expr {$yr + $pad}] [expr {$yr - $pad}]] {
+    rect m1 [gate_x $xc1 $finger_l $mb_fingers [expr {$mb_fingers - 1}]] [expr {$yc - 0.115}] $vb_x1 [expr {$yc + 0.115}]
+    rect m1 [gate_x $xc2 $finger_l $mbc_fingers [expr {$mbc_fingers - 1}]] [expr {$yc - 0.115}] $iref_x1 [expr {$yc + 0.115}]
 }
-rect m1 $vb_x0 [expr {$yr - $bar_out}] $vb_x1 [expr {$yr + $bar_out}]
-rect m1 $iref_x0 [expr {$yr - $bar_out}] $iref_x1 [expr {$yr + $bar_out}]
-# MB's dummies tie to the vss taps, MBc's to x (left, on m2 to the upper strap) and to vb
-# (right, on m2 to the lower strap)
-set rep_tap_lo [expr {$yr - $bar_out - 1.1}]
-set rep_tap_hi [expr {$yr + $bar_out + 1.1}]
-set tie_lo [expr {$yr - $bar_out - 0.585}]
-set tie_hi [expr {$yr + $bar_out + 0.585}]
-dummy_stripes [concat [dummy_gates $mb_fingers $xc1] [dummy_gates $mbc_fingers $xc2]] \
-    [expr {$tie_lo - 0.165}] [expr {$tie_hi + 0.165}]
-foreach {xa xb} [dummy_gates $mb_fingers $xc1] {
-    set xm [expr {($xa + $xb) / 2.0}]
-    dummy_tie $xa $xb $tie_lo
-    dummy_tie $xa $xb $tie_hi
-    rect li [expr {$xm - 0.085}] $rep_tap_lo [expr {$xm + 0.085}] $tie_lo
-    rect li [expr {$xm - 0.085}] $tie_hi [expr {$xm + 0.085}] $rep_tap_hi
+rect m1 $vb_x0 [expr {$yr - $pad - 0.115}] $vb_x1 [expr {$yr + $pad + 0.115}]
+rect m1 $iref_x0 [expr {$yr - $pad - 0.115}] $iref_x1 [expr {$yr + $pad + 0.115}]
+
+# GUARD RING AND TAP LINES
+# A p+ ring on vss round the array and the replica, with a tap line between every two
+# rows; all strapped in m1, broken only where an m1 column crosses.
+set g1_hole [list $g1_x0 $g1_x1]
+for {set k 0} {$k < $cascode_rows - 1} {incr k} {
+    tap_line $ring_x0 $ring_x1 [expr {($k + 0.5) * $row_pitch}] [list $g1_hole]
 }
-lassign [dummy_gates $mbc_fingers $xc2] xa xb xc xd
-dummy_tie $xa $xb $tie_hi m2
-set xm [expr {($xa + $xb) / 2.0}]
-rect m2 [expr {$xm - 0.15}] [expr {$yr + 1.0}] [expr {$xm + 0.15}] [expr {$tie_hi + 0.15}]
-dummy_tie $xc $xd $tie_lo m2
-set xm [expr {($xc + $xd) / 2.0}]
-rect m2 [expr {$xm - 0.15}] [expr {$tie_lo - 0.15}] [expr {$xm + 0.15}] [expr {$yr - 1.0}]
-tap p $vssl_x0 [expr {$rep_tap_lo - 0.17}] $vss_x1 $rep_tap_lo
-tap p $vssl_x0 $rep_tap_hi $vss_x1 [expr {$rep_tap_hi + 0.17}]
-foreach x [list [expr {($vssl_x0 + $vssl_x1) / 2}] [expr {($vss_x0 + $vss_x1) / 2}]] {
-    foreach y [list [expr {$rep_tap_lo - 0.085}] [expr {$rep_tap_hi + 0.085}] [expr {$casc_tap_lo - 0.085}]] {
-        tapmetal $x $y
-    }
+tap_line $ring_x0 $ring_x1 [expr {$yr + $tap_dy}] [list $g1_hole]
+tap_line $ring_x0 $ring_x1 $ring_y1 {}
+tap_line $ring_x0 $ring_x1 $ring_y0 [list $g1_hole [list [expr {$vb_c - 0.4}] [expr {$vb_c + 0.4}]] \
+    [list [expr {$iref_c - 0.4}] [expr {$iref_c + 0.4}]]]
+foreach x [list $ring_x0 $ring_x1] {
+    tap p [expr {$x - 0.085}] $ring_y0 [expr {$x + 0.085}] $ring_y1 1
 }
-tapmetal [expr {($vss_x0 + $vss_x1) / 2}] [expr {$casc_tap_hi + 0.085}]
+
+# CASCODE GATE DECOUPLING
+# beside the vcas collector, top plate up on m4 to it, bottom plate on m2 under the
+# capacitor to the ring
+set vdec_cell [device sky130_fd_pr__cap_mim_m3_1 [dict create w $vcas_side l $vcas_side nx 1 ny 1 \
+    dummy 0 square 0 bconnect 1 tconnect 1 ccov 100 dc 0]]
+set vdec_x [expr {$vcas_x1 + 1.6 + $vcas_side / 2.0 + 0.73}]
+set vdec_y [expr {$top_row / 2.0}]
+place $vdec_cell $vdec_x $vdec_y
+load lna_core_tree
+rect m4 [expr {$vcas_c - 0.3}] [expr {$vdec_y - 1.5}] [expr {$vdec_x - $vcas_side / 2.0}] [expr {$vdec_y + 1.5}]
+via2 [expr {$vcas_c - 0.2}] [expr {$vdec_y - 1.4}] [expr {$vcas_c + 0.2}] [expr {$vdec_y + 1.4}]
+via3 [expr {$vcas_c - 0.2}] [expr {$vdec_y - 1.4}] [expr {$vcas_c + 0.2}] [expr {$vdec_y + 1.4}]
+set vdec_foot [expr {$vdec_x + $vcas_side / 2.0 - 0.3}]
+via2 [expr {$vdec_foot - 0.2}] [expr {$vdec_y - 1.0}] [expr {$vdec_foot + 0.2}] [expr {$vdec_y + 1.0}]
+rect m2 [expr {$ring_x1 - 0.19}] [expr {$vdec_y - 1.06}] [expr {$vdec_foot + 0.26}] [expr {$vdec_y + 1.06}]
+via1 [expr {$ring_x1 - 0.13}] [expr {$vdec_y - 1.0}] [expr {$ring_x1 + 0.13}] [expr {$vdec_y + 1.0}]
 
 # BIAS ROW
 # One row of the small devices with a channel above (gates, resistor heads) and one below
@@ -406,7 +349,7 @@ tapmetal [expr {($vss_x0 + $vss_x1) / 2}] [expr {$casc_tap_hi + 0.085}]
 set upper_nets {vss vb vcas iref pd byp byp_b bias_en byp_in byp_n}
 set lower_nets {g1 sw vss vdd iref vb vcas pd pd_b byp_n byp_b byp}
 set track_pitch 0.8
-set u0 [expr {$rep_tap_lo - 0.17 - 0.9}]
+set u0 [expr {$ring_y0 - 1.1}]
 set i 0
 foreach net $upper_nets { set track(upper,$net) [expr {$u0 - $track_pitch * $i}] ; incr i }
 set u_last [expr {$u0 - $track_pitch * ($i - 1)}]
@@ -423,11 +366,10 @@ proc pin {channel net x y {half 0.13}} {
     lappend pins [list $channel $net $x $y $half]
 }
 
-set cursor [expr {$vssl_x1 + 1.2}]
+set cursor [expr {$g1_x1 + 2.8}]
 set gap 0.8
-set reserved [list [list [expr {$vb_x0 - 0.3}] [expr {$vb_x1 + 0.3}]] \
-                   [list [expr {$iref_x0 - 0.3}] [expr {$iref_x1 + 0.3}]] \
-                   [list [expr {$vcas_x0 - 0.3}] [expr {$vcas_x1 + 0.3}]]]
+set reserved {}
+foreach x [list $vb_c $iref_c $vcas_c $xc1 $xc2] { lappend reserved [list [expr {$x - 0.7}] [expr {$x + 0.7}]] }
 proc advance {width} {
     global cursor gap reserved
     foreach span $reserved {
@@ -552,16 +494,20 @@ foreach net {byp byp_b} {
     set cap_x [expr {$cap_x + $ramp_side + 3.0}]
 }
 
+
 # RBIG AND CBLK
-# Rbig runs down beside g1's column from g1 at its head; its foot (vb) is far from g1.
-# Cblk's two units sit at the gin side with their top plates on m4 to g1's column.
-set g1_c [expr {($g1_x0 + $g1_x1) / 2}]
-set rbig_x [expr {$g1_x0 - 1.2}]
+# Rbig runs down outside the ring beside g1's column, joined to it at its head on m2; its
+# foot (vb) is far from g1. Cblk's two units sit at the gin side with their top plates on
+# m4 to g1's column.
+set rbig_x [expr {$ring_x0 - 1.5}]
 set rbig_body [expr {($rbig_l - 0.16) / 2.0}]
 set rbig_y [expr {$casc_lo - 2.13 - $rbig_body}]
 place [device sky130_fd_pr__res_high_po_0p35 [res_params 0.35 $rbig_l]] $rbig_x $rbig_y
 load lna_core_tree
-rect m1 [expr {$rbig_x - 0.125}] [expr {$rbig_y + $rbig_body + 0.3}] $g1_x0 [expr {$rbig_y + $rbig_body + 1.8}]
+set head0 [expr {$rbig_y + $rbig_body + 0.3}] ; set head1 [expr {$head0 + 1.5}]
+via1 [expr {$rbig_x - 0.13}] $head0 [expr {$rbig_x + 0.13}] $head1
+via1 [expr {$g1_c - 0.13}] $head0 [expr {$g1_c + 0.13}] $head1
+rect m2 [expr {$rbig_x - 0.19}] $head0 [expr {$g1_c + 0.19}] $head1
 set vb_foot [expr {$g1_x1 + 0.5}]
 rect m1 [expr {$rbig_x - 0.125}] [expr {$rbig_y - $rbig_body - 1.8}] [expr {$vb_foot + 0.13}] [expr {$rbig_y - $rbig_body - 0.3}]
 pin lower vb $vb_foot [expr {$rbig_y - $rbig_body - 1.0}]
@@ -584,13 +530,14 @@ set gin_x1 [expr {$cblk_x - $cblk_side / 2.0 - 0.83}]
 rect m3 $gin_x0 [expr {$cblk_y0 - $cblk_side / 2.0}] $gin_x1 [expr {$cblk_y1 + $cblk_side / 2.0}]
 
 # COLUMNS INTO THE CHANNELS
-rect m1 $g1_x0 $casc_lo $g1_x1 $casc_hi
-pin lower g1 $g1_c $casc_lo 0.5
-pin upper vss [expr {($vssl_x0 + $vssl_x1) / 2}] [expr {$casc_tap_lo - 0.1}] 0.4
-pin upper vss [expr {($vss_x0 + $vss_x1) / 2}] [expr {$casc_tap_hi + 0.1}] 0.4
-pin upper vb [expr {($vb_x0 + $vb_x1) / 2}] $yr 0.4
-pin upper iref [expr {($iref_x0 + $iref_x1) / 2}] $yr 0.4
-pin upper vcas [expr {($vcas_x0 + $vcas_x1) / 2}] $casc_lo 0.5
+# vcas comes down the ring on m2 and drops to m1 below it
+pin lower g1 $g1_c [expr {-$pad - 0.115}] 0.4
+pin upper vb $vb_c $yr 0.4
+pin upper iref $iref_c $yr 0.4
+via1 [expr {$vcas_c - 0.13}] [expr {$ring_y0 - 0.63}] [expr {$vcas_c + 0.13}] [expr {$ring_y0 - 0.37}]
+pin upper vcas $vcas_c [expr {$ring_y0 - 0.5}] 0.2
+pin upper vss $xc1 $ring_y0 0.2
+pin upper vss $xc2 $ring_y0 0.2
 
 # TRACKS
 load lna_core_tree
@@ -609,6 +556,7 @@ foreach key [array names span] {
     rect m2 [lindex $extent($key) 0] [expr {$ty - 0.16}] [lindex $extent($key) 1] [expr {$ty + 0.16}]
 }
 
+
 # LABELS
 proc track_label {channel net} {
     global extent track
@@ -617,15 +565,15 @@ proc track_label {channel net} {
 }
 set labels [concat \
     [list gin m3 [expr {($gin_x0 + $gin_x1) / 2}] $cblk_y0] \
-    [list s1 m3 $xc1 [expr {$top_row / 2.0}]] \
-    [list out m3 $xc2 [expr {$top_row / 2.0}]] \
-    [list iref m1 [expr {($iref_x0 + $iref_x1) / 2}] $yr] \
-    [list vcas m1 [expr {($vcas_x0 + $vcas_x1) / 2}] [expr {$top_row / 2.0}]] \
+    [list s1 m3 [expr {($s1_x0 + $s1_x1) / 2}] [expr {$top_row / 2.0}]] \
+    [list out m3 [expr {($out_x0 + $out_x1) / 2}] [expr {$top_row / 2.0}]] \
+    [list iref m1 $iref_c $yr] \
+    [list vcas m2 $vcas_c [expr {$top_row / 2.0 + $row_pitch / 2.0}]] \
     [track_label upper bias_en] [track_label upper byp_in] [track_label upper pd] \
     [track_label lower pd_b] [track_label lower vdd] \
-    [list vss m1 [expr {($vss_x0 + $vss_x1) / 2}] $top_row] \
+    [list vss m1 $ring_x0 [expr {$top_row / 2.0}]] \
     [list g1 m1 $g1_c [expr {$top_row / 2.0}]] \
-    [list vb m1 [expr {($vb_x0 + $vb_x1) / 2}] $yr] \
+    [list vb m1 $vb_c $yr] \
     [list xcascode_d1 m2 $xc1 1.2]]
 
 # FLATTEN AND LABEL
