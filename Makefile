@@ -54,17 +54,25 @@ build/venv/.done: requirements.txt
 	touch $@
 
 # TESTS AND SIGN-OFF
+# The configurations run side by side, each into its own log, which is printed once it ends.
 # The open items are printed whatever the verdict, and the verdict is the exit status.
+CONFIGS = lna_core ophlna
+
 test: all
 	PYTHONPATH=python $(PYTHON) -m pytest -q tests
-	status=0; \
-		$(SIGNOFF) run signoff/lna_core.toml || status=$$?; \
-		$(SIGNOFF) run signoff/ophlna.toml || status=$$?; \
+	@mkdir -p build/logs
+	@status=0; pids=""; \
+		for config in $(CONFIGS); do \
+			$(SIGNOFF) run signoff/$$config.toml > build/logs/$$config.log 2>&1 & pids="$$pids $$!"; \
+		done; \
+		for pid in $$pids; do wait $$pid || status=1; done; \
+		for config in $(CONFIGS); do echo; echo "SIGNOFF RUN $$config"; cat build/logs/$$config.log; done; \
 		echo; echo "OPEN ITEMS (signoff/pending)"; cat signoff/pending; exit $$status
 
-# TYPICAL RF AND WAKE BENCHES
+# TYPICAL RF BENCH AND ONE WAKE-UP
+# One LNA copy at the shortest supported setting; the six-copy wake bench runs in make test.
 main: all
-	$(SIGNOFF) sim signoff/ophlna.toml rf wake --corner tt --samples 0
+	$(SIGNOFF) sim signoff/ophlna.toml rf wake_single --corner tt --samples 0
 
 # SIZING SWEEP AND DATASHEET PLOTS
 sizing: all

@@ -75,6 +75,11 @@ X4 emf4 bias_en4 bypass4 load4 vdd4 wake_copy
 X5 emf5 bias_en5 bypass5 load5 vdd5 wake_copy
 X6 emf6 bias_en6 bypass6 load6 vdd6 wake_copy
 
+* KLU, and tolerances of 10 uV and 100 pA against an envelope of tens of mV on the load,
+* cut the CPU time by about 40% and moved no wake-up figure by more than 0.01 dB or 0.7 ns
+* at tt and ss_cold
+.options klu abstol=1e-10 vntol=1e-5
+
 .control
 * ten digits, so the linearized time steps read back exactly equal
 set numdgt=10
@@ -148,6 +153,7 @@ wrdata wake.dat out1 byp1 rdy1 g11 vb1 idd1 out2 byp2 rdy2 g12 vb2 idd2
 + out5 byp5 rdy5 g15 vb5 idd5 out6 byp6 rdy6 g16 vb6 idd6
 echo f0_hz = 1.5e9
 echo emf_amplitude_v = 2e-3
+echo copies = 6
 echo shortest_supported_hold = 1
 echo copy1_en_ns = 47.7115
 echo copy2_en_ns = 49.7115

@@ -14,9 +14,11 @@ figures where the arithmetic is more than a measure.
      - CPU time at one corner
    * - rf
      - .op, .ac at 1.5 GHz (three pad capacitances), .noise with KLU off, then a probe
-       finger of M1 at M1's terminal voltages (.op, .noise) and a test current across M1's
-       channel (.ac)
-     - gain_db, nf_db, nf_estimate_db, alpha, s11_db (three values), core_ma, mirror_ratio
+       finger of M1 at M1's terminal voltages (.op, .noise), three .noise runs with the
+       induced gate noise injected (correlated, the drain replica alone, uncorrelated) and
+       test currents across M1's channel and gate (.ac)
+     - gain_db, nf_db, nf_gate_db, nf_gate_uncorrelated_db, nf_estimate_db, alpha,
+       s11_db (three values), core_ma, mirror_ratio
      - 4.5 s (tt)
    * - twotone
      - two transients of 106 ns, records of one 20 ns period from 86 ns, at -32 and -26 dBm
@@ -25,18 +27,23 @@ figures where the arithmetic is more than a measure.
      - 102 s (tt)
    * - wake
      - one transient of 0.9 us with six copies and one d_cosim of six sequencers, largest
-       step 27.8 ps
+       step 27.8 ps, KLU with tolerances of 10 uV and 100 pA
      - wakeup_ns, wakeup_shortest_ns, closed_deficit_db, release_step_db, release_dip_db,
        settle_margin_ns, setting0_wakeup_ns, tran_gain_db, power_mw, switch_n_fall_ns,
        switch_p_rise_ns
-     - about 15 min (78 CPU minutes for the five corners)
+     - about 7 min (434 s at tt, 417 s at ss_cold)
+   * - wake_single
+     - the wake bench's transient with one copy at setting 1, for ``make main``; no row
+     - the same figures for one copy
+     - 39 s (tt, wall time)
    * - sleep
      - transient of 26 clock periods, sequencer as the kit's cell transistors
      - idd_ua
      - 41 s (ff_hot)
    * - stability
      - .op, .sp from 10 MHz to 10 GHz, Touchstone to scikit-rf
-     - mu_min, core_ma
+     - mu_min, k and abs(Delta) where mu is least, least k, largest abs(Delta), and the
+       least mu where abs(S21) > 1 (mu_gain_min), core_ma
      - 3.6 s (tt)
    * - startup
      - transient of 14 us: 10 us supply ramp, then a 200 ns enable toggle
@@ -82,6 +89,57 @@ five corners and the layout fault) took about a minute. A whole ``.ci/run`` on a
 clone (build with the OpenROAD flow, Python tests, both configurations) took 19 min 19 s
 on 8 cores and 93 CPU minutes.
 
+Wake bench run time
+-------------------
+
+The wake bench dominates a run, so its CPU time was cut without dropping a case. The six
+copies, both enable phases of settings 0, 1 and 3, and the six RF phases are kept. Each
+line below is ``signoff sim signoff/ophlna.toml wake --corner C --samples 0`` from a copy
+of the tree before the dummies were mended, run two at a time, with the deck changed as
+named.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - CPU s, tt / ss_cold
+     - wakeup_ns, tt / ss_cold
+     - tran_gain_db, tt / ss_cold
+     - Kept
+   * - As before: 27.8 ps step, 0.9 us, SPARSE 1.3, default tolerances
+     - 724 / 711
+     - 38.96 / 62.96
+     - 19.341 / 17.256
+     - reference
+   * - KLU, abstol 1e-10 A, vntol 1e-5 V
+     - 434 / 417
+     - 38.96 / 62.96
+     - 19.344 / 17.263
+     - yes
+   * - As above with device bypass
+     - 409 / 409
+     - 40.96 / 64.29
+     - 19.247 / 17.226
+     - no, wake-up 2 ns later
+   * - 55.6 ps step with trtol 7 for the XSPICE devices, 0.75 us
+     - 407 / 397
+     - 38.29 / 64.29
+     - 18.989 / 16.261
+     - no, gain 0.35 and 1.0 dB low
+   * - KLU, record ending at 0.45 us / 0.55 us
+     - 330 / 328 and 399 / 396
+     - 38.96 / 62.96
+     - 19.341 / 16.988 and 19.324 / 17.121
+     - no, gain 0.27 and 0.14 dB low at ss_cold
+
+The other figures of the kept deck (closed deficit, release step and dip, settle margin,
+power, switch ramps) moved by at most 0.006 dB and 0.7 ns, the latter only in setting 0.
+The kept deck takes 60% of the former CPU time, not the half that was aimed at (see
+doc/failures.rst). A larger step detunes the two resonances in the trapezoidal
+integration, and a shorter record cuts off the setting-0 copy's slow approach to its
+final gain, which tran_gain_db reads. ngspice lowers trtol to 1 when XSPICE devices are
+present, but the step was held by its 27.8 ps limit, so trtol alone changed nothing.
+
 Known limits of the benches
 ---------------------------
 
@@ -102,9 +160,10 @@ Known limits of the benches
   ``--schematic``.
 - rf: the probe fingers take their own mismatch draw, not M1's, so the spread of
   nf_estimate_db under mismatch overstates M1's.
-- stability: mu_min is set near 10 GHz, where the pad and Ct make both ports almost
-  lossless (|S11| and |S22| of 0.9998 at ss_cold), so it reads 1.0002 to 1.0021 and
-  falls towards 1 from above. At 1.5 GHz mu is 1.30.
+- stability: mu_min is set at 10 GHz, where the pad and Ct make both ports nearly
+  lossless. Rct in series with Ct holds it at 1.012 to 1.028 over the corners. In the
+  gain band (abs(S21) > 1, about 0.5 to 2.7 GHz) mu is least at its upper edge, 1.07 to
+  1.12, under the project's goal of 1.2.
 - wake: the sequencers run in d_cosim and draw no current, so power_mw is the analog
   circuit's alone; the sleep bench is the one that simulates the logic as transistors.
 - wake: six RF phases are tried at the releases. Runs on the schematic with other phases

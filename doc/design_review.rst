@@ -203,3 +203,75 @@ to RV6 changed the circuit as follows.
      - One state flop: bypass = ~ready.
      - RTL (rtl/ophlna_seq.sv). The seq bench checks that bypass is the inverse of ready
        at every change, in the logic bench and in the bank around the model.
+
+Review of the drawn core, the model and the flow
+------------------------------------------------
+
+The drawn core, its extraction, the benches, the model, the RTL and the flow's reports
+were read, and parts were rerun with benches kept outside the project, among them a
+direct injection of induced gate noise into the extracted core. Findings RV7 to RV12
+changed the design as follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RV7
+     - The printed noise estimate (4.55 dB at tt, 5.66 dB at ss_hot, a risk to the main
+       figure) overstated the gate term 16 to 20 times: it scaled the simulated channel
+       term, five times equation (15)'s, by chi - 1, with a cross term whose sign and Q_L
+       factor disagree with an ideal circuit, and with the intrinsic Cgg.
+     - high
+     - The rf bench injects the induced gate noise across M1's gate and source, sized
+       from M1's drain noise, gate capacitance with overlaps and gd0, with c = 0 and
+       c = +j0.395. The Python estimate applies chi to equation (15)'s term with the
+       ideal circuit's cross term.
+     - rf bench: nf_gate_db and nf_gate_uncorrelated_db at every corner (at most
+       2.49 dB, ss_hot); tests/test_gate_noise.py runs the injection on an ideal device
+       with c = +j and -j in both orders against the hand value.
+   * - RV8
+     - The dummies shared diffusion with s1 and d1 with source and drain on one net, so
+       the extraction counted about 288 fF too much on d1 and 247 fF on s1, and Lg, Ct
+       and the model were tuned against it.
+     - high
+     - Every dummy on its own island with source, drain and gate on vss; Ct (2.0 pF) and
+       Rg (2.3 Ohm) set again; the model refits itself from the extraction.
+     - The extracted AD and AS of d1, s1 and out equal the drawn fingers (datasheet,
+       Layout); every row rerun in ``signoff run``.
+   * - RV9
+     - mu_min was 1.0002 at 10 GHz at ss_cold, held up by a few extracted couplings
+       between the s1, d1 and out stripes.
+     - medium
+     - Stripes spaced (s1 to d1 68 fF, out to d1 35 fF), a 4 um MIM on vcas at M2's
+       gates, and 0.56 Ohm of metal 4 in series with Ct for loss near 10 GHz.
+     - stability bench: mu_min, k, abs(Delta) and mu where abs(S21) > 1 at every
+       corner; goals mu_min >= 1.01 (met, 1.012 at ff_cold) and mu >= 1.2 in the gain
+       band (not met, 1.07 at ff_cold, pending with three attempts).
+   * - RV10
+     - The sequencer's clock kept running after ready, and the 58th harmonic of 26 MHz
+       falls at 1.508 GHz.
+     - medium
+     - The clock gate's enable is en and rst_n and not ready.
+     - seq bench: no gated clock edge after ready (0 of 1438); flow rows; sleep row at
+       ff_hot.
+   * - RV11
+     - The model bench's settling check could not fail (8.24 ns time constant against a
+       38 ns period).
+     - low
+     - g1 and vb within 5 mV at the earliest release, on the transistors and in the
+       model; setting 0 at ss_cold must fail, setting 1 must pass everywhere.
+     - model bench: settle_failures, the project's row model_settling.
+   * - RV12
+     - The model notes called an OpenVAF internal resistor silent; the taps were li only
+       with no guard ring; the closed-bypass noise figure was not stated; Rc differed
+       between documents; 114 fF from g1 to gin under Cblk looked like a double count.
+     - low
+     - Notes corrected; a strapped p+ ring around the array and the replica; the
+       closed-bypass figures in the datasheet; Rc 1.9 kOhm everywhere; the 114 fF
+       checked against a MIM unit extracted alone.
+     - datasheet and doc/failures.rst.

@@ -15,7 +15,7 @@ source that feeds it had any headroom. With an lvt MBc it was still 1.58 V.
 Cause: two gate-source voltages at the cold slow corner, one of them raised by body effect.
 
 Fix: the stack is now a resistor-biased high-swing mirror. Iref enters the cascode gate
-node through Rc (about 2.7 kOhm of res_high_po), so vcas = vb + Iref Rc and MB's gate
+node through Rc (about 1.9 kOhm of res_high_po), so vcas = vb + Iref Rc and MB's gate
 sits at vb. MB and M1 both run near 0.36 to 0.40 V of VDS, which keeps the intent of the
 replica (the same drain voltage for MB and M1), and the stack top is near 1.2 V at
 ss_cold. The rf bench prints mirror_ratio at every corner (0.97 at tt, schematic).
@@ -162,11 +162,17 @@ The first rf run on the extracted core (``signoff sim signoff/lna_core.toml rf -
 tt``) read S11 from -12.8 to -10.7 dB over the pad range, with its minimum at 1.41 to
 1.43 GHz, and a gain of 19.2 dB against 20.2 dB on the schematic.
 
-Cause: the drawn gate adds capacitance (114 fF from g1 to gin across Cblk, 43 fF from g1
-to vss, 32 fF from g1 to s1), and the drawn gate resistance is 2.4 Ohm, not 1.6 Ohm.
+Cause: the drawn gate adds capacitance (43 fF from g1 to vss, 32 fF from g1 to s1), and
+the drawn gate resistance is 2.4 Ohm, not 1.6 Ohm. The extraction also put 114 fF from g1
+to gin across Cblk, which was taken as real then. It is not: Magic keeps the MIM layer on
+a plane of its own, so it counts metal 4 over metal 3 (84 aF/um2) across the MIM's whole
+area, and the kit's MIM model already holds the plate capacitance. One 25 um unit drawn
+and extracted alone gives 55.3 fF of it, so two give the 111 fF seen. It adds 4.5% to
+Cblk and moves the input resonance by about 0.35%, and it is left in the extraction.
 
 Fix: Lg is 14.8 nH and Rg 2.4 Ohm. S11 is -15.5 to -19.2 dB at tt and at most -13.1 dB at
-every corner, on the extracted core.
+every corner, on the extracted core. After the dummies were mended (below) Rg is 2.3 Ohm
+and Lg stays 14.8 nH.
 
 M1's drain read as a floating node on the extracted core
 --------------------------------------------------------
@@ -234,9 +240,24 @@ at 70 fingers although the loop's Q_L stays near 4.3. With the loop's Q_L in chi
 runs read 2.54 dB at 70 fingers, but that reading of the derivation is not adopted, and
 the core is not drawn for it. Not kept.
 
-Fix: none. Three attempts are recorded, and the best figure stays the present design's
-4.55 dB at tt, 4.02 dB at ss_cold and 5.66 dB at ss_hot on the extracted core. It stands
-as a risk to the main figure in signoff/pending.
+None of the three attempts brought the estimate under 4.0 dB, and it stood as a risk to
+the main figure in signoff/pending.
+
+Cause, found later: the estimate, not the circuit. It multiplied the simulated channel
+term by chi - 1, but that term was about five times equation (15)'s, because the drain
+noise reaches the input through about 10 Ohm rather than 1/(gm Q_L), while the gate
+noise reaches it through about 114 Ohm rather than Rs sqrt(1 + Q_L^2). The gate term was
+so overstated 16 to 20 times. Equation (28)'s cross term also disagrees with an ideal
+circuit in sign and in its Q_L factor, and Q_L and wT used BSIM's intrinsic Cgg (489 fF)
+where M1's gate capacitance with overlaps is 834 fF.
+
+Fix: the rf bench injects the derivation's induced gate noise into the circuit across
+M1's gate and source, sized from M1's own drain noise, gate capacitance with overlaps and
+gd0 at the corner, and prints nf_gate_db (c = +j0.395) and nf_gate_uncorrelated_db. The
+Python estimate applies chi to equation (15)'s term, with the cross term taken from the
+ideal-circuit known answer (tests/test_gate_noise.py). On the mended extraction
+nf_gate_db reads 1.89 dB at tt and 2.49 dB at ss_hot, the worst corner (``signoff sim
+signoff/ophlna.toml rf``), under 4.0 dB at every corner, so the risk row is closed.
 
 Model gain 1.7 dB over the transistors
 --------------------------------------
@@ -246,9 +267,11 @@ with their own junctions) read 21.1 dB against 19.4 dB at tt (``signoff sim
 signoff/ophlna.toml model --corner tt``), with the input resonance and the cascode node
 both off.
 
-Cause: two things the fingers did not carry. The extraction puts 407 um2 of junction
+Cause: two things the fingers did not carry. The extraction put 407 um2 of junction
 area with 2638 um of perimeter on d1 and 291 um2 on s1, 2.4 times the interior fingers'
-share, because the dummies and row ends add their diffusion. And vcas is not an AC
+share. This note first called that the diffusion of the dummies and row ends; it was
+Magic counting the dummies' shared diffusion twice, an artifact that the silicon would
+not have (see "Dummies counted twice in the extraction"). And vcas is not an AC
 ground at 1.5 GHz: the 1.8 pF decoupling leaves it swinging at 39% of d1, driven mostly
 from rfout through Cgd2, which takes 0.7 dB off M2's effective gm.
 
@@ -263,8 +286,9 @@ With the gain mended the model read NF 1.26 dB against 1.68 dB at tt. A split of
 output noise showed that Lg's loss resistor, between two internal nodes of the model,
 gave no noise in ``.noise``, although Rg beside it did.
 
-Cause: not found. The resistor and its white_noise contribution compiled without a
-message in OpenVAF.
+Cause: a wiring error in that model, not OpenVAF. An internal resistor of an OpenVAF
+model does make its thermal noise; an earlier version of this note said it was silent,
+which was wrong.
 
 Fix: Lg's loss and Rg are one noisy resistor of their sum. The model's output noise is
 then 5.76 nV/sqrt(Hz) against 5.74 for the transistors, with the same split (M1 36%, the
@@ -307,3 +331,113 @@ Fix: none. The row judges only the gain, and the IIP3 is printed where it is val
 blocking record shows the same limit: the model's cubic term raises the gain by 0.18 dB
 with a -16 dBm blocker where the transistors moved by 0.002 dB, so the records are
 bounds on the model, as the datasheet says.
+
+Dummies counted twice in the extraction
+---------------------------------------
+
+The dummy fingers at the row ends shared their diffusion with the devices and had source
+and drain on one signal net (s1 for M1, d1 for M2). Magic then counted that net's
+junction twice: d1 read 406.9 um2 in the extraction against 213.5 um2 drawn, and s1
+291.4 against 155.8, about 288 fF too much on d1 and 247 fF on s1. Lg, Ct and the model
+had been tuned against it.
+
+Cause: a dummy whose source and drain sit on the net of the device's diffusion.
+
+Fix: every dummy (beside M1, M2, MB and MBc) is a two-finger device on an island of its
+own, 0.27 um from the device's diffusion, with source, drain and gate on vss. The
+extraction of the mended core (``signoff run signoff/lna_core.toml``) gives d1 180.5 um2
+with 1172.2 um of perimeter and s1 122.75 um2 with 799.1 um, equal to the drawn fingers,
+and out 57.75 um2 as before. Ct was then set again (2.0 pF) and Rg recomputed (2.3 Ohm).
+
+mu of 1.0002 at 10 GHz
+----------------------
+
+The stability row was met by 0.0002 at ss_cold, at 10 GHz (``signoff sim
+signoff/ophlna.toml stability --corner ss_cold``). With the mended dummies and the
+stripes of s1, d1 and out spaced (coupling s1 to d1 from 165 to 68 fF, out to d1 from 81
+to 35 fF) it was still about 1.001.
+
+Cause: near 10 GHz Ct all but shorts the output, so the die is almost lossless at port 2
+and mu reads about 1/abs(S22).
+
+Fix: Rct, 0.56 Ohm of metal 4 at tt, in series with Ct. mu_min is 1.012 to 1.028 over
+the corners, over the project's goal of 1.01, for 0.35 dB of gain at tt.
+
+The project's second goal, mu of at least 1.2 wherever abs(S21) > 1, is not met: mu
+there is 1.07 at ff_cold to 1.12 at ss_hot, at 2.2 to 2.7 GHz. In the band mu is about
+1/abs(S22) of a high-Q tank, so each 0.04 of mu costs about 1 dB of gain. Three attempts,
+run at ss_cold and ff_cold with the gain read at tt and ss_hot:
+
+1. Rct of 2.5 Ohm: mu 1.148 (ff_cold) and 1.210 (ss_cold), gain 18.18 dB at tt and
+   15.69 dB at ss_hot, 1.2 and 1.6 dB lower.
+2. A 14 um MIM with 20 Ohm in series from rfout to vdd, Ct cut to 28.3 um: mu 1.102 and
+   1.138, gain 19.03 and 16.94 dB.
+3. 40 Ohm in series with M2's drain: mu 1.114 and 1.130, gain 18.67 and 16.80 dB.
+
+None is kept, and the goal stands in signoff/pending with its best figure.
+
+In-core decoupling hid the planted decoupling fault
+---------------------------------------------------
+
+With an 8 um MIM on vcas inside the core, the planted fault that sizes XCdec 3 by 3 um
+still read 16.25 dB of gain at tt, over the 15 dB row.
+
+Cause: in a capacitance-only extraction the core's own decoupling simply adds to XCdec,
+and the mended extraction had raised the gain.
+
+Fix: the in-core MIM (XCvcas) is 4 by 4 um, at M2's gates for a short return, and XCdec
+keeps the decoupling at 1.5 GHz. The patched copy reads 12.90 dB at ss_cold
+(``signoff sim signoff/ophlna.toml rf --corner ss_cold``, from a patched copy), so the
+gain row catches the slip.
+
+A settling check that could not fail
+------------------------------------
+
+The model bench checked that the model's bias state was within 1 dB of its final gain at
+the release. The fitted time constant was 8.24 ns at tt against a 38 ns clock period, so
+the check passed whatever the setting.
+
+Cause: a single exponential is within 1 dB after about 2.3 time constants, always before
+the earliest release.
+
+Fix: the model bench fits the bias on g1 and vb and judges both within 5 mV at the
+earliest release of a setting, on the transistors and in the model. At ss_cold setting 0
+is short by 29 ns and fails, as it must, and setting 1 has 9 ns to spare. The count of
+broken cases is the project's row model_settling.
+
+Gate-noise injection read wrong without an error
+------------------------------------------------
+
+Two slips in the first injection decks passed without a message. A correlation of
+-0.395 written into an expression as ``$c`` was read as 1 + c^2, and the c = -j run read
+F = 1.270 where the hand value is 1.217. An ``alter`` of a source that the deck did not
+hold left ngspice's exit status at 0, so a deck without the drain replica ran clean.
+
+Cause: ngspice's control language substitutes text, and it does not stop on an unknown
+device.
+
+Fix: the correlation is a vector (``let gate_c = ...``), and the bench refuses its gate
+figures unless the replica's added noise equals M1's simulated channel term within 2% and
+the uncorrelated gate noise equals Python's own calculation within 2%.
+
+Wake bench CPU time not halved
+------------------------------
+
+The six-copy wake bench took 724 CPU seconds at tt and 711 s at ss_cold, and the aim was
+half of that without dropping a case and with its figures unchanged within 2 ns and
+0.05 dB. Three attempts, each ``signoff sim signoff/ophlna.toml wake`` at tt and ss_cold
+from a copy of the tree (doc/benches.rst has the table):
+
+1. A largest step of 55.6 ps, 12 samples a carrier period, with ngspice's xtrtol at 7
+   (XSPICE devices otherwise force trtol to 1): 407 s, but tran_gain_db read 0.35 dB
+   low at tt and 1.0 dB low at ss_cold, because the trapezoidal rule detunes the input
+   and tank resonances at that step.
+2. The record cut from 0.9 us to 0.45 or 0.55 us: 330 or 399 s, but tran_gain_db read
+   0.27 or 0.14 dB low at ss_cold, because the setting-0 copy, released before its gate
+   settles, is still creeping towards its final gain.
+3. The solver: KLU and tolerances of 10 uV and 100 pA gave 434 s and 417 s with every
+   figure within 0.007 dB and 0.7 ns, and are kept. Device bypass on top saved 6% more
+   but moved the wake-up by 2 ns, and looser tolerances (50 uV, 1 nA) saved nothing.
+
+Fix: partial. The bench runs at 60% of its former CPU time, and make test runs the
+configurations side by side. The aim stands open in signoff/pending.

@@ -5,12 +5,12 @@
 module ophlna_lna(rfin, rfout, bias_en, bypass, vdd, vss);
     inout rfin, rfout, bias_en, bypass, vdd, vss;
     electrical rfin, rfout, bias_en, bypass, vdd, vss;
-    electrical nlg, gin, g1, s1, nls, d1, vcas, nld, state;
+    electrical nlg, gin, g1, s1, nls, d1, vcas, nld, nct, state;
 
     // INPUT NETWORK
     parameter real lg = 14.8e-9;      // gate inductor
     parameter real rlg = 4.65;        // its loss at 1.5 GHz
-    parameter real rg = 2.4;          // M1's gate resistance, lumped
+    parameter real rg = 2.3;          // M1's gate resistance, lumped
     parameter real cgin = 0;          // wiring at gin
     parameter real cblk = 2.54e-12;
     parameter real cg1 = 0;           // wiring and switch at g1
@@ -33,7 +33,7 @@ module ophlna_lna(rfin, rfout, bias_en, bypass, vdd, vss);
     parameter real cgs2 = 0.25e-12;
     parameter real cgd2 = 0.1e-12;
     parameter real cvcas = 0.1e-12;   // M2's gate-bulk charge and wiring at vcas
-    parameter real cdec = 1.8e-12;    // vcas decoupling
+    parameter real cdec = 1.8e-12;    // vcas decoupling, in the top level and the core
     parameter real rvcas = 8e3;       // bias network seen from vcas
     parameter real gm2 = 0.06;
     parameter real gmb2 = 0.01;
@@ -57,7 +57,8 @@ module ophlna_lna(rfin, rfout, bias_en, bypass, vdd, vss);
     parameter real cout = 0.2e-12;    // M2's drain and the wiring at rfout
     parameter real ld = 4.5e-9;
     parameter real rld = 5.3;
-    parameter real ct = 1.9e-12;
+    parameter real ct = 2.0e-12;
+    parameter real rct = 0.56;        // Ct's series metal, loss above the band
 
     // DEGENERATION
     parameter real ls = 1.05e-9;
@@ -132,7 +133,8 @@ module ophlna_lna(rfin, rfout, bias_en, bypass, vdd, vss);
         I(rfout, vss) <+ cout*ddt(V(rfout, vss));
         V(bld) <+ ld*ddt(I(bld));
         I(nld, rfout) <+ V(nld, rfout)/rld + white_noise(4*`P_K*$temperature/rld, "rld");
-        I(rfout, vdd) <+ ct*ddt(V(rfout, vdd));
+        I(rfout, nct) <+ V(rfout, nct)/rct + white_noise(4*`P_K*$temperature/rct, "rct");
+        I(nct, vdd) <+ ct*ddt(V(nct, vdd));
 
         // DEGENERATION
         V(bls) <+ ls*ddt(I(bls));

@@ -102,6 +102,34 @@ def test_top_netlist_values():
         model.circuit_value(top, "Rlg")
 
 
+TOP = """\
+Lld vdd nld 4.5n
+XCt nct vdd sky130_fd_pr__cap_mim_m3_1 W=31.6 L=31.6 mult=1 m=1
+Rct rfout nct sky130_fd_pr__res_generic_m4
++ w=2 l=24
+"""
+
+
+def test_kit_device_line_with_its_continuation():
+    line = model.kit_device(TOP, "Rct")
+    assert line == "Rct rfout nct sky130_fd_pr__res_generic_m4 w=2 l=24"
+    assert model.renamed(line, ["rct_a", "0"], "B") == "RBct rct_a 0 sky130_fd_pr__res_generic_m4 w=2 l=24"
+    cascode = "XCvcas vcas vss sky130_fd_pr__cap_mim_m3_1 W=4 L=4 mult=1 m=1\n"
+    assert model.renamed(model.kit_device(cascode, "XCvcas"), ["cv_a", "0"], "B") == \
+        "XBCvcas cv_a 0 sky130_fd_pr__cap_mim_m3_1 W=4 L=4 mult=1 m=1"
+
+
+@pytest.mark.parametrize("text, element", [
+    (TOP, "Rct2"),
+    (TOP, "Lld"),
+    (TOP.replace("Rct rfout nct", "Rct rfout"), "Rct"),
+    (TOP + "Rct a b sky130_fd_pr__res_generic_m4 w=2 l=24\n", "Rct"),
+])
+def test_kit_device_missing_twice_or_garbled_fails(text, element):
+    with pytest.raises(ValueError, match=element):
+        model.kit_device(text, element)
+
+
 # MEASUREMENTS
 
 def test_drain_polynomial_known_answer():
@@ -230,6 +258,48 @@ def test_settle_check_fails_a_settled_setting_0_at_ss_cold_only(margin, error):
 def test_settle_check_without_its_figures_fails():
     with pytest.raises(ValueError):
         model.settle_failures({1: 9e-9}, SS_COLD_ERRORS, "ss_cold")
+
+
+# PARAMETERS FROM THE BLOCKS
+
+PASSIVES = """\
+Llg rfin nlg 14.8n
+Rlg nlg nrg 4.65
+Rrg nrg gin 2.3
+Lls s1 nls 1.05n
+Rls nls vss 1.24
+Lld vdd nld 4.5n
+Rld nld rfout 5.3
+Cw_gin gin vss 30f
+Cw_s1 s1 vss 20f
+Cw_rfout rfout vss 30f
+"""
+
+
+def fitted(**changes):
+    blocks = {name: 1e-15 for name in model.BLOCK_FIGURES}
+    blocks.update({"g1": 0.73, "s1": 0.0, "m1_fingers": 140, "m2_fingers": 70,
+                   "m1_cgg": 4e-15, "m2_cgg": 4e-15, "m1_cdd": 3e-15, "m2_cdd": 3e-15,
+                   "m1_css": 3e-15, "m2_css": 3e-15, "rbig_ohm": 60e3,
+                   "ct_f": 2.05e-12, "rct_ohm": 0.56, "cdec_f": 1.83e-12, "cvcas_mim_f": 0.035e-12})
+    blocks.update(changes)
+    vgs = np.arange(0.58, 0.88, 0.005)
+    sweep = {"vgs": vgs, "drain": 3e-3 + 0.05 * (vgs - 0.73)}
+    return model.parameters(blocks, {}, sweep, (40e-9, 8e-9, 0.7), PASSIVES)
+
+
+def test_tank_and_vcas_decoupling_from_the_blocks():
+    values = fitted()
+    assert values["ct"] == pytest.approx(2.05e-12)
+    assert values["rct"] == pytest.approx(0.56)
+    assert values["cdec"] == pytest.approx(1.865e-12)
+    assert values["gm1"] == pytest.approx(140 * 0.05)
+
+
+@pytest.mark.parametrize("resistance", [0.0, -0.56])
+def test_tank_resistor_that_is_not_positive_fails(resistance):
+    with pytest.raises(ValueError, match="rct"):
+        fitted(rct_ohm=resistance)
 
 
 @pytest.mark.parametrize("model_db, transistors_db", [(19.9, 19.4), (19.4, 19.9)])

@@ -411,7 +411,8 @@ def test_wake_release_is_the_last_fall_of_the_bypass():
 def write_case(folder):
     time = record_time()
     columns, names = [time], ["time"]
-    log = {"f0_hz": F0, "emf_amplitude_v": EMF, "supply_v": SUPPLY, "shortest_supported_hold": float(SHORTEST)}
+    log = {"f0_hz": F0, "emf_amplitude_v": EMF, "supply_v": SUPPLY, "shortest_supported_hold": float(SHORTEST),
+           "copies": float(len(COPIES))}
     for k, entry in COPIES.items():
         signals = signals_of(entry, time)
         for name in wake.COPY_SIGNALS:
@@ -456,7 +457,26 @@ def test_wake_shortest_setting_missing_from_the_copies(tmp_path, monkeypatch, ca
     assert code == 1 and not figures
 
 
-@pytest.mark.parametrize("name", ["copy3_en_ns", "copy6_hold", "shortest_supported_hold"])
+@pytest.mark.parametrize("count", [0.0, 2.5, 7.0])
+def test_wake_garbled_copy_count(tmp_path, monkeypatch, capsys, count):
+    log = write_case(tmp_path)
+    log["copies"] = count
+    code, figures, _ = run("wake", tmp_path, monkeypatch, capsys, log_text(log))
+    assert code == 1 and not figures
+
+
+def test_wake_single_copy(tmp_path, monkeypatch, capsys):
+    # only copy 1 is read; it runs setting 0, so setting 0 is the shortest one here
+    log = write_case(tmp_path)
+    log.update(copies=1.0, shortest_supported_hold=0.0)
+    code, figures, _ = run("wake", tmp_path, monkeypatch, capsys, log_text(log))
+    assert code == 0
+    assert figures["wakeup_ns"] == pytest.approx(figures["copy1_wakeup_ns"], abs=1e-9)
+    assert figures["wakeup_shortest_ns"] == pytest.approx(WAKEUP_NS[1], abs=PERIOD * 1e9)
+    assert "copy2_wakeup_ns" not in figures
+
+
+@pytest.mark.parametrize("name", ["copy3_en_ns", "copy6_hold", "shortest_supported_hold", "copies"])
 def test_wake_missing_log_figure(tmp_path, monkeypatch, capsys, name):
     log = write_case(tmp_path)
     del log[name]

@@ -39,17 +39,21 @@ COUPLING_CAP = {
 
 # NETLIST OF THE DRAWN CORE
 
-def subckt_lines(text, name):
-    """Element lines of one .subckt, with continuation lines joined."""
+def joined_lines(text):
+    """Lines of a netlist with continuation lines joined."""
     joined = []
     for line in text.splitlines():
         if line.startswith("+") and joined:
             joined[-1] += " " + line[1:].strip()
         else:
             joined.append(line.strip())
+    return joined
 
+
+def subckt_lines(text, name):
+    """Element lines of one .subckt, with continuation lines joined."""
     body = None
-    for line in joined:
+    for line in joined_lines(text):
         words = line.split()
         if not words:
             continue
@@ -165,6 +169,19 @@ def circuit_value(text, element):
             return float(sizes["w"]), float(sizes["l"])
         return spice_number(words[3])
     raise ValueError(f"no element {element} in the top netlist")
+
+
+def kit_device(text, element):
+    """The line of one kit device in a netlist of circuit/, continuation lines joined."""
+    found = [line for line in joined_lines(text)
+             if line.split() and line.split()[0].lower() == element.lower()]
+    if len(found) != 1:
+        raise ValueError(f"{len(found)} elements {element} in the netlist, one expected")
+    words = found[0].split()
+    model = next((index for index, word in enumerate(words) if word.startswith("sky130_fd_pr__")), 0)
+    if model < 3 or any("=" in word for word in words[1:model]):
+        raise ValueError(f"not a kit device with its nets: {found[0]}")
+    return found[0]
 
 
 def spice_number(text):
@@ -322,9 +339,11 @@ def includes(env):
             f".include {ROOT / 'circuit' / 'ophlna.spice'}\n")
 
 
-def block_deck(env, devices, fingers, junctions, top):
+def block_deck(env, devices, fingers, junctions, top, cascode):
     ct_w, ct_l = circuit_value(top, "XCt")
     dec_w, dec_l = circuit_value(top, "XCdec")
+    rct = renamed(kit_device(top, "Rct"), ["rct_a", "0"], "B")
+    cvcas = renamed(kit_device(cascode, "XCvcas"), ["cv_a", "0"], "B")
     chain = {"vcas": "rv_a", "iref": "rv_m", "vb": "0", "vss": "0"}
     rvcas = "\n".join(renamed(line, [chain[net] for net in line.split()[1:4]], "B")
                       for line in devices["rvcas"])
@@ -371,11 +390,15 @@ XM2 m2_d m2_g m2_s 0 sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1
 * JUNCTIONS OF THE CASCODE NETS
 {diodes}
 
-* PASSIVES OF THE CORE AND THE TANK CAPACITOR
+* PASSIVES OF THE CORE AND THE TANK
 Vct ct_a 0 dc 0 ac 0
 XCt ct_a 0 sky130_fd_pr__cap_mim_m3_1 W={ct_w:g} L={ct_l:g} mult=1 m=1
+Vrct rct_a 0 dc 0.01
+{rct}
 Vdec dec_a 0 dc 0 ac 0
 XCdec dec_a 0 sky130_fd_pr__cap_mim_m3_1 W={dec_w:g} L={dec_l:g} mult=1 m=1
+Vcv cv_a 0 dc 0 ac 0
+{cvcas}
 Vcb cb_a 0 dc 0 ac 0
 {cblk}
 Vrv rv_a 0 dc 0.1
@@ -424,6 +447,7 @@ op
 let rbig_ohm = -0.1/i(Vrb)
 let rsw_ohm = -0.1/i(Vrs)
 let rvcas_ohm = -0.1/i(Vrv)
+let rct_ohm = -0.01/i(Vrct)
 let m1_gm = @m.xm1.msky130_fd_pr__nfet_01v8[gm]
 let m1_gmb = @m.xm1.msky130_fd_pr__nfet_01v8[gmbs]
 let m1_gds = @m.xm1.msky130_fd_pr__nfet_01v8[gds]
@@ -435,7 +459,7 @@ let js1_f = @m.xjs1.msky130_fd_pr__nfet_01v8[capbd]
 let jd1_f = @m.xjd1.msky130_fd_pr__nfet_01v8[capbd]
 let jout_f = @m.xjout.msky130_fd_pr__nfet_01v8[capbd]
 print js1_f jd1_f jout_f
-print rbig_ohm rsw_ohm rvcas_ohm m1_gm m1_gmb m1_gds m1_id m2_gm m2_gmb m2_gds
+print rbig_ohm rsw_ohm rvcas_ohm rct_ohm m1_gm m1_gmb m1_gds m1_id m2_gm m2_gmb m2_gds
 
 * CAPACITANCES AT 1.5 GHZ
 * each terminal is driven in turn and the currents of the others read
@@ -444,6 +468,7 @@ alter Vg1 acmag = 1
 alter Vg2 acmag = 1
 alter Vct acmag = 1
 alter Vdec acmag = 1
+alter Vcv acmag = 1
 alter Vcb acmag = 1
 alter Vsw acmag = 1
 ac lin 1 {F0:g} {F0:g}
@@ -451,13 +476,15 @@ let m1_cgg = imag(-i(Vg1))/{W0:.10g}
 let m2_cgg = imag(-i(Vg2))/{W0:.10g}
 let ct_f = imag(-i(Vct))/{W0:.10g}
 let cdec_f = imag(-i(Vdec))/{W0:.10g}
+let cvcas_mim_f = imag(-i(Vcv))/{W0:.10g}
 let cblk_f = imag(-i(Vcb))/{W0:.10g}
 let switch_ohm = 1/real(-i(Vsw))
-print m1_cgg m2_cgg ct_f cdec_f cblk_f switch_ohm
+print m1_cgg m2_cgg ct_f cdec_f cvcas_mim_f cblk_f switch_ohm
 alter Vg1 acmag = 0
 alter Vg2 acmag = 0
 alter Vct acmag = 0
 alter Vdec acmag = 0
+alter Vcv acmag = 0
 alter Vcb acmag = 0
 alter Vsw acmag = 0
 alter Vd1 acmag = 1
@@ -606,10 +633,12 @@ def twotone_figures(folder, log):
 # PARAMETERS FROM THE BLOCKS
 
 BLOCK_FIGURES = ["g1", "s1", "d1", "vcas", "core_ma", "tran_gain_db", "tran_inoise",
-                 "js1_f", "jd1_f", "jout_f", "rbig_ohm", "rsw_ohm", "rvcas_ohm", "m1_gm", "m1_gmb", "m1_gds", "m1_id", "m2_gm", "m2_gmb",
-                 "m2_gds", "m1_cgg", "m1_cgd", "m1_cgs", "m2_cgg", "m2_cgd", "m2_cgs", "ct_f", "cdec_f",
-                 "cblk_f", "switch_ohm", "m1_cdd", "m2_cdd", "m1_css", "m2_css", "m1_sid",
-                 "m2_sid", "m1_fingers", "m2_fingers"]
+                 "js1_f", "jd1_f", "jout_f", "rbig_ohm", "rsw_ohm", "rvcas_ohm", "rct_ohm",
+                 "m1_gm", "m1_gmb", "m1_gds", "m1_id", "m2_gm", "m2_gmb", "m2_gds",
+                 "m1_cgg", "m1_cgd", "m1_cgs", "m2_cgg", "m2_cgd", "m2_cgs",
+                 "ct_f", "cdec_f", "cvcas_mim_f", "cblk_f", "switch_ohm",
+                 "m1_cdd", "m2_cdd", "m1_css", "m2_css", "m1_sid", "m2_sid",
+                 "m1_fingers", "m2_fingers"]
 
 
 def parameters(blocks, wiring, sweep, settle, top):
@@ -624,7 +653,7 @@ def parameters(blocks, wiring, sweep, settle, top):
         "lg": circuit_value(top, "Llg"), "rlg": circuit_value(top, "Rlg"),
         "rg": circuit_value(top, "Rrg"), "ls": circuit_value(top, "Lls"),
         "rls": circuit_value(top, "Rls"), "ld": circuit_value(top, "Lld"),
-        "rld": circuit_value(top, "Rld"), "ct": blocks["ct_f"],
+        "rld": circuit_value(top, "Rld"), "ct": blocks["ct_f"], "rct": blocks["rct_ohm"],
         "cblk": blocks["cblk_f"], "rbig": blocks["rbig_ohm"],
         "rclosed": blocks["rsw_ohm"] + blocks["switch_ohm"],
         "gm1": n1 * gm1, "a2": n1 * a2, "a3": n1 * a3,
@@ -636,7 +665,8 @@ def parameters(blocks, wiring, sweep, settle, top):
         "cd1": n1 * blocks["m1_cdd"] - cgd1 + n2 * blocks["m2_css"] - cgs2,
         "cgs2": cgs2, "cgd2": cgd2,
         "cvcas": n2 * blocks["m2_cgg"] - cgs2 - cgd2,
-        "cdec": blocks["cdec_f"], "rvcas": blocks["rvcas_ohm"],
+        # XCdec of the top level and XCvcas inside the core
+        "cdec": blocks["cdec_f"] + blocks["cvcas_mim_f"], "rvcas": blocks["rvcas_ohm"],
         "gm2": n2 * blocks["m2_gm"], "gmb2": n2 * blocks["m2_gmb"], "gds2": n2 * blocks["m2_gds"],
         "cout": n2 * blocks["m2_cdd"] - cgd2,
         "sid1": n1 * blocks["m1_sid"] ** 2, "sid2": n2 * blocks["m2_sid"] ** 2,
@@ -654,15 +684,18 @@ def parameters(blocks, wiring, sweep, settle, top):
     for name in ("cg1", "csb1", "cd1", "cout", "cvcas"):
         if values[name] < 0:
             raise ValueError(f"{name} = {values[name]:.3g} F is negative")
+    if not values["rct"] > 0:
+        raise ValueError(f"rct = {values['rct']:.3g} Ohm is not positive")
     return values
 
 
 def fit(folder, env):
     netlist = Path(env["SIGNOFF_NETLIST"]).read_text(errors="replace")
     top = (ROOT / "circuit" / "ophlna.spice").read_text()
+    cascode = (ROOT / "circuit" / "cascode.spice").read_text()
     fingers, junctions, wiring, devices = core_structure(subckt_lines(netlist, "lna_core"))
 
-    log = ngspice(folder, "blocks", block_deck(env, devices, fingers, junctions, top))
+    log = ngspice(folder, "blocks", block_deck(env, devices, fingers, junctions, top, cascode))
     blocks = tables.read_figures(log, BLOCK_FIGURES)
     sweep = tables.read_table(folder / "m1_sweep.dat", ["vgs", "drain"])
 

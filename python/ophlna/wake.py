@@ -5,7 +5,7 @@ import numpy as np
 from . import envelope, tables
 from .post import figure, log_figures, run_dir
 
-COPIES = (1, 2, 3, 4, 5, 6)
+MAX_COPIES = 6
 SETTINGS = (0, 1, 2, 3)
 COPY_SIGNALS = ("out", "byp", "rdy", "g1", "vb", "idd")
 SETTLE_SIGNALS = ("g1", "vb")
@@ -126,22 +126,30 @@ def hold_setting(name, value):
     return int(value)
 
 
+def copy_count():
+    count = log_figures(["copies"])["copies"]
+    if count != round(count) or not 1 <= count <= MAX_COPIES:
+        raise ValueError(f"copies is {count:g}, not a whole number from 1 to {MAX_COPIES}")
+    return tuple(range(1, int(count) + 1))
+
+
 def wake_bench():
+    numbers = copy_count()
     names = ["f0_hz", "emf_amplitude_v", "supply_v", "shortest_supported_hold"]
-    names += [f"copy{k}_en_ns" for k in COPIES] + [f"copy{k}_hold" for k in COPIES]
+    names += [f"copy{k}_en_ns" for k in numbers] + [f"copy{k}_hold" for k in numbers]
     values = log_figures(names)
     supply = values["supply_v"]
     amplitude = values["emf_amplitude_v"]
     if supply <= 0 or amplitude <= 0:
         raise ValueError("supply_v and emf_amplitude_v must be positive")
-    holds = {k: hold_setting(f"copy{k}_hold", values[f"copy{k}_hold"]) for k in COPIES}
+    holds = {k: hold_setting(f"copy{k}_hold", values[f"copy{k}_hold"]) for k in numbers}
     shortest = hold_setting("shortest_supported_hold", values["shortest_supported_hold"])
 
-    columns = ["time"] + [f"{name}{k}" for k in COPIES for name in COPY_SIGNALS]
+    columns = ["time"] + [f"{name}{k}" for k in numbers for name in COPY_SIGNALS]
     data = tables.read_table(run_dir() / "wake.dat", columns)
     time = data["time"]
     copies = {}
-    for k in COPIES:
+    for k in numbers:
         signals = {name: data[f"{name}{k}"] for name in COPY_SIGNALS}
         copies[k] = wake_copy(time, signals, values["f0_hz"], values[f"copy{k}_en_ns"] * 1e-9, supply)
     return wake_lines(copies, holds, shortest, amplitude, supply)
