@@ -82,12 +82,15 @@ figures where the arithmetic is more than a measure.
 The times are user CPU seconds of ``signoff sim signoff/ophlna.toml BENCH --corner C
 --samples 0`` on the extracted core, measured one bench at a time, and include the
 sign-off command's own start-up. The sizing and rf_sweep times are from the schematic
-build. In a whole ``signoff run signoff/ophlna.toml`` the rows took 16 minutes on 8
-cores, with 16 mismatch samples each for the rf and startup rows, and the three planted
-faults 99 s. ``signoff run signoff/lna_core.toml`` (DRC, LVS, extraction, the rf bench at
-five corners and the layout fault) took about a minute. A whole ``.ci/run`` on a clean
-clone (build with the OpenROAD flow, Python tests, both configurations) took 19 min 19 s
-on 8 cores and 93 CPU minutes.
+build, and the rf, model and seq times from the build before the gate-noise runs and the
+quiet clock were added, so they are now somewhat longer. The wake and wake_single times
+are from the present build, run two at a time beside other simulations.
+
+A whole ``.ci/run`` on a clean clone (build with the OpenROAD flow, Python tests, and
+``signoff run`` on both configurations side by side) took 12 min 0 s on 8 cores and 59
+CPU minutes, with the spec rows of signoff/ophlna.toml at 548 s and its three planted
+faults at 91 s. Another simulation (``make plots``) ran on the same machine for part of
+that time.
 
 Wake bench run time
 -------------------
@@ -174,7 +177,15 @@ Known limits of the benches
 Runs outside CI
 ---------------
 
-On the extracted core, at this build:
+On the present extracted core:
+
+- Planted decoupling fault, from a patched copy of this tree: the vcas decoupling sized
+  3 by 3 um gave gain_db = 12.90 dB in the rf bench at ss_cold.
+- Closed bypass: the rf bench at tt with byp_in held high, from a copy of this tree,
+  read gain_db = 18.94 dB, nf_db = 2.03 dB and nf_gate_db = 2.29 dB.
+
+On the extracted core as it was before the dummies were mended (these runs were not
+repeated on the present core, so the crossings of the ranges are still to be run again):
 
 - Crossings of the ranges (``make crossings``, which writes build/crossings/ophlna.toml
   with ``tools/crossings.py``): the rf, stability, startup and wake benches at ss at

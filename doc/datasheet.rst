@@ -43,7 +43,7 @@ Integration in a receiver
 - ophlna_seq runs from the receiver's 26 MHz reference. The clock may run through sleep,
   since the sequencer gates it. hold_cycles must be 1, 2 or 3, and en can rise at any
   phase of the clock.
-- The LNA is within 1 dB of its final gain 28 to 63 ns after en over the corners, and
+- The LNA is within 1 dB of its final gain 28 to 62 ns after en over the corners, and
   ready rises 77 to 192 ns after en, depending on the setting and the clock phase. A
   receiver that waits for ready loses nothing but time.
 
@@ -54,16 +54,22 @@ Typical performance
 
 Gain from source EMF to the mixer load, S11 and the noise figure from ``.noise`` at tt
 (``signoff sim signoff/ophlna.toml rf_sweep --corner tt``, extracted core). At 1.5 GHz the
-gain is 19.4 dB, the noise figure 1.68 dB and S11 -17.2 dB with the nominal 0.5 pF pad.
+gain is 19.4 dB, the noise figure 1.58 dB and S11 -15.9 dB with the nominal 0.5 pF pad
+(rf bench, tt).
+
+With the bypass held closed the gain at tt is 18.94 dB, 0.46 dB below the open bypass,
+and the noise figure is 2.03 dB (2.29 dB with induced gate noise), because Rsw and the
+switch then shunt the gate (rf bench at tt with byp_in held high, from a copy of the tree,
+extracted core). This is the state between the bias settling and the release.
 
 .. image:: wake_tt.png
 
 Wake-up at tt (``signoff sim signoff/ophlna.toml wake --corner tt``, extracted core, with
-the sequencer in d_cosim). With the bypass closed the gain is 0.43 to 0.47 dB below final,
+the sequencer in d_cosim). With the bypass closed the gain is at most 0.49 dB below final,
 so the envelope enters its 1 dB band 39 ns after enable, as soon as the bias has settled,
 and the release only lifts it by the remaining few tenths of a dB. The switch opens on a
 ramp of more than 10 ns, so the release does not ring the input resonance (the largest
-dip below the closed level is 0.05 dB at tt and 0.14 dB at ff_hot).
+dip below the closed level is 0.04 dB at tt and 0.12 dB at ff_hot).
 
 Wake-up over the corners
 ------------------------
@@ -83,31 +89,31 @@ clock edge; setting 0 is run in the same way but is not supported.
      - Wake-up at setting 0 (ns)
    * - tt
      - 39.0
-     - 0.47
+     - 0.49
      - 0.48
      - 36.7
      - 39.0
    * - ss_cold
-     - 63.0
+     - 62.3
      - 0.53
      - 0.38
      - 10.0
-     - 206.3
+     - 199.0
    * - ss_hot
      - 53.6
-     - 0.43
      - 0.44
+     - 0.46
      - 18.7
-     - 56.3
+     - 53.0
    * - ff_cold
-     - 29.0
-     - 0.61
+     - 29.6
+     - 0.62
      - 0.61
      - 48.0
      - 29.0
    * - ff_hot
      - 27.6
-     - 0.57
+     - 0.58
      - 0.59
      - 46.0
      - 27.6
@@ -115,7 +121,107 @@ clock edge; setting 0 is run in the same way but is not supported.
 The step at the release is the rise from the closed-bypass level to final, so at the fast
 corners it is 0.1 dB over the 0.5 dB that the review aimed for. The settle margin is the
 time from g1 and vb reaching their final values within 5 mV to the earliest release of
-setting 1. It is 10 ns at ss_cold, under the 15 ns of the plan, and no row reads it.
+setting 1. It is 10 ns at ss_cold, under the 15 ns of the plan, and no row reads it. The
+gain after wake-up is 16.9 dB at ss_cold and 19.3 dB at tt (tran_gain_db, least over the
+six copies).
+
+Noise figure
+------------
+
+From the rf bench in ``signoff run signoff/ophlna.toml`` (extracted core, 50 Ohm source
+at 290 K). nf_db is the figure that the rows judge. nf_gate_db adds the induced gate
+noise, injected into the circuit across M1's gate and source with c = +j0.395, and the
+next column is the same with c = 0. The estimate applies the derivation's chi to
+equation (15)'s channel term (Low-Noise Amplifiers, section MOS LNA); it is not printed
+where alpha is above 1, outside the derivation.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - nf_db
+     - nf_gate_db
+     - c = 0
+     - Estimate
+     - alpha
+   * - tt
+     - 1.58
+     - 1.89
+     - 2.02
+     - 2.08
+     - 0.91
+   * - ss_cold
+     - 1.45
+     - 1.71
+     - 1.86
+     - 1.99
+     - 0.86
+   * - ss_hot
+     - 2.09
+     - 2.49
+     - 2.68
+     - 2.64
+     - 0.89
+   * - ff_cold
+     - 1.09
+     - 1.35
+     - 1.43
+     - none
+     - 1.06
+   * - ff_hot
+     - 1.63
+     - 2.04
+     - 2.16
+     - none
+     - 1.08
+
+The injected gate noise adds 0.26 to 0.41 dB. The estimate reads higher still, because
+the derivation's ideal series resonance carries the gate noise to the input through
+Rs sqrt(1 + Q_L^2), about 137 Ohm with Q_L = 2.54, where the real input network (pad,
+Cblk, Rg, Cgd and the cascode node) gives 114 Ohm at tt. Both figures use M1's gate
+capacitance with its overlaps (0.834 pF against 0.489 pF intrinsic). With the
+intrinsic capacitance the injected figure read 0.23 dB lower at tt (one run, on the
+extraction before the dummies were mended), so the table is the conservative reading.
+Under 16 mismatch samples at tt nf_db is 1.50 to 1.69 dB.
+
+Stability
+---------
+
+From the stability bench in ``signoff run signoff/ophlna.toml`` (the die from the pad to
+rfout, 10 MHz to 10 GHz).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - mu_min (at 10 GHz)
+     - Least k
+     - Least mu where abs(S21) > 1
+   * - tt
+     - 1.020
+     - 4.08
+     - 1.10 (2.37 GHz)
+   * - ss_cold
+     - 1.018
+     - 5.87
+     - 1.10 (2.24 GHz)
+   * - ss_hot
+     - 1.028
+     - 6.20
+     - 1.12 (2.24 GHz)
+   * - ff_cold
+     - 1.012
+     - 2.69
+     - 1.07 (2.66 GHz)
+   * - ff_hot
+     - 1.019
+     - 2.75
+     - 1.08 (2.66 GHz)
+
+The two-port is unconditionally stable at every corner. mu_min is set at 10 GHz, where
+Ct all but shorts the output, and Rct in series with Ct keeps it over the project's goal
+of 1.01. In the gain band mu is least at the band's upper edge and stays under the
+project's second goal of 1.2, which signoff/pending lists with three attempts.
 
 Choices for 1.8 V devices
 -------------------------
@@ -125,9 +231,10 @@ Choices for 1.8 V devices
   The cost is the headroom of a cascode at 1.62 V and the linearity below.
 - M1 and M2 are nfet_01v8 at L = 0.15 um, the thin-oxide device with the highest fT on the
   kit (about 17 GHz at M1's 4.4 uA/um). M1 has 140 fingers of 5 um with its gate contacted
-  at both ends. The drawn gate has about 2.4 Ohm: 0.96 Ohm of poly body and 0.74 Ohm of
-  poly contacts over the 140 fingers, and 0.71 Ohm of straps and MIM via stacks. The kit's
-  model has no gate resistance, so Rg is a lumped noisy resistor outside the core.
+  at both ends. The drawn gate has about 2.3 Ohm: 0.96 Ohm of poly body and 0.74 Ohm of
+  poly contacts over the 140 fingers, and 0.62 Ohm of pad straps, the g1 collector and the
+  MIM via stacks. The kit's model has no gate resistance, so Rg is a lumped noisy
+  resistor outside the core.
 - The cascode gate is biased from a replica stack rather than from vdd, so M1's drain sits
   near 0.40 V at every supply. M1 then has 0.33 V of margin over VDSAT at tt, and MB sees
   the same drain voltage as M1 (mirror ratio 0.96 to 1.04 of N = 14 over the corners).
@@ -150,9 +257,10 @@ Choices for 1.8 V devices
 - All resistors are res_high_po, whose temperature coefficient the models keep;
   res_xhigh_po is avoided. All designed capacitors are cap_mim_m3_1.
 - Linearity is what 1.8 V costs first. M1 runs at about 30 mV over its threshold to reach
-  Q_L near 4 at 3.3 mA, and its drain sits 0.33 V over VDSAT, so the IIP3 is +1.3 dBm at
-  tt and about -3.6 dBm at ff_hot (model bench's own two-tone on the transistors). The
-  row asks for -15 dBm.
+  Q_L near 4 at 3.3 mA (4.3 from the intrinsic Cgg, 2.5 with the overlaps), and its drain
+  sits 0.33 V over VDSAT, so the IIP3 is +0.6 dBm at tt (twotone bench) and about
+  -3.4 dBm at ff_hot (model bench's own two-tone on the transistors). The row asks for
+  -15 dBm.
 - Sleep current is what 1.8 V costs next. Thin-oxide leakage rises steeply with
   temperature, so at ff_hot the stacked core, the bias cell and the switch drivers leak
   a fraction of a microampere, and a free-running clock on the sequencer's flops would
@@ -171,12 +279,16 @@ Operating point (tt, extracted core, rf bench)
      - 3.05 mA (1.94 mA at ss_cold, 4.91 mA at ff_hot)
    * - Supply power, awake
      - 6.0 mW (wake bench)
-   * - M1 gm, Cgg (probe finger at M1's terminal voltages, times 140)
-     - 51.8 mS, 0.489 pF
+   * - M1 gm, gd0 (probe fingers at M1's terminal voltages, times 140)
+     - 51.8 mS, 56.9 mS
+   * - M1 gate capacitance, intrinsic Cgg and with overlaps
+     - 0.489 pF and 0.834 pF
    * - alpha = gm/gd0, gd0 at M1's own overdrive
      - 0.91
-   * - Q_L = 1/(w0 Cgg Rs)
-     - 4.3
+   * - gamma, from M1's simulated drain noise and gd0
+     - 1.32
+   * - Q_L = 1/(w0 Cgs Rs), with the overlaps
+     - 2.54
    * - Reference current Iref
      - about 223 uA; the bias cell's own branches add about 62 uA
 
@@ -191,16 +303,18 @@ External components and fixtures
      - Note
    * - Pad and ESD capacitance
      - 0.5 pF, 0.35 to 0.65 pF allowed
-     - S11 stays below -13.1 dB over this range at every corner.
+     - S11 stays below -12.5 dB over this range at every corner.
    * - Lg
-     - 14.8 nH, Q = 30, with Rg = 2.4 Ohm in series
+     - 14.8 nH, Q = 30, with Rg = 2.3 Ohm in series
      - Lumped; tuned with the pad, Ls and Cgs in series with Cblk on the extracted core.
    * - Ls
      - 1.05 nH, Q = 8
      - Lumped.
    * - Ld, Ct
-     - 4.5 nH with Q = 8, and 1.9 pF of cap_mim_m3_1
-     - Ld is lumped; Ct is on the die.
+     - 4.5 nH with Q = 8, and 2.0 pF of cap_mim_m3_1 with Rct (0.56 Ohm of metal 4)
+       in series
+     - Ld is lumped; Ct and Rct are on the die. Rct is the loss that keeps mu above 1.01
+       near 10 GHz, where Ct all but shorts the output; it costs 0.35 dB at 1.5 GHz.
    * - Output coupling
      - 2 pF
      - rfout sits at vdd through Ld. A load returned to ground must be AC-coupled, or it
@@ -213,7 +327,7 @@ Sequencer
 ---------
 
 The sequencer is rtl/ophlna_seq.sv, laid out by the stock OpenROAD flow on sky130hd
-(``make flow``): 60 cells, five flops and the clock gate, on a 60 by 60 um die.
+(``make flow``): 61 cells, five flops and the clock gate, on a 60 by 60 um die.
 
 .. list-table::
    :header-rows: 1
@@ -246,7 +360,10 @@ The sequencer is rtl/ophlna_seq.sv, laid out by the stock OpenROAD flow on sky13
 
 Any low level on en clears the synchroniser, the count and ready, so every rising edge
 restarts the full hold. While en or rst_n is low the clock is gated by the kit's
-sky130_fd_sc_hd__dlclkp_1 and every flop is held in reset, so the running clock costs
+sky130_fd_sc_hd__dlclkp_1 and every flop is held in reset, and the gate also closes once
+ready is set, so no flop or clock buffer toggles through reception, where the 58th
+harmonic of 26 MHz would fall at 1.508 GHz. ready changes just after a rising edge,
+while the gate's latch is holding, so the gate closes cleanly. The running clock costs
 only the gate's own clock pin (0.53 uA for the whole LNA at ff_hot, sleep bench on the
 routed netlist with its wire capacitance).
 
@@ -260,9 +377,12 @@ routed netlist with its wire capacitance).
        phases, en low for 5, 20 and 45 ns, reset in each state, stopped clock)
      - 0 failures
      - seq bench, Icarus
+   * - Clock edges at the flops after ready or while asleep (1438 gated edges seen)
+     - 0 and 0
+     - seq bench, Icarus
    * - Bank of six sequencers around the model, twice (every setting at both phases,
        four en pulses): release window, bypass against ready, bias never off with the
-       bypass open, model bias settled at the release
+       bypass open, model bias within 5 mV at each release of settings 1 to 3
      - 0 failures
      - seq bench, ngspice with d_cosim, model fitted at tt
    * - Reset test (192 units, unknown inputs and clock)
@@ -309,7 +429,8 @@ the bypass closed. The whole circuit's gain is only compared with, never fitted 
 .. image:: model_tt.png
 
 From the model bench in ``signoff run signoff/ophlna.toml`` (model against the extracted
-core at the same corner):
+core at the same corner). The model takes Rct and the core's own vcas MIM (XCvcas) from
+block simulations of the kit's devices, like every other part:
 
 .. list-table::
    :header-rows: 1
@@ -318,51 +439,60 @@ core at the same corner):
      - Gain, model / transistors (dB)
      - NF, model / transistors (dB)
      - IIP3, model / transistors (dBm)
-     - Bias settled (ns)
+     - Bias settled on g1 / vb (ns)
    * - tt
-     - 19.47 / 19.39
-     - 1.67 / 1.68
-     - +1.4 / +1.3
-     - 41.1
-   * - ss_cold
-     - 17.22 / 17.56
+     - 19.32 / 19.39
      - 1.58 / 1.58
-     - -4.2 / -2.5
-     - 67.9
+     - +1.4 / +0.6
+     - 41.1 / 25.3
+   * - ss_cold
+     - 16.81 / 17.26
+     - 1.46 / 1.45
+     - -4.6 / -2.3
+     - 68.1 / 38.9
    * - ss_hot
-     - 17.41 / 17.74
-     - 2.27 / 2.28
-     - -2.1 / none (IM3 slope 2.64)
-     - 59.3
+     - 16.87 / 17.28
+     - 2.11 / 2.09
+     - -2.5 / none
+     - 59.5 / 36.9
    * - ff_cold
-     - 19.78 / 19.41
-     - 1.12 / 1.14
-     - +3.7 / none (IM3 slope 2.51)
-     - 29.7
+     - 20.09 / 19.80
+     - 1.08 / 1.09
+     - +1.4 / none
+     - 29.7 / 17.5
    * - ff_hot
-     - 19.54 / 19.19
-     - 1.67 / 1.70
-     - none (IM3 slope 0.82) / -3.6
-     - 31.5
+     - 19.75 / 19.49
+     - 1.61 / 1.63
+     - none / -3.4
+     - 31.5 / 17.9
 
-The gain agrees within 0.37 dB and the noise figure within 0.03 dB. The IIP3 is printed
-only where the IM3 line rises at 3 dB/dB. At ff_hot the model's square and cubic terms
-nearly cancel, so its IM3 falls to the solver's floor and the model says nothing there.
+The gain agrees within 0.44 dB (ss_cold) and the noise figure within 0.02 dB. The IIP3
+is printed only where the IM3 line rises at 3 dB/dB within 0.3 (where it says none, the
+slope was outside that). The model's gain error is ordered by corner, low at ss and high
+at ff, and is not changed by Rct.
+
+The bench also judges the bias settling at the earliest release of a setting: g1 and vb
+must be within 5 mV of their final values, on the transistors and in the model. At
+ss_cold setting 1 has 8.8 ns to spare (model error 2.6 mV) and setting 0 is 29.6 ns
+short (45 mV), which is why setting 0 is not supported. The count of broken cases is 0
+at every corner (the project's row model_settling).
 
 Long records on the model (``make records``, that is ``signoff sim signoff/ophlna.toml
-model_records --corner tt``):
+model_records --corner tt``; the figures below are from the same bench run by ``make
+plots``):
 
 - IIP3 against input power, tones at 1.50 and 1.55 GHz from -44 to -8 dBm. The IM3 line
-  stands clear of the solver's floor from -30 dBm, where the IIP3 is +2.2 dBm. From
+  stands clear of the solver's floor from -34 dBm, where the IIP3 is +1.4 dBm. From
   -22 dBm the gate swings more than the 0.1 V over which the drain current was fitted,
-  so the higher levels are outside the model. No 1 dB compression shows up to -8 dBm.
-- NF against frequency from 1 to 2 GHz: at most 1.79 dB from 1.4 to 1.6 GHz, least
-  1.65 dB at 1.45 GHz, on the transistors' curve within 0.03 dB at 1.5 GHz (plot).
-- Gain at 1.5 GHz with a blocker at 1.8 GHz: 19.47 dB with small blockers and 0.18 dB
+  so the higher levels are outside the model.
+- NF against frequency from 1 to 2 GHz: at most 1.69 dB from 1.4 to 1.6 GHz, least
+  1.57 dB at 1.46 GHz (plot).
+- Gain at 1.5 GHz with a blocker at 1.8 GHz: 19.32 dB with small blockers and 0.20 dB
   higher with -16 dBm, the last level inside the fit. The model does not show a 1 dB
   desensitisation in that range. The same record on the transistors at tt (outside CI,
-  one run each) gave 19.392 dB and 19.394 dB, so the model's cubic term overstates the
-  expansion, and the blocking record is a bound on the model, not a figure of the IP.
+  one run each, on the extraction before the dummies were mended) moved the gain by
+  0.002 dB, so the model's cubic term overstates the expansion, and the blocking record is
+  a bound on the model, not a figure of the IP.
 
 Layout
 ------
@@ -370,10 +500,41 @@ Layout
 .. image:: lna_core_layout.png
 
 The core as drawn by ``layout/lna_core.tcl`` (``make layout``; plot by
-``tools/layout_plot.py``), 9057 um2. M1 and M2 sit in five rows, 28 and 14 fingers, with two
-dummy fingers at each row's end, gates contacted at both ends and strapped to a g1
-collector on the left and a vcas collector on the right. The cascode node d1 is one m2
-strap a row, over both devices. MB and MBc form a replica row under the array in the same
-finger geometry, orientation and dummies, with vb leaving on the side away from g1. Cblk
-(two 25 um MIM units) sits on the left with gin on its bottom plates; the bias and switch
-devices and the ramp capacitors sit below. Only vss taps the substrate.
+``tools/layout_plot.py``), 8565 um2. M1 and M2 sit in five rows, 28 and 14 fingers, gates
+contacted at both ends and strapped to a g1 collector on the left and a vcas collector
+(on m2) on the right, with a 4 by 4 um MIM (XCvcas) beside M2's gates. Each row ends in
+two dummy fingers on an island of their own, 0.27 um from the device's diffusion, with
+source, drain and gate on vss, so no signal net shares diffusion with a dummy. MB and
+MBc form a replica row under the array in the same finger geometry, orientation and
+dummies, with vb leaving on the side away from g1. A p+ ring on vss surrounds the array
+and the replica, with a tap line between every two rows, all strapped in m1. Cblk (two
+25 um MIM units) sits on the left with gin on its bottom plates; the bias and switch
+devices and the ramp capacitors sit below.
+
+The source and drain columns carry m1 only inside their own strap bands, and the m3
+plates of s1 and out join on spines over the dummies, never over d1. The extraction of
+this layout (``signoff run signoff/lna_core.toml``, capacitance only) gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Junction area and perimeter, extracted
+     - Drawn fingers
+   * - d1
+     - 180.5 um2, 1172.2 um
+     - 180.5 um2, 1172.2 um
+   * - s1
+     - 122.75 um2, 799.1 um
+     - 122.75 um2, 799.1 um
+   * - out
+     - 57.75 um2, 373.1 um
+     - 57.75 um2, 373.1 um
+
+Magic's perimeter includes the gate edges. The earlier layout, whose dummies shared
+diffusion with s1 and d1, extracted 406.9 um2 on d1 and 291.4 um2 on s1. The couplings
+between the stripes are 68 fF from s1 to d1, 35 fF from out to d1 and 12 fF from out to
+vcas (165, 81 and 13 fF before). The extraction also puts 111 fF from g1 to gin across
+Cblk, which is not in the silicon: Magic counts metal 4 over metal 3 across the MIM's
+area, while the kit's MIM model already holds the plate capacitance. It adds 4.5% to
+Cblk and is left in.

@@ -6,12 +6,12 @@ power-constrained noise optimisation, and it draws about 6 mW. The receiver slee
 fixes, so the LNA is duty-cycled: its gate-bias resistor is bypassed while the bias
 settles, and a small SystemVerilog sequencer releases the bypass after a pin-set number of
 26 MHz clock cycles. The closed bypass costs under 1 dB of gain, so the amplifier is
-within 1 dB of full gain as soon as its bias has settled, 28 to 63 ns after enable over
+within 1 dB of full gain as soon as its bias has settled, 28 to 62 ns after enable over
 the corners. The core (M1, M2, the bias mirror and the switches) is drawn in Magic.
 
 ```
  vdd ──────────────────────────────────────┬──────────┐
-                                           Ld 4.5 nH  Ct 1.9 pF (MIM)
+                                           Ld 4.5 nH  Ct 2.0 pF (MIM) + Rct
                                            ├──────────┴──── rfout ─ 2 pF ─ mixer 1 kOhm || 200 fF
  50 Ohm ─ pad 0.5 pF ─ Lg 14.8 nH ─ Rg ─ Cblk ─ g1 ─┐     M2 (70 x 5 um, gate vcas, 1.8 pF to vss)
                                    2.54 pF │        M1 ──┘  (140 x 5 um)
@@ -32,21 +32,24 @@ with the transistors at the same corner.
 
 | Figure | Limit | tt | Worst corner | Source |
 |---|---|---|---|---|
-| Gain, source EMF to load, 1.5 GHz | at least 15 dB | 19.4 dB | 17.6 dB (ss_cold) | rf bench, extracted core |
-| Noise figure, .noise | at most 4.0 dB | 1.68 dB | 2.28 dB (ss_hot) | rf bench, extracted core |
-| Noise figure, estimate with induced gate noise | printed only | 4.55 dB | 5.66 dB (ss_hot); none at ff (alpha above 1) | rf bench, extracted core |
-| S11, pad 0.35 to 0.65 pF | at most -10 dB | -15.5 dB | -13.1 dB (ff_cold) | rf bench, extracted core |
-| IIP3, 1.50 and 1.55 GHz | at least -15 dBm | +1.3 dBm | typical only | twotone bench, extracted core |
+| Gain, source EMF to load, 1.5 GHz | at least 15 dB | 19.4 dB | 17.3 dB (ss_cold) | rf bench, extracted core |
+| Noise figure, .noise | at most 4.0 dB | 1.58 dB | 2.09 dB (ss_hot) | rf bench, extracted core |
+| Noise figure with induced gate noise injected, c = +j0.395 | printed only | 1.89 dB | 2.49 dB (ss_hot) | rf bench, extracted core |
+| Noise figure, Shaeffer and Lee estimate | printed only | 2.08 dB | 2.64 dB (ss_hot); none at ff (alpha above 1) | rf bench, extracted core |
+| S11, pad 0.35 to 0.65 pF | at most -10 dB | -14.4 dB | -12.5 dB (ff_cold) | rf bench, extracted core |
+| IIP3, 1.50 and 1.55 GHz | at least -15 dBm | +0.6 dBm | typical only | twotone bench, extracted core |
 | Supply power | at most 12 mW | 6.0 mW | 10.6 mW (ff_hot, printed) | wake bench, extracted core |
-| Wake-up, enable to envelope within 1 dB, settings 1 and 3 | at most 250 ns | 39.0 ns | 63.0 ns (ss_cold) | wake bench, extracted core, sequencer in d_cosim |
-| Wake-up at the shortest supported setting, 1 (stretch) | at most 100 ns | 39.0 ns | 63.0 ns (ss_cold) | wake bench, extracted core; met |
-| Gain after wake-up, whole circuit with logic | at least 15 dB | 19.3 dB | 17.3 dB (ss_cold) | wake bench, extracted core |
+| Wake-up, enable to envelope within 1 dB, settings 1 and 3 | at most 250 ns | 39.0 ns | 62.3 ns (ss_cold) | wake bench, extracted core, sequencer in d_cosim |
+| Wake-up at the shortest supported setting, 1 (stretch) | at most 100 ns | 39.0 ns | 62.3 ns (ss_cold) | wake bench, extracted core; met |
+| Gain after wake-up, whole circuit with logic | at least 15 dB | 19.3 dB | 16.9 dB (ss_cold) | wake bench, extracted core |
 | Supply current powered down, sequencer included | at most 2 uA | | 0.53 uA (ff_hot) | sleep bench, extracted core and the kit's cell transistors |
-| Least mu, 10 MHz to 10 GHz | above 1 | 1.0009 | 1.0002 (ss_cold) | stability bench, extracted core |
+| Least mu, 10 MHz to 10 GHz | above 1 | 1.020 | 1.012 (ff_cold) | stability bench, extracted core |
+| Least mu where abs(S21) > 1 (project goal 1.2, not met) | printed only | 1.10 | 1.07 (ff_cold) | stability bench, extracted core |
 | Core current after a supply ramp and an enable toggle | at least 1 mA | 3.05 mA | 1.94 mA (ss_cold) | startup bench, extracted core |
-| Gain, NF and start-up under mismatch, 16 samples | as above | 19.0 dB, 1.75 dB, 2.82 mA (worst samples) | | rf and startup benches, extracted core |
-| Noise figure of the core alone (signoff/lna_core.toml) | at most 4.0 dB | 1.68 dB | 2.28 dB (ss_hot) | rf bench, extracted core |
-| Model gain against the transistors, 1.5 GHz | at most 1 dB | 0.08 dB | 0.37 dB (ff_cold) | model bench: model fitted from block simulations of the extracted core |
+| Gain, NF and start-up under mismatch, 16 samples | as above | 18.8 dB, 1.69 dB, 2.66 mA (worst samples) | | rf and startup benches, extracted core |
+| Noise figure of the core alone (signoff/lna_core.toml) | at most 4.0 dB | 1.58 dB | 2.09 dB (ss_hot) | rf bench, extracted core |
+| Model gain against the transistors, 1.5 GHz | at most 1 dB | 0.07 dB | 0.44 dB (ss_cold) | model bench: model fitted from block simulations of the extracted core |
+| Bias settling at the earliest release, broken cases (project row) | 0 | 0 | 0 at every corner | model bench: g1 and vb within 5 mV, transistors and model |
 | Sequencer self-checking bench, failed checks | 0 | 0 | | seq bench: Icarus logic bench, and the sequencer bank around the model in ngspice |
 | Sequencer reset test, unknown output bits | 0 | 0 | | seq bench, Icarus |
 | Routed sequencer, setup / hold slack, slow corner (5% derate) | at least 0 | 21.8 / 0.69 ns | | flow bench, stock OpenROAD flow on sky130hd |
@@ -54,19 +57,24 @@ with the transistors at the same corner.
 | Routed sequencer, route DRC and antenna violations | 0 | 0 and 0 | | flow bench |
 
 The drawn core passes signoff's DRC (Magic and KLayout), LVS with netgen and the
-extraction in `signoff run signoff/lna_core.toml`, and both configurations end in SIGNOFF
-PASS. The four planted faults are caught:
+extraction in `signoff run signoff/lna_core.toml`, which ends in SIGNOFF PASS. Its dummy
+fingers sit on islands of their own with every terminal on vss, so the extraction's
+junctions on s1 and d1 equal the drawn fingers, and a strapped p+ ring surrounds the
+array and the replica. `signoff run signoff/ophlna.toml` ends in SIGNOFF OPEN: every row
+is met, and the one open item is the project's own goal of mu at least 1.2 in the gain
+band. The four planted faults are caught:
 
 - the start-up injector left out of beta_bias (startup row);
-- the vcas decoupling sized 3 by 3 um in place of 30 by 30 (gain row; the model's gain
-  falls with the transistors', from 19.5 to 12.7 dB at tt, so model_gain still holds);
+- the vcas decoupling sized 3 by 3 um in place of 30 by 30 (gain row, 12.9 dB at
+  ss_cold; the model's gain falls with the transistors', so model_gain still holds);
 - a missing via on the mirror in the layout script (LVS of lna_core);
 - the sequencer's clock gate bypassed in the RTL (sleep row at ff_hot, 7.76 uA).
 
-Every locked row now has its bench. `signoff/pending` holds the differential version,
-which is not built, and one risk: the noise estimate with induced gate noise reads above
-the 4.0 dB of the main figure at tt and at the slow corners. It is printed and not
-judged, and three attempts at a design answer are recorded in `doc/failures.rst`.
+`signoff/pending` holds the differential version, which is not built, the stability goal
+in the gain band, and the aim of halving the wake bench's CPU time, which reached 60%.
+Three attempts at each of the last two are recorded in `doc/failures.rst`. A whole
+`.ci/run` on a clean clone took 12 min on 8 cores (59 CPU minutes), with the two
+configurations run side by side.
 
 ## Setting up and running
 
@@ -77,7 +85,7 @@ the sky130A kit under `$PDK_ROOT`, and `signoff`, the sign-off command. Only a l
 that failed stands in `signoff/pending`.
 
 ```
-make main     # builds everything, then runs the typical rf and wake benches
+make main     # builds everything, then runs the rf bench and one wake-up at tt
 make layout   # draws lna_core into build/layout with layout/lna_core.tcl
 make model    # compiles model/ophlna.va with OpenVAF
 make flow     # the sequencer through the stock OpenROAD flow, and its routed netlist for the sleep bench
@@ -94,43 +102,48 @@ Python packages are pinned in `requirements.txt` and installed from PyPI into
 ## Noise figure and sizing
 
 A plain ngspice `.noise` has no induced gate noise (the kit's nfet_01v8 uses tnoimod = 1),
-so it rewards a vanishing gate width. The `ophlna.sizing` module therefore also applies
-Shaeffer and Lee's expressions (Low-Noise Amplifiers, section MOS LNA, equations (25) to
-(28) and (44) to (48)), with delta/gamma = 2 and |c| = 0.395 as assumptions. The rf bench
-prints both figures:
+so it rewards a vanishing gate width. The rf bench therefore injects the induced gate
+noise of Shaeffer and Lee's derivation (Low-Noise Amplifiers, section MOS LNA, equations
+(18) to (23)) into the circuit, and the `ophlna.sizing` module applies their expressions
+(equations (15), (25) to (28) and (44) to (48)), with delta/gamma = 2 and |c| = 0.395 as
+assumptions. The rf bench prints three figures:
 
 - `nf_db` is the noise figure from `.noise` with a noiseless source and F = 1 + S_in /
   (4 k 290 K 50 Ohm). It holds every noise source that the kit's models carry, and it is
   the figure that the specification's rows judge.
-- `nf_estimate_db` adds induced gate noise: it multiplies M1's channel-noise term by chi
-  of equation (28). The channel term is the drain noise of one finger held at M1's
-  terminal voltages, times 140, carried to the load by the simulated transimpedance of a
-  test current across M1's channel. Extraction renames the core's devices, so the finger
-  is a device of the bench.
+- `nf_gate_db` adds the gate noise as currents across M1's gate and source: an
+  uncorrelated part from a noisy resistor, and a correlated part (c = +j0.395) from a
+  replica of M1's drain noise turned by 90 degrees in an inductor. They are sized from
+  M1's simulated drain noise (hence gamma), its gate capacitance with overlaps and gd0 at
+  the corner, taken from a probe finger held at M1's terminal voltages, because
+  extraction renames the core's devices. `nf_gate_uncorrelated_db` is the same with c = 0.
+  The bench refuses both unless the replica's added noise equals M1's own channel term
+  within 2%.
+- `nf_estimate_db` is the derivation's estimate: chi of equation (28) applied to
+  equation (15)'s channel term, with Q_L and wT from the gate capacitance with overlaps,
+  and the cross term's sign and size from a known answer on an ideal device
+  (tests/test_gate_noise.py), where chi is 5.47 for c = +j0.395 and 6.27 for -j0.395.
 
 alpha = gm/gd0 takes gd0 at zero VDS for the channel that M1 has, that is at M1's own
 overdrive. The kit's model keeps its drain-induced barrier lowering in the output
 conductance rather than in vth, so M1's threshold is taken as vth lowered by
 gds/gm (VDS - VDSAT). alpha is then 0.86 to 0.91 at tt and the slow corners and 1.06 to
 1.08 at the fast corners, where the bench prints no estimate because the derivation holds
-for alpha up to 1. The bench prints `alpha_at_vgs` (gd0 at M1's VGS, 1.1 to 2.0) beside it.
+for alpha up to 1.
 
-The estimate is 4.55 dB at tt, 4.02 dB at ss_cold and 5.66 dB at ss_hot, over the 4.0 dB
-limit of the main figure. The channel term it multiplies is about five times the
-derivation's matched-input value: the gate is driven at 0.88 V per volt of EMF, 40% of an
-ideal series resonance, mainly because the cascode node swings 1.8 times vgs and its
-Miller charge through Cgd loads the gate. Neither Ls nor the layout's wiring moves the
-estimate by more than about 0.15 dB, and a cascode of twice the width did not lower it
-on the schematic. An added capacitance from g1 to s1 with fewer M1 fingers at the same
-current raised it on the schematic (4.78 dB at 112 fingers against 4.08 dB for the
-present M1 retuned the same way), because the bench takes Q_L for chi from M1's own Cgg.
-We treat the estimate as a risk to the main figure, not as a measured noise figure.
+On the extracted core `nf_gate_db` is 1.89 dB at tt and 2.49 dB at ss_hot, the worst
+corner, 0.3 to 0.4 dB above `nf_db`. The estimate reads 2.08 and 2.64 dB. It is higher
+than the injected figure because the real input network carries the gate noise to the
+input through about 114 Ohm, where the derivation's ideal series resonance has
+Rs sqrt(1 + Q_L^2), about 137 Ohm with Q_L = 2.54 from the gate capacitance with
+overlaps. Both are far under the 4.0 dB of the main figure. An earlier estimate read
+4.55 dB at tt because it scaled the simulated channel term rather than equation (15)'s
+(`doc/failures.rst`).
 
 The sizing sweep (`make sizing`, one finger against current density at 3.3 mA, the same
-alpha) gives Q_L = 3.92 from equation (46), hence W = 793 um, and a swept optimum of
-658 um at Q_L = 4.55 and alpha = 0.91, with noise figures of 1.07 and 1.05 dB for the
-device alone. M1 has 140 fingers of 5 um (700 um, Q_L = 4.3 at the simulated Cgg),
-between the two.
+alpha and the overlap capacitance) gives Q_L = 2.60 from the corrected equation (46),
+hence W = 689 um, and a swept optimum of 658 um at Q_L = 2.69, with noise figures of 0.98
+and 0.97 dB for the device alone. M1 has 140 fingers of 5 um (700 um).
 
 ## Ports
 
