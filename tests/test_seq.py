@@ -118,12 +118,7 @@ def test_count_kept_over_en_low_fails(tmp_path, monkeypatch, capsys):
 
 
 def test_clock_gate_left_open_after_ready_fails(tmp_path, monkeypatch, capsys):
-    copy = project_copy(tmp_path)
-    rtl = copy / "rtl/ophlna_seq.sv"
-    text = rtl.read_text()
-    assert ".GATE (clock_enable)," in text
-    rtl.write_text(text.replace(".GATE (clock_enable),", ".GATE (awake),"))
-    monkeypatch.chdir(copy)
+    monkeypatch.chdir(project_copy(tmp_path, "seq_clock_gate_open_after_ready.patch"))
     code, out, err = run_seq(tmp_path, monkeypatch, capsys)
     assert code == 0
     values = figures(out)
