@@ -183,9 +183,18 @@ On the present extracted core:
   3 by 3 um gave gain_db = 12.90 dB in the rf bench at ss_cold.
 - Closed bypass: the rf bench at tt with byp_in held high, from a copy of this tree,
   read gain_db = 18.94 dB, nf_db = 2.03 dB and nf_gate_db = 2.29 dB.
+- Crossings of the ranges (``make crossings``): the rf, stability, startup and wake
+  benches at ss at -40 C and at 85 C with low passives, ff at 85 C and 1.98 V with high
+  passives, and ff at 85 C and 1.62 V with low passives. Every binding row held: gain at
+  least 17.39 dB (ff with high passives), NF at most 1.90 dB (nf_gate_db at most
+  2.40 dB), S11 at most -11.7 dB (ff at 1.62 V, 0.35 pF pad), mu_min at least 1.013 and
+  mu in the gain band at least 1.085, core current at least 2.88 mA after the ramp and
+  after the toggle, wake-up at most 44.3 ns at settings 1 and 3 and 43.6 ns at setting 0,
+  gain after wake-up at least 17.12 dB, power at most 7.7 mW. The sleep bench was not
+  run at the crossings; its row is set at ff_hot only.
 
-On the extracted core as it was before the dummies were mended (these runs were not
-repeated on the present core, so the crossings of the ranges are still to be run again):
+On the extracted core as it was before the dummies were mended (not repeated on the
+present core):
 
 - Crossings of the ranges (``make crossings``, which writes build/crossings/ophlna.toml
   with ``tools/crossings.py``): the rf, stability, startup and wake benches at ss at
