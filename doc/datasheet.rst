@@ -405,7 +405,7 @@ Supported hold settings are 1 to 3. At setting 1 the earliest release is 77 ns a
 enable, and g1 and vb have settled within 5 mV at least 10 ns before it at every corner
 (wake bench, worst at ss_cold). Setting 0 releases 38.5 to 77 ns after enable. When the
 release comes first, at the slow corners g1 is not yet settled (it needs 63 to 69 ns at
-ss_cold) and then creeps up through Rbig, so that copy wakes at 206 ns at ss_cold. It meets
+ss_cold) and then creeps up through Rbig, so that copy wakes at 199 ns at ss_cold. It meets
 the 250 ns limit but not the 100 ns goal, so setting 0 is not supported.
 
 Model
