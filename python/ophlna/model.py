@@ -333,6 +333,11 @@ Rload load 0 1k
 Cload load 0 200f
 """
 
+# The transistors' settling run and the model's state run are woken alike, bypass closed,
+# with en crossing mid-supply at 5.5 ns
+WAKE_FIXTURE = FIXTURE.format(vdd="{vdd}", enable="pwl(0 0 5n 0 6n {vdd})", bypass="{vdd}")
+WAKE_ECHO = "echo enable_ns = 5.5"
+
 
 def includes(env):
     return (f".include {env['SIGNOFF_HEADER']}\n.include {env['SIGNOFF_NETLIST']}\n"
@@ -532,10 +537,9 @@ echo m2_fingers = {fingers['m2']}
 
 
 def settling_deck(env):
-    enable = "pwl(0 0 5n 0 6n {vdd})"
     return f"""model block simulation of the bias settling
 {includes(env)}
-{FIXTURE.format(vdd="{vdd}", enable=enable, bypass="{vdd}")}
+{WAKE_FIXTURE}
 Xdut rfin rfout en byp vdd 0 ophlna
 
 .control
@@ -546,7 +550,7 @@ linearize v(xdut.xcore.g1) v(xdut.xcore.vb)
 let g1 = v(xdut.xcore.g1)
 let vb = v(xdut.xcore.vb)
 wrdata settling.dat g1 vb
-echo enable_ns = 5.5
+{WAKE_ECHO}
 .endc
 .end
 """
@@ -554,14 +558,13 @@ echo enable_ns = 5.5
 
 def state_deck(env, card):
     """The model woken as the transistors are in settling_deck, with the bypass closed."""
-    enable = "pwl(0 0 5n 0 6n {vdd})"
     return f"""ophlna model bias wake-up
 .control
 pre_osdi {OSDI}
 .endc
 .include {env['SIGNOFF_HEADER']}
 {card}
-{FIXTURE.format(vdd="{vdd}", enable=enable, bypass="{vdd}")}
+{WAKE_FIXTURE}
 Ndut rfin rfout en byp vdd 0 lna
 
 .control
@@ -571,7 +574,7 @@ tran 0.1n 120n 0 0.1n
 linearize v(ndut#state)
 let state = v(ndut#state)
 wrdata state.dat state
-echo enable_ns = 5.5
+{WAKE_ECHO}
 .endc
 .end
 """
