@@ -441,20 +441,3 @@ from a copy of the tree (doc/benches.rst has the table):
 
 Fix: partial. The bench runs at 60% of its former CPU time, and make test runs the
 configurations side by side. The aim stands open in signoff/pending.
-
-Sequencer bank stalled in d_cosim
----------------------------------
-
-In one ``.ci/run`` the seq bench's bank of six sequencers around the model stopped just
-after its initial transient solution and did not go on. ngspice's two threads both
-waited on a futex, with no CPU time, for more than 15 minutes, and signoff would have
-failed the seq rows at its 30 minute limit. The same deck runs in about 1 s, and it had
-run through in every other run of this build.
-
-Cause: not found. The stall is in the handshake between ngspice and the Icarus
-simulation that d_cosim runs in a thread of its own, not in the deck.
-
-Fix: the bank's runs have a time-out of 120 s, and a run that stalls is started again, up
-to three runs in all; a deck that stalls every time still fails the bench. The wake bench
-also runs d_cosim, but through signoff, which the project cannot start again; no stall
-was seen there.

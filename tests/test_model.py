@@ -1,5 +1,4 @@
 import math
-import os
 
 import numpy as np
 import pytest
@@ -383,39 +382,3 @@ def test_first_clean_level_skips_the_floor_and_a_wrong_slope():
     assert model.first_clean_level(levels, im3, peaks, 1.8e-6) == 2
     with pytest.raises(ValueError):
         model.first_clean_level(levels, im3 - 40, peaks, 1.8e-6)
-
-
-# HUNG RUNS
-
-def fake_ngspice(folder, hangs):
-    """A stand-in ngspice on the PATH that sleeps through its first hangs runs, then writes
-    its log."""
-    count = folder / "count"
-    count.write_text("0")
-    script = folder / "bin" / "ngspice"
-    script.parent.mkdir()
-    script.write_text(f"""#!/bin/sh
-n=$(cat {count}); echo $((n + 1)) > {count}
-if [ "$n" -lt {hangs} ]; then exec sleep 30; fi
-echo "done = 1" > "$4"
-""")
-    script.chmod(0o755)
-    return script.parent, count
-
-
-@pytest.mark.parametrize("hangs, attempts", [(1, 3), (2, 3)])
-def test_hung_run_is_started_again(tmp_path, monkeypatch, capsys, hangs, attempts):
-    path, count = fake_ngspice(tmp_path, hangs)
-    monkeypatch.setenv("PATH", f"{path}:{os.environ['PATH']}")
-    text = model.ngspice(tmp_path / "run", "bank", "deck\n", seconds=1, attempts=attempts)
-    assert "done = 1" in text
-    assert count.read_text().strip() == str(hangs + 1)
-    assert capsys.readouterr().err.count("did not end within 1 s") == hangs
-
-
-def test_run_that_hangs_every_time_fails(tmp_path, monkeypatch):
-    path, count = fake_ngspice(tmp_path, 3)
-    monkeypatch.setenv("PATH", f"{path}:{os.environ['PATH']}")
-    with pytest.raises(RuntimeError, match="in 2 runs"):
-        model.ngspice(tmp_path / "run", "bank", "deck\n", seconds=1, attempts=2)
-    assert count.read_text().strip() == "2"

@@ -290,27 +290,15 @@ def settle_failures(margins, errors, corner, band=SETTLE_BAND):
 
 # SIMULATION
 
-def ngspice(folder, name, deck, seconds=None, attempts=1):
-    """Runs one deck in batch mode; a missing figure later fails the bench.
-
-    With seconds, a run that has not ended by then is taken as hung, killed and started
-    again, up to attempts runs in all; a deck that hangs every time fails.
-    """
+def ngspice(folder, name, deck):
+    """Runs one deck in batch mode; a missing figure later fails the bench."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(NGSPICE_INIT)
     (folder / f"{name}.sp").write_text(deck)
     log = folder / f"{name}.log"
-    for attempt in range(1, attempts + 1):
-        try:
-            result = subprocess.run(["ngspice", "-b", f"{name}.sp", "-o", log.name], cwd=folder,
-                                    stdin=subprocess.DEVNULL, stdout=subprocess.DEVNULL,
-                                    stderr=subprocess.PIPE, text=True, timeout=seconds)
-            break
-        except subprocess.TimeoutExpired:
-            print(f"ngspice {name}.sp: run {attempt} of {attempts} did not end within {seconds:g} s",
-                  file=sys.stderr)
-    else:
-        raise RuntimeError(f"ngspice {name}.sp did not end within {seconds:g} s in {attempts} runs")
+    result = subprocess.run(["ngspice", "-b", f"{name}.sp", "-o", log.name], cwd=folder,
+                            stdin=subprocess.DEVNULL, stdout=subprocess.DEVNULL,
+                            stderr=subprocess.PIPE, text=True)
     text = log.read_text(errors="replace") if log.is_file() else ""
     if result.returncode != 0:
         raise RuntimeError(f"ngspice {name}.sp exited with {result.returncode}: {result.stderr[-400:]}")

@@ -12,8 +12,6 @@ EDGE_GAP = 1e-9                 # enable 1 ns before or after a clock edge
 DELAY = 1e-9                    # bridges, 300 ps output delay and 100 ps edges
 SUPPORTED_SETTINGS = (1, 2, 3)
 COPIES = 6
-BANK_SECONDS = 120              # a bank run takes about 1 s
-BANK_ATTEMPTS = 3
 BANK = Path("benches/seq_bank_cosim.spice")
 
 
@@ -206,10 +204,7 @@ def model_failures(folder):
         if len(cases) != COPIES:
             raise ValueError(f"{run}: {len(cases)} cases for a bank of {COPIES}")
         run_folder = folder / run
-        # d_cosim's handshake with Icarus was seen to stall for good at the start of the
-        # transient, once in many runs, so a stalled run is started again (runs take 1 s)
-        log = model.ngspice(run_folder, "bank", deck(env, card, cases, vdd),
-                            seconds=BANK_SECONDS, attempts=BANK_ATTEMPTS)
+        log = model.ngspice(run_folder, "bank", deck(env, card, cases, vdd))
         if not re.search(r"^vdd_run = ", log, re.MULTILINE):
             raise RuntimeError(f"{run}: the simulation did not finish")
         failures += run_failures(run_folder, cases, vdd, swing)
