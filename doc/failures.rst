@@ -441,3 +441,19 @@ from a copy of the tree (doc/benches.rst has the table):
 
 Fix: partial. The bench runs at 60% of its former CPU time, and make test runs the
 configurations side by side. The aim stands open in signoff/pending.
+
+Sequencer bank lost its logic in a folder with capitals
+-------------------------------------------------------
+
+Run from a clone whose path held capital letters, the seq bench's bank of six sequencers
+around the model either stalled after its initial solution (both ngspice threads waiting,
+no CPU time) or ran with every sequencer output stuck, and failed 38 checks. Its log read
+"/work/ci_nqyf/build/rtl/seq_bank.vvp: Unable to open input file" for a clone in
+/work/ci_Nqyf.
+
+Cause: ngspice lowercases a .model line, the quoted sim_args of d_cosim included, so the
+absolute path to the Icarus bank no longer named the file.
+
+Fix: the bench links the bank into each run folder under a lower-case name and gives
+d_cosim that relative name, as signoff does for the wake bench. The bench then passed
+from a copy of the tree under /tmp/CaseCheck.

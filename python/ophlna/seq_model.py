@@ -13,6 +13,8 @@ DELAY = 1e-9                    # bridges, 300 ps output delay and 100 ps edges
 SUPPORTED_SETTINGS = (1, 2, 3)
 COPIES = 6
 BANK = Path("benches/seq_bank_cosim.spice")
+BANK_VVP = "$ROOT/build/rtl/seq_bank.vvp"
+VVP_LINK = "seq_bank.vvp"
 
 
 # CASES
@@ -58,7 +60,12 @@ def enable_source(name, steps, vdd):
 
 
 def deck(env, card, cases, vdd):
-    bank = BANK.read_text().replace("$ROOT", str(model.ROOT))
+    # ngspice lowercases a .model line, quoted sim_args too, so a path with capitals would
+    # not open; the run folder holds a link to the bank, named in lower case
+    bank = BANK.read_text()
+    if BANK_VVP not in bank:
+        raise ValueError(f"{BANK}: no d_cosim of {BANK_VVP}")
+    bank = bank.replace(BANK_VVP, f"./{VVP_LINK}")
     lines = [f"sequencer bank with the LNA model, {len(cases)} copies",
              ".control", f"pre_osdi {model.OSDI}", ".endc",
              f".include {env['SIGNOFF_HEADER']}", bank, card,
@@ -204,6 +211,13 @@ def model_failures(folder):
         if len(cases) != COPIES:
             raise ValueError(f"{run}: {len(cases)} cases for a bank of {COPIES}")
         run_folder = folder / run
+        run_folder.mkdir(parents=True, exist_ok=True)
+        vvp = model.ROOT / BANK_VVP.removeprefix("$ROOT/")
+        if not vvp.is_file():
+            raise FileNotFoundError(f"{vvp}: no such file (make rtl)")
+        link = run_folder / VVP_LINK
+        link.unlink(missing_ok=True)
+        link.symlink_to(vvp)
         log = model.ngspice(run_folder, "bank", deck(env, card, cases, vdd))
         if not re.search(r"^vdd_run = ", log, re.MULTILINE):
             raise RuntimeError(f"{run}: the simulation did not finish")
