@@ -133,7 +133,11 @@ at 290 K). nf_db is the figure that the rows judge. nf_gate_db adds the induced 
 noise, injected into the circuit across M1's gate and source with c = +j0.395, and the
 next column is the same with c = 0. The estimate applies the derivation's chi to
 equation (15)'s channel term (Low-Noise Amplifiers, section MOS LNA); it is not printed
-where alpha is above 1, outside the derivation.
+where alpha is above 1, outside the derivation. Because gamma is taken from the drain
+noise at the device's temperature, the term is scaled by T/290 K. The estimates at tt,
+ss_cold and ss_hot come from a rerun of the rf bench alone with that scaling
+(``signoff sim signoff/ophlna.toml rf --corner tt --samples 0``, and the same at the
+other two corners), in which the other columns read as in the table.
 
 .. list-table::
    :header-rows: 1
@@ -148,19 +152,19 @@ where alpha is above 1, outside the derivation.
      - 1.58
      - 1.89
      - 2.02
-     - 2.08
+     - 2.09
      - 0.91
    * - ss_cold
      - 1.45
      - 1.71
      - 1.86
-     - 1.99
+     - 1.89
      - 0.86
    * - ss_hot
      - 2.09
      - 2.49
      - 2.68
-     - 2.64
+     - 2.76
      - 0.89
    * - ff_cold
      - 1.09

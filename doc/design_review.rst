@@ -275,3 +275,48 @@ changed the design as follows.
        closed-bypass figures in the datasheet; Rc 1.9 kOhm everywhere; the 114 fF
        checked against a MIM unit extracted alone.
      - datasheet and doc/failures.rst.
+
+Review of the repaired core
+---------------------------
+
+The landed repairs RV7 to RV12 were read as a whole, and parts were rerun from a copy of
+the project with benches kept outside it. Findings RV13 to RV15 follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RV13
+     - The Python noise estimate left out T/290. gamma comes from the drain noise at the
+       device's temperature, so the channel term gamma gd0 Rs (w0/wT)^2 is the noise
+       factor's only at 290 K. On the gate-noise test's ideal stage the estimate read
+       0.784 dB at 85 C against 0.914 dB by hand, so ss_hot looked better than it is.
+     - medium
+     - The channel term is multiplied by T/290 in the estimate and in the
+       power-constrained sweep, with the device temperature passed in kelvin.
+     - tests/test_sizing.py checks the estimate of the ideal stage at 85 C, -40 C and
+       16.85 C against the gate-noise test's hand formula, and one sweep row at 85 C and
+       -40 C; tests/test_benches.py runs the rf post at 85 C. rf bench: nf_estimate_db
+       at every corner (2.76 dB at ss_hot).
+   * - RV14
+     - The row model_settling failed when setting 0 settled at ss_cold, so a faster bias,
+       which the wake-up goal asks for, would have turned CI red on a better design.
+     - medium
+     - The row counts only setting 1's failures, on the transistors and in the model, at
+       every corner. Setting 0's margin is printed and not judged.
+     - tests/test_model.py feeds the check exponential records that settle after and
+       before setting 1's earliest release (g1 or vb late, the model late); model bench
+       at every corner.
+   * - RV15
+     - The goal of mu at least 1.2 where abs(S21) > 1 needs a lossy tank. With S12 near
+       zero mu is about (1 - abs(S11)^2)/abs(S22), and abs(S22) of the high-Q tank is
+       about 0.9 at the edges of the gain band.
+     - low
+     - None in the circuit. The goal stays open with its analysis and best figure; mu
+       above 1 already holds with any passive source and load.
+     - stability bench: mu_gain_min at every corner; signoff/pending.

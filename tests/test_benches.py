@@ -57,6 +57,18 @@ def test_rf(tmp_path, monkeypatch, capsys):
     assert figures["nf_gate_uncorrelated_db"] == pytest.approx(10 * math.log10(1.54), abs=1e-4)
 
 
+def test_rf_estimate_at_85_c(tmp_path, monkeypatch, capsys):
+    # The same drain noise at 358.15 K is gamma = 2 * 290/358.15, and the channel term
+    # stays 0.1, so the estimate is the one at 16.85 C.
+    values = dict(RF_LOG, temp_c=85.0)
+    code, figures, _ = run("rf", tmp_path, monkeypatch, capsys, log_text(values))
+    assert code == 0
+    assert figures["gamma"] == pytest.approx(1.619433, rel=1e-5)
+    assert figures["m1_channel_factor"] == pytest.approx(0.1, rel=1e-6)
+    assert figures["m1_channel_factor_eq15"] == pytest.approx(0.1, rel=1e-5)
+    assert figures["nf_estimate_db"] == pytest.approx(10 * math.log10(1.5 + 1.450180 * 0.1), abs=1e-4)
+
+
 @pytest.mark.parametrize("edit, reason", [
     ("missing", "not printed: probe_cgg"),
     ("garbled", "probe_gm is not a number"),
@@ -199,6 +211,17 @@ def test_sizing(tmp_path, monkeypatch, capsys):
     assert figures["ql_at_optimum"] == pytest.approx(2.59860, rel=0.01)
     assert figures["nf_optimum_db"] <= figures["nf_at_ql_db"] + 1e-6
     assert figures["alpha_at_optimum"] == pytest.approx(1.0, rel=1e-9)
+
+
+@pytest.mark.parametrize("temperature", [None, "hot"])
+def test_sizing_without_the_corner_temperature(tmp_path, monkeypatch, capsys, temperature):
+    if temperature is None:
+        monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
+    else:
+        monkeypatch.setenv("SIGNOFF_TEMP", temperature)
+    log = sweep_lines(1.0) + "f0_hz = 1.5e9\ndrain_ma = 3.3\n"
+    code, figures, _ = run("sizing", tmp_path, monkeypatch, capsys, log)
+    assert code == 1 and not figures
 
 
 def test_unknown_bench(capsys):

@@ -232,32 +232,77 @@ def test_state_error_refuses_a_bad_record(moment, state):
         model.state_error(time, values, moment, 0.7)
 
 
-# Settle margins in seconds and model errors in volts, as at ss_cold and at tt.
+# Settle margins in seconds and model errors in volts, as at ss_cold.
 SS_COLD_MARGINS = {0: -29e-9, 1: 9e-9}
 SS_COLD_ERRORS = {0: 40e-3, 1: 2.3e-3}
+START = 5e-9                    # enable, in the record's time
 
 
-def test_settle_check_passes_setting_1_and_fails_setting_0_at_ss_cold():
-    assert model.settle_failures(SS_COLD_MARGINS, SS_COLD_ERRORS, "ss_cold") == []
+def release_check(g1_tau, vb_tau, state_tau):
+    """settle_failures() on exponential records of g1 and vb and of the model's bias state."""
+    time = np.arange(0, 600e-9, 0.1e-9)
+    nodes = {"g1": exponential(time, START, g1_tau), "vb": exponential(time, START, vb_tau, final=0.45)}
+    results, last = model.bias_settling(time, nodes, START)
+    state = exponential(time, START, state_tau, final=1.0)
+    margins, errors = model.release_figures(results[last][0], results[last][2], time, state, START)
+    return model.settle_failures(margins, errors), margins, errors
+
+
+def test_settle_check_ignores_setting_0():
+    assert model.settle_failures(SS_COLD_MARGINS, SS_COLD_ERRORS) == []
+    assert model.settle_failures({0: 1e-9, 1: 40e-9}, {0: 1e-4, 1: 1e-4}) == []
+    assert model.settle_failures({1: 9e-9}, {1: 2.3e-3}) == []
 
 
 @pytest.mark.parametrize("margin, error", [(-1e-9, 2.3e-3), (9e-9, 5.5e-3)])
 def test_settle_check_fails_an_unsettled_setting_1(margin, error):
-    failures = model.settle_failures({0: -29e-9, 1: margin}, {0: 40e-3, 1: error}, "tt")
+    failures = model.settle_failures({0: -29e-9, 1: margin}, {0: 40e-3, 1: error})
     assert len(failures) == 1 and "setting 1" in failures[0]
 
 
-@pytest.mark.parametrize("margin, error", [(1e-9, 40e-3), (-29e-9, 4.5e-3)])
-def test_settle_check_fails_a_settled_setting_0_at_ss_cold_only(margin, error):
-    margins, errors = {0: margin, 1: 40e-9}, {0: error, 1: 1e-4}
-    failures = model.settle_failures(margins, errors, "ss_cold")
-    assert len(failures) == 1 and "setting 0" in failures[0]
-    assert model.settle_failures(margins, errors, "ff_hot") == []
+# g1 to 0.7 V and vb to 0.45 V, the later of them settling at tau ln(0.7 V/5 mV) after enable:
+# 64.2 ns for 13 ns, 12.7 ns before setting 1's earliest release at 76.9 ns, and 79.1 ns for
+# 16 ns, after it. The model's error at that release is the later node's swing times
+# exp(-76.9 ns/tau).
+LATE_VB = math.log(140) / math.log(90)
 
 
-def test_settle_check_without_its_figures_fails():
-    with pytest.raises(ValueError):
-        model.settle_failures({1: 9e-9}, SS_COLD_ERRORS, "ss_cold")
+@pytest.mark.parametrize("g1_tau, vb_tau", [(16e-9, 6e-9), (6e-9, 16e-9 * LATE_VB)])
+def test_settle_check_fails_a_record_settled_after_the_release(g1_tau, vb_tau):
+    failures, margins, errors = release_check(g1_tau, vb_tau, 13e-9)
+    assert margins[1] == pytest.approx(76.923e-9 - 16e-9 * math.log(140), abs=0.2e-9)
+    assert errors[1] < 5e-3
+    assert len(failures) == 1 and "g1 and vb settle 2." in failures[0]
+
+
+@pytest.mark.parametrize("g1_tau, vb_tau, swing", [(13e-9, 6e-9, 0.7), (6e-9, 13e-9 * LATE_VB, 0.45)])
+def test_settle_check_passes_a_record_settled_before_the_release(g1_tau, vb_tau, swing):
+    failures, margins, errors = release_check(g1_tau, vb_tau, 13e-9)
+    assert margins[1] == pytest.approx(76.923e-9 - 13e-9 * math.log(140), abs=0.2e-9)
+    assert errors[1] == pytest.approx(swing * math.exp(-76.923 / 13), rel=0.02)
+    # setting 0 releases at 38.5 ns, before either node settles, and is not judged
+    assert margins[0] < 0 and errors[0] > 5e-3
+    assert failures == []
+
+
+def test_settle_check_fails_a_model_settled_after_the_release():
+    # 0.7 V exp(-76.9/16) = 5.72 mV
+    failures, margins, errors = release_check(13e-9, 6e-9, 16e-9)
+    assert margins[1] > 0
+    assert errors[1] == pytest.approx(5.72e-3, rel=0.02)
+    assert len(failures) == 1 and "model's bias is 5.7" in failures[0]
+
+
+@pytest.mark.parametrize("margins, errors", [
+    ({0: -29e-9}, {0: 40e-3, 1: 2.3e-3}),
+    ({0: -29e-9, 1: 9e-9}, {0: 40e-3}),
+    ({}, {}),
+    ({1: math.nan}, {1: 2.3e-3}),
+    ({1: 9e-9}, {1: math.inf}),
+])
+def test_settle_check_without_its_figures_fails(margins, errors):
+    with pytest.raises(ValueError, match="setting 1"):
+        model.settle_failures(margins, errors)
 
 
 # PARAMETERS FROM THE BLOCKS
@@ -320,20 +365,6 @@ def test_model_card_carries_every_value():
     card = model.model_card({"gm1": 0.0518, "ls": 1.05e-9, "cblk": 2.64e-12})
     assert card.startswith(".model lna ophlna_lna")
     assert "cblk=2.64e-12" in card and "gm1=0.0518" in card and "ls=1.05e-09" in card
-
-
-def test_bench_without_its_corner_prints_nothing(monkeypatch, capsys, tmp_path):
-    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        monkeypatch.setenv(name, str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
-    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
-    osdi = tmp_path / "ophlna.osdi"
-    osdi.write_bytes(b"")
-    monkeypatch.setattr(model, "OSDI", osdi)
-    assert model.main(["bench"]) == 1
-    captured = capsys.readouterr()
-    assert captured.out == ""
-    assert "SIGNOFF_CORNER" in captured.err
 
 
 def test_bench_without_its_environment_prints_nothing(monkeypatch, capsys):

@@ -59,6 +59,7 @@ def m1_figures(probe, rs, gain):
             "m1_cgate": fingers * (probe["probe_cgg"] + probe["probe_cgso"] + probe["probe_cgdo"]
                                    + probe["probe_cgbo"]),
             "m1_gd0": gd0,
+            "kelvin": kelvin,
             "drain_density": drain_density,
             "gamma": drain_density / (4 * noise.BOLTZMANN * kelvin * gd0),
             "m1_channel_factor": drain_density * probe["channel_transfer_ohm"] ** 2
@@ -98,7 +99,7 @@ def gate_lines(m1, main, gain, rs, f0):
 
 def estimate_lines(probe, m1, f_sim, rs, f0):
     """alpha, Q_L and the estimate with induced gate noise, or the reason for none."""
-    gm, cgate, gd0 = m1["m1_gm"], m1["m1_cgate"], m1["m1_gd0"]
+    gm, cgate, gd0, kelvin = m1["m1_gm"], m1["m1_cgate"], m1["m1_gd0"], m1["kelvin"]
     output = []
     if probe["gds0_at_vgs"] > 0:
         output += [figure("alpha", gm / gd0), figure("alpha_at_vgs", probe["probe_gm"] / probe["gds0_at_vgs"])]
@@ -123,12 +124,12 @@ def estimate_lines(probe, m1, f_sim, rs, f0):
 
     if not reasons:
         try:
-            f_estimate = sizing.noise_factor_estimate(f_sim, m1["gamma"], gm, gd0, cgate, f0, rs)
+            f_estimate = sizing.noise_factor_estimate(f_sim, m1["gamma"], gm, gd0, cgate, f0, rs, kelvin)
         except ValueError as error:
             reasons.append(str(error))
         else:
             output += [figure("m1_channel_factor_eq15",
-                              sizing.channel_factor(m1["gamma"], gm, gd0, cgate, f0, rs)),
+                              sizing.channel_factor(m1["gamma"], gm, gd0, cgate, f0, rs, kelvin)),
                        figure("chi", sizing.chi(q_l, gm / gd0)),
                        figure("nf_estimate_db", noise.to_db(f_estimate))]
     if reasons:
@@ -172,11 +173,11 @@ def twotone_bench():
 
 def sizing_bench():
     values = log_figures(["f0_hz", "drain_ma"])
-    temperature = float(os.environ.get("SIGNOFF_TEMP", "27")) + 273.15
+    temperature = corner_kelvin()
     table = sweep_table((run_dir() / "run.log").read_text(errors="replace"), temperature)
     f0 = values["f0_hz"]
 
-    width, factor, q_l = sizing.power_constrained_sweep(table, values["drain_ma"] * 1e-3, f0)
+    width, factor, q_l = sizing.power_constrained_sweep(table, values["drain_ma"] * 1e-3, f0, temperature)
     best = sizing.optimum(width, factor)
     q_target = sizing.quality_factor_optimum()
     width_target = sizing.width_at_quality_factor(width, q_l, q_target)
@@ -189,6 +190,16 @@ def sizing_bench():
             figure("ql_at_optimum", q_l[best]),
             figure("alpha_at_optimum", table["gm_s_um"][best] / table["gd0_s_um"][best]),
             figure("nf_optimum_db", noise.to_db(factor[best]))]
+
+
+def corner_kelvin():
+    text = os.environ.get("SIGNOFF_TEMP")
+    if not text:
+        raise ValueError("SIGNOFF_TEMP is not set")
+    try:
+        return float(text) + 273.15
+    except ValueError:
+        raise ValueError(f"SIGNOFF_TEMP of {text!r} is not a number") from None
 
 
 def sweep_table(text, temperature):

@@ -19,8 +19,7 @@ SETTLE_BAND = 5e-3
 SETTLE_NODES = ("g1", "vb")
 CLOCK_PERIOD = 38.4615e-9       # sequencer clock, 26 MHz
 SHORTEST_SETTING = 1            # shortest supported hold setting
-UNSUPPORTED_SETTING = 0
-BINDING_CORNER = "ss_cold"      # slowest bias settling
+UNSUPPORTED_SETTING = 0         # margin printed, not judged
 FIT_SPAN = 0.1
 NGSPICE_INIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
@@ -260,31 +259,38 @@ def state_error(time, state, moment, swing):
     return (1 - float(np.interp(moment, time, state))) * swing
 
 
-def settle_failures(margins, errors, corner, band=SETTLE_BAND):
-    """Failed settle checks. margins holds each setting's earliest release less the time at
-    which g1 and vb are both within the band on the transistors, errors the model's bias
-    error at that release. The shortest supported setting must be settled on both at every
-    corner. At the binding corner setting 0 must be unsettled on both, which shows that the
-    check can fail."""
-    failures = []
-    for setting in (SHORTEST_SETTING, UNSUPPORTED_SETTING):
-        if setting not in margins or setting not in errors:
-            raise ValueError(f"no settle figures for setting {setting}")
+def release_figures(settled, swing, time, state, start):
+    """Each setting's earliest release less the transistors' settling time (both from enable),
+    and the model's bias error at that release, with start the enable time of its record."""
+    margins, errors = {}, {}
+    for setting in (UNSUPPORTED_SETTING, SHORTEST_SETTING):
+        release = earliest_release(setting)
+        margins[setting] = release - settled
+        errors[setting] = state_error(time, state, start + release, swing)
+    return margins, errors
+
+
+def settle_failures(margins, errors, band=SETTLE_BAND):
+    """Failed settle checks of the supported settings, from the figures of release_figures().
+
+    The shortest supported setting must have g1 and vb within the band at its earliest
+    release, on the transistors and in the model. The longer settings release later, and
+    setting 0 is not supported, so neither is judged.
+    """
     setting = SHORTEST_SETTING
-    if margins[setting] < 0:
-        failures.append(f"setting {setting}: g1 and vb settle {-margins[setting] * 1e9:.1f} ns "
+    if setting not in margins or setting not in errors:
+        raise ValueError(f"no settle figures for setting {setting}")
+    margin, error = margins[setting], errors[setting]
+    if not (math.isfinite(margin) and math.isfinite(error)):
+        raise ValueError(f"setting {setting}: settle figures {margin} s and {error} V are not finite")
+
+    failures = []
+    if margin < 0:
+        failures.append(f"setting {setting}: g1 and vb settle {-margin * 1e9:.1f} ns "
                         "after the earliest release")
-    if errors[setting] > band:
-        failures.append(f"setting {setting}: the model's bias is {errors[setting] * 1e3:.2f} mV "
+    if error > band:
+        failures.append(f"setting {setting}: the model's bias is {error * 1e3:.2f} mV "
                         "short at the earliest release")
-    setting = UNSUPPORTED_SETTING
-    if corner == BINDING_CORNER:
-        if margins[setting] >= 0:
-            failures.append(f"setting {setting}: g1 and vb settle before the earliest release at "
-                            f"{corner}, where they must not")
-        if errors[setting] <= band:
-            failures.append(f"setting {setting}: the model's bias is settled at the earliest "
-                            f"release at {corner}, where it must not be")
     return failures
 
 
@@ -724,9 +730,6 @@ def bench():
     if not OSDI.is_file():
         raise FileNotFoundError(f"{OSDI}: no such file (make model)")
     folder = Path(env["SIGNOFF_DIR"])
-    corner = os.environ.get("SIGNOFF_CORNER")
-    if not corner:
-        raise ValueError("not set: SIGNOFF_CORNER")
     blocks, values, settle = fit(folder, env)
     card = model_card(values)
 
@@ -747,7 +750,7 @@ print model_inoise"""
         figure("tran_nf_db", noise.noise_figure_db(blocks["tran_inoise"] ** 2, RS)),
         figure("core_ma", blocks["core_ma"]),
     ]
-    output += settle_figures(folder, env, card, settle, corner)
+    output += settle_figures(folder, env, card, settle)
 
     extra = f".control\npre_osdi {OSDI}\n.endc\n.include {env['SIGNOFF_HEADER']}\n{card}"
     tone_folder = folder / "model_twotone"
@@ -765,7 +768,7 @@ print model_inoise"""
     return output
 
 
-def settle_figures(folder, env, card, settle, corner):
+def settle_figures(folder, env, card, settle):
     """Settling of g1 and vb at the earliest release of settings 0 and 1, on the transistors
     and on the model fitted at this corner."""
     nodes, last = settle["nodes"], settle["last"]
@@ -775,12 +778,8 @@ def settle_figures(folder, env, card, settle, corner):
     start = tables.read_figures(log, ["enable_ns"])["enable_ns"] * 1e-9
     record = tables.read_table(run / "state.dat", ["time", "state"])
 
-    margins, errors = {}, {}
-    for setting in (UNSUPPORTED_SETTING, SHORTEST_SETTING):
-        release = earliest_release(setting)
-        margins[setting] = release - settled
-        errors[setting] = state_error(record["time"], record["state"], start + release, nodes[last][2])
-    failures = settle_failures(margins, errors, corner)
+    margins, errors = release_figures(settled, nodes[last][2], record["time"], record["state"], start)
+    failures = settle_failures(margins, errors)
     for line in failures:
         print(f"model: settle check: {line}", file=sys.stderr)
 

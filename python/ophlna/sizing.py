@@ -2,6 +2,8 @@ import math
 
 import numpy as np
 
+from .noise import T0
+
 # Shaeffer and Lee's power-constrained noise optimisation as given in Low-Noise
 # Amplifiers (LNA), lecture notes, section MOS LNA, equations (25) to (28) and (44) to (47),
 # with the cross term of chi as an ideal circuit gives it (see chi)
@@ -70,14 +72,25 @@ def check_alpha(alpha):
         raise ValueError(f"alpha = gm/gd0 of {alpha:.4g} is outside the derivation's range above 0 and up to 1")
 
 
-def channel_factor(gamma, gm, gd0, cgs, f0, rs):
-    """M1's channel term of equation (15), gamma gd0 Rs (w0/wT)^2 = gamma/alpha w0/(Q_L wT)."""
-    return gamma * gd0 * rs * np.square(2.0 * math.pi * f0 * cgs / gm)
+def check_temperature(temperature):
+    if not (math.isfinite(temperature) and temperature > 0):
+        raise ValueError(f"device temperature of {temperature} K is not positive")
 
 
-def noise_factor_estimate(f_sim, gamma, gm, gd0, cgs, f0, rs,
+def channel_factor(gamma, gm, gd0, cgs, f0, rs, temperature):
+    """M1's channel term of equation (15), gamma gd0 Rs (w0/wT)^2 = gamma/alpha w0/(Q_L wT),
+    times T/290 K for a device at temperature (K).
+
+    gamma comes from the drain noise at the device's own temperature, while the noise factor
+    is defined with the source at 290 K, so the equation as printed holds only at 290 K.
+    """
+    check_temperature(temperature)
+    return gamma * gd0 * rs * np.square(2.0 * math.pi * f0 * cgs / gm) * temperature / T0
+
+
+def noise_factor_estimate(f_sim, gamma, gm, gd0, cgs, f0, rs, temperature,
                           c=CORRELATION, delta_over_gamma=DELTA_OVER_GAMMA):
-    """Adds induced gate noise to a noise factor from .noise.
+    """Adds induced gate noise to a noise factor from .noise, for a device at temperature (K).
 
     Equation (25) is equation (15)'s channel term times chi, so chi - 1 times that term is
     the gate noise and its correlation. cgs is the gate capacitance with overlaps, which
@@ -91,13 +104,14 @@ def noise_factor_estimate(f_sim, gamma, gm, gd0, cgs, f0, rs,
     alpha = gm / gd0
     check_alpha(alpha)
     q_l = quality_factor(f0, cgs, rs)
-    term = channel_factor(gamma, gm, gd0, cgs, f0, rs)
+    term = channel_factor(gamma, gm, gd0, cgs, f0, rs, temperature)
     return f_sim + (chi(q_l, alpha, c, delta_over_gamma) - 1.0) * term
 
 
-def power_constrained_sweep(table, drain_current, f0, rs=50.0,
+def power_constrained_sweep(table, drain_current, f0, temperature, rs=50.0,
                             c=CORRELATION, delta_over_gamma=DELTA_OVER_GAMMA):
-    """Equation (25) over the rows of a per-um table at a fixed drain current in A.
+    """Equation (25) over the rows of a per-um table at a fixed drain current in A, for a
+    device at temperature (K).
 
     Returns the widths in um, the noise factors and Q_L, one per row.
     """
@@ -105,6 +119,7 @@ def power_constrained_sweep(table, drain_current, f0, rs=50.0,
         np.asarray(table[name], dtype=float) for name in TABLE_COLUMNS)
     if drain_current <= 0 or f0 <= 0 or rs <= 0:
         raise ValueError("drain current, f0 and rs must be positive")
+    check_temperature(temperature)
     for name in TABLE_COLUMNS:
         if np.any(np.asarray(table[name]) <= 0):
             raise ValueError(f"column {name} has values that are not positive")
@@ -117,7 +132,7 @@ def power_constrained_sweep(table, drain_current, f0, rs=50.0,
     for value in alpha:
         check_alpha(value)
     q_l = 1.0 / (2.0 * math.pi * f0 * cgs * rs)
-    term = channel_factor(gamma, gm, gd0, cgs, f0, rs)
+    term = channel_factor(gamma, gm, gd0, cgs, f0, rs, temperature)
     factor = 1.0 + term * chi(q_l, alpha, c, delta_over_gamma)
     return width, factor, q_l
 
