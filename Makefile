@@ -37,6 +37,9 @@ build/model/ophlna.osdi: model/ophlna.va
 
 # ROUTED SEQUENCER
 # The stock OpenROAD flow, then the routed netlist with its wire capacitance for the sleep bench.
+FLOW_HOME ?= /opt/orfs/flow
+export FLOW_HOME
+
 FLOW_FILES = flow/run_flow.sh flow/config.mk flow/constraint.sdc flow/routed_netlist.tcl \
 	python/ophlna/routed_netlist.py
 
@@ -83,6 +86,7 @@ plots: all
 		--out build/plots
 	$(PYTHON) tools/plots.py build/plots/spec doc
 	$(PYTHON_EXE) tools/layout_plot.py build/layout/lna_core.gds doc/lna_core_layout.png
+	$(PYTHON_EXE) tools/layout_plot.py build/layout/lna_core_half.gds doc/lna_core_half_layout.png
 
 # LONG RECORDS ON THE MODEL
 # IIP3 against input power, NF and gain from 1 to 2 GHz, and the gain with a blocker at
@@ -90,17 +94,23 @@ plots: all
 records: all
 	$(SIGNOFF) sim signoff/ophlna.toml model_records --corner tt --out build/records
 
-# DRAWN CORE
-# The kit's generators report a clamped size only on stderr, so any such line fails the build.
+# DRAWN CORES
+# One script draws both cores from M1's finger count: 140 for lna_core, 70 for the half core
+# of the differential version. The kit's generators report a clamped size only on stderr, so
+# any such line fails the build.
 MAGIC   ?= magic
 MAGICRC  = $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
-layout: build/layout/lna_core.mag
+layout: build/layout/lna_core.mag build/layout/lna_core_half.mag
 
-build/layout/lna_core.mag: layout/lna_core.tcl
+build/layout/lna_core.mag: CORE_FINGERS = 140
+build/layout/lna_core_half.mag: CORE_FINGERS = 70
+
+build/layout/lna_core.mag build/layout/lna_core_half.mag: layout/lna_core.tcl
 	@mkdir -p $(@D)
-	LAYOUT_DIR=$(@D) $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $< > $(@D)/magic.log 2> $(@D)/magic.err
-	@if grep -i "must be\|out of range\|error" $(@D)/magic.err; then rm -f $@; exit 1; fi
+	CORE_FINGERS=$(CORE_FINGERS) LAYOUT_DIR=$(@D) $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $< \
+		> $(basename $@).log 2> $(basename $@).err
+	@if grep -i "must be\|out of range\|error" $(basename $@).err; then rm -f $@; exit 1; fi
 	@test -f $@
 
 # CROSSINGS OF THE RANGES

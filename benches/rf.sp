@@ -80,7 +80,7 @@ Gc xdut.xcore.g1 xdut.s1 quadrature 0 0
 .control
 op
 let core = @l.xdut.lld[i]
-let iref = abs(@m.xdut.xbeta.xout.msky130_fd_pr__pfet_01v8[id])
+let iref = abs(@m.xdut.xbeta.xout_a.msky130_fd_pr__pfet_01v8[id])
 let core_ma = core*1000
 let mirror_ratio = core/(14*iref)
 print core_ma mirror_ratio

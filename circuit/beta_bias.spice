@@ -1,4 +1,4 @@
-.subckt beta_bias iref pd pd_b vdd vss
+.subckt beta_bias iref_a iref_b pd pd_b vdd vss
 
 * MULTIPLIER
 * 1:8 pair with L = 1 um for a low output conductance. A larger ratio would
@@ -16,7 +16,10 @@ xp2 gate_p gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9
 * 15 fingers against 2 set Iref to 7.5 times the branch current, about 230 uA at tt.
 * W/L = 150 keeps VDSAT near 0.15 V at ss_cold. No cascode: at 1.62 V and a 1.3 V
 * load node there is room for one device only.
-xout iref gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=75 l=0.5 nf=15 ad=11.6 as=11.6 pd=84.64 ps=84.64 m=1
+xout_a iref_a gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=75 l=0.5 nf=15 ad=11.6 as=11.6 pd=84.64 ps=84.64 m=1
+* the differential version's second half; the single-ended version ties iref_b to vdd, where
+* the leg carries no current
+xout_b iref_b gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=75 l=0.5 nf=15 ad=11.6 as=11.6 pd=84.64 ps=84.64 m=1
 
 * POWER-DOWN
 * minimum length switches; they only hold gate nodes
@@ -43,6 +46,7 @@ Cw_gate_p gate_p vss 10f
 Cw_gate_n gate_n vss 5f
 Cw_tail tail vss 3f
 Cw_sense sense vss 2f
-Cw_iref iref vss 10f
+Cw_iref_a iref_a vss 10f
+Cw_iref_b iref_b vss 10f
 
 .ends beta_bias

@@ -36,7 +36,7 @@ Rct rfout nct sky130_fd_pr__res_generic_m4 w=2 l=24
 XCdec vcas vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 mult=1 m=1
 
 * BIAS
-Xbeta iref pd pd_b vdd vss beta_bias
+Xbeta iref vdd pd pd_b vdd vss beta_bias
 
 * ESTIMATED WIRE LOADS
 Cw_gin gin vss 30f

@@ -1,22 +1,35 @@
 # SIZES
+# The M1 finger count sets the core: 140 draws the single-ended lna_core, 70 the half core of
+# the differential version. The gate network scales with it, so Rbig and Rsw grow and the
+# bypass switch and Cblk shrink as the fingers halve. The replica's fingers are set for
+# each core, because MBc can't stay a 1:14 replica of 35 fingers.
+set m1_fingers [expr {[info exists env(CORE_FINGERS)] ? $env(CORE_FINGERS) : 140}]
+set cores {
+    140 {lna_core 10 5}
+    70  {lna_core_half 8 4}
+}
+if {![dict exists $cores $m1_fingers]} {
+    error "no core is drawn with $m1_fingers M1 fingers"
+}
+lassign [dict get $cores $m1_fingers] cell mb_fingers mbc_fingers
+set halves [expr {$m1_fingers / 70}]       ;# 2 single-ended, 1 half
+
 set finger_w      5.0       ;# M1, M2, MB and MBc fingers
 set finger_l      0.15
-set m1_fingers    140
-set m2_fingers    70
-set mb_fingers    10
-set mbc_fingers   5
-set cascode_rows  5
+set m2_fingers    [expr {$m1_fingers / 2}]
+set cascode_rows  5         ;# M2's rows are odd in the half core
 
 set rc_l          3.2
 set rf_l          2.4
-set rsw_l         2.4
-set rbig_l        36.0
-set cblk_side     25.0      ;# two units in parallel
+set rsw_l         [expr {4.8 / $halves}]
+set rbig_l        [expr {72.0 / $halves}]
+set cblk_side     25.0
+set cblk_units    $halves
 set ramp_side     8.0       ;# XCr and XCr_b
 set vcas_side     4.0       ;# XCvcas, at M2's gates
 
-set mtn_w 4.0 ; set mtn_nf 1 ; set mtn_l 0.15   ;# total width
-set mtp_w 8.0 ; set mtp_nf 2 ; set mtp_l 0.35
+set mtn_w [expr {2.0 * $halves}] ; set mtn_nf 1 ; set mtn_l 0.15         ;# total width
+set mtp_w [expr {4.0 * $halves}] ; set mtp_nf $halves ; set mtp_l 0.35
 set inv_n_w 0.84
 set inv_p_w 1.68
 set mp5_w 0.42 ; set mp5_l 1.0
@@ -228,9 +241,10 @@ cellname rename (UNNAMED) lna_core_tree
 # Row k holds M1's share on the left and M2's on the right. Straps per row in m2: d1 in the
 # upper half over both devices, s1 (M1) and out (M2) in the lower half. s1, d1 and out join
 # their rows on m3 spines over the dummies and in the gap between the devices; the m3 of
-# s1 and out covers only their own bands, never d1's.
-if {$m1_fingers % (2 * $cascode_rows) || $m2_fingers % (2 * $cascode_rows)} {
-    error "M1 and M2 fingers must split into an even count per row"
+# s1 and out covers only their own bands, never d1's. An odd M2 row ends in an out column
+# on the right.
+if {$m1_fingers % (2 * $cascode_rows) || $m2_fingers % $cascode_rows} {
+    error "M1 fingers must split into an even count per row, and M2 fingers into whole rows"
 }
 set m1_row [expr {$m1_fingers / $cascode_rows}]
 set m2_row [expr {$m2_fingers / $cascode_rows}]
@@ -241,7 +255,8 @@ set casc_hi [expr {$top_row + $pad + 0.525}]
 set xc1 0.0
 set xc2 [grid [expr {$xc1 + [row_half $m1_row] + [row_half $m2_row] + 1.0}]]
 set g1_x1 [expr {$xc1 - [row_half $m1_row] - 0.45}] ; set g1_x0 [expr {$g1_x1 - 0.8}]
-set vcas_x0 [expr {$xc2 + [row_half $m2_row] + 0.45}] ; set vcas_x1 [expr {$vcas_x0 + 0.8}]
+set iref_x0 [expr {$xc2 + [row_half $mbc_fingers] + 0.5}] ; set iref_x1 [expr {$iref_x0 + 0.8}]
+set vcas_x0 [expr {max($xc2 + [row_half $m2_row], $iref_x1) + 0.45}] ; set vcas_x1 [expr {$vcas_x0 + 0.8}]
 set g1_c [expr {($g1_x0 + $g1_x1) / 2}]
 set vcas_c [expr {($vcas_x0 + $vcas_x1) / 2}]
 set s1_x0 [expr {$xc1 - [dummy_x $m1_row] - 0.55}] ; set s1_x1 [expr {$s1_x0 + 1.1}]
@@ -260,7 +275,7 @@ for {set k 0} {$k < $cascode_rows} {incr k} {
     row_columns $m2_row $xc2 $cy 0
     set up0 [expr {$cy + 0.2}] ; set up1 [expr {$cy + 2.3}]
     set lo0 [expr {$cy - 2.3}] ; set lo1 [expr {$cy - 0.2}]
-    rect m2 [expr {[contact_x $xc1 $finger_l $m1_row 1] - 0.25}] $up0 [expr {[contact_x $xc2 $finger_l $m2_row $m2_row] + 0.25}] $up1
+    rect m2 [expr {[contact_x $xc1 $finger_l $m1_row 1] - 0.25}] $up0 [expr {[contact_x $xc2 $finger_l $m2_row [last_even $m2_row]] + 0.25}] $up1
     rect via2 [expr {$d1_x0 + 0.1}] [expr {$up0 + 0.12}] [expr {$d1_x1 - 0.1}] [expr {$up1 - 0.12}]
     rect m2 $s1_x0 $lo0 $s1_end $lo1
     rect m3 $s1_x0 $lo0 [expr {$s1_end + 0.05}] $lo1
@@ -290,7 +305,6 @@ finger_row $mbc_fingers $xc2 $yr
 row_columns $mb_fingers $xc1 $yr 1
 row_columns $mbc_fingers $xc2 $yr 0
 set vb_x0 [expr {$xc1 + [row_half $mb_fingers] + 0.5}] ; set vb_x1 [expr {$vb_x0 + 0.8}]
-set iref_x0 [expr {$xc2 + [row_half $mbc_fingers] + 0.5}] ; set iref_x1 [expr {$iref_x0 + 0.8}]
 set vssr_x1 [expr {$xc1 - [dummy_x $mb_fingers] + 0.3}] ; set vssr_x0 [expr {$vssr_x1 - 0.6}]
 set vb_c [expr {($vb_x0 + $vb_x1) / 2}]
 set iref_c [expr {($iref_x0 + $iref_x1) / 2}]
@@ -497,34 +511,60 @@ foreach net {byp byp_b} {
 
 # RBIG AND CBLK
 # Rbig runs down outside the ring beside g1's column, joined to it at its head on m2; its
-# foot (vb) is far from g1. Cblk's two units sit at the gin side with their top plates on
-# m4 to g1's column.
+# foot (vb) is far from g1. A longer Rbig is folded into an odd count of legs at the
+# kit's array pitch, joined in m1 at alternate ends, so it stays no taller than the
+# single-ended one and its foot still lands at the bottom. The head leg is nearest g1 and
+# the foot leaves under the other legs' feet, so neither g1 nor vb crosses a joint, whose
+# coupling to them would shunt part of Rbig. Cblk's units stack down from the array's top
+# at the gin side, with their top plates on m4 to g1's column.
+set rbig_legs 1
+while {$rbig_l / $rbig_legs > 36.0} { incr rbig_legs 2 }    ;# the single-ended length
+set rbig_leg_l [expr {$rbig_l / $rbig_legs}]
+set leg_pitch 0.83
 set rbig_x [expr {$ring_x0 - 1.5}]
-set rbig_body [expr {($rbig_l - 0.16) / 2.0}]
+set rbig_body [expr {($rbig_leg_l - 0.16) / 2.0}]
 set rbig_y [expr {$casc_lo - 2.13 - $rbig_body}]
-place [device sky130_fd_pr__res_high_po_0p35 [res_params 0.35 $rbig_l]] $rbig_x $rbig_y
-load lna_core_tree
 set head0 [expr {$rbig_y + $rbig_body + 0.3}] ; set head1 [expr {$head0 + 1.5}]
-via1 [expr {$rbig_x - 0.13}] $head0 [expr {$rbig_x + 0.13}] $head1
+set foot0 [expr {$rbig_y - $rbig_body - 1.8}] ; set foot1 [expr {$rbig_y - $rbig_body - 0.3}]
+set rbig_cell [device sky130_fd_pr__res_high_po_0p35 [res_params 0.35 $rbig_leg_l]]
+for {set leg 0} {$leg < $rbig_legs} {incr leg} {
+    set leg_x($leg) [expr {$rbig_x - $leg * $leg_pitch}]
+    place $rbig_cell $leg_x($leg) $rbig_y
+}
+load lna_core_tree
+for {set leg 1} {$leg < $rbig_legs} {incr leg} {
+    set x0 [expr {$leg_x($leg) - 0.125}] ; set x1 [expr {$leg_x([expr {$leg - 1}]) + 0.125}]
+    if {$leg % 2} { rect m1 $x0 $foot0 $x1 $foot1 } else { rect m1 $x0 $head0 $x1 $head1 }
+}
+via1 [expr {$leg_x(0) - 0.13}] $head0 [expr {$leg_x(0) + 0.13}] $head1
 via1 [expr {$g1_c - 0.13}] $head0 [expr {$g1_c + 0.13}] $head1
-rect m2 [expr {$rbig_x - 0.19}] $head0 [expr {$g1_c + 0.19}] $head1
+rect m2 [expr {$leg_x(0) - 0.19}] $head0 [expr {$g1_c + 0.19}] $head1
 set vb_foot [expr {$g1_x1 + 0.5}]
-rect m1 [expr {$rbig_x - 0.125}] [expr {$rbig_y - $rbig_body - 1.8}] [expr {$vb_foot + 0.13}] [expr {$rbig_y - $rbig_body - 0.3}]
-pin lower vb $vb_foot [expr {$rbig_y - $rbig_body - 1.0}]
+set foot_leg [expr {$rbig_legs - 1}]
+set vb_y0 $foot0 ; set vb_y1 $foot1
+if {$rbig_legs > 1} {
+    set vb_y1 [expr {$rbig_y - $rbig_body - 2.43}] ; set vb_y0 [expr {$vb_y1 - 0.3}]
+    rect m1 [expr {$leg_x($foot_leg) - 0.125}] $vb_y0 [expr {$leg_x($foot_leg) + 0.125}] $foot1
+}
+rect m1 [expr {$leg_x($foot_leg) - 0.125}] $vb_y0 [expr {$vb_foot + 0.13}] $vb_y1
+pin lower vb $vb_foot [expr {max($vb_y0 + 0.15, $vb_y1 - 0.7)}]
 
 set cblk_cell [device sky130_fd_pr__cap_mim_m3_1 [dict create w $cblk_side l $cblk_side nx 1 ny 1 \
     dummy 0 square 0 bconnect 1 tconnect 1 ccov 100 dc 0]]
 set cblk_x [expr {$rbig_x - 1.2 - $cblk_side / 2.0 - 0.93}]
 set cblk_y1 [expr {$casc_hi - $cblk_side / 2.0 - 0.2}]
-set cblk_y0 [expr {$cblk_y1 - $cblk_side - 1.4}]
-foreach y [list $cblk_y0 $cblk_y1] {
+set cblk_y0 [expr {$cblk_y1 - ($cblk_units - 1) * ($cblk_side + 1.4)}]
+for {set unit [expr {$cblk_units - 1}]} {$unit >= 0} {incr unit -1} {
+    set y [expr {$cblk_y1 - $unit * ($cblk_side + 1.4)}]
     place $cblk_cell $cblk_x $y 180
     load lna_core_tree
     rect m4 [expr {$cblk_x + $cblk_side / 2.0 - 1.0}] [expr {$y - 3.0}] [expr {$g1_c + 0.3}] [expr {$y + 3.0}]
     stack $g1_c $y 2.9
 }
-rect m3 [expr {$cblk_x - $cblk_side / 2.0 - 0.93}] [expr {$cblk_y0 + $cblk_side / 2.0}] \
-    [expr {$cblk_x + $cblk_side / 2.0 + 0.93}] [expr {$cblk_y1 - $cblk_side / 2.0}]
+if {$cblk_units > 1} {
+    rect m3 [expr {$cblk_x - $cblk_side / 2.0 - 0.93}] [expr {$cblk_y0 + $cblk_side / 2.0}] \
+        [expr {$cblk_x + $cblk_side / 2.0 + 0.93}] [expr {$cblk_y1 - $cblk_side / 2.0}]
+}
 set gin_x0 [expr {$cblk_x - $cblk_side / 2.0 - 2.5}]
 set gin_x1 [expr {$cblk_x - $cblk_side / 2.0 - 0.83}]
 rect m3 $gin_x0 [expr {$cblk_y0 - $cblk_side / 2.0}] $gin_x1 [expr {$cblk_y1 + $cblk_side / 2.0}]
@@ -578,13 +618,13 @@ set labels [concat \
 
 # FLATTEN AND LABEL
 load lna_core_tree
-flatten lna_core
-load lna_core
+flatten $cell
+load $cell
 foreach {name layer x y} $labels {
     box values [grid $x]um [grid $y]um [grid $x]um [grid $y]um
     label $name c $layer
 }
 file mkdir $out_dir
-save $out_dir/lna_core.mag
-gds write $out_dir/lna_core.gds
+save $out_dir/$cell.mag
+gds write $out_dir/$cell.gds
 quit -noprompt

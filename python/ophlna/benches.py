@@ -5,7 +5,7 @@ import sys
 import numpy as np
 
 from . import noise, sizing, stability, tables, twotone, wake
-from .post import figure, log_figures, run_dir
+from .post import figure, log_figures, run_dir, run_post
 
 MIN_CORE_MA = 1.0
 
@@ -66,8 +66,9 @@ def m1_figures(probe, rs, gain):
                                  / (4 * noise.BOLTZMANN * noise.T0 * rs * gain ** 2)}
 
 
-def gate_lines(m1, main, gain, rs, f0):
-    """Noise figures with the injected gate noise, once the injection is seen to be M1's size."""
+def gate_lines(m1, main, gain, rs, f0, devices=1):
+    """Noise figures with the injected gate noise, once the injection is seen to be M1's size.
+    devices is the number of equal input devices, each with its own injection."""
     try:
         gate = log_figures(GATE_FIGURES)
     except ValueError as error:
@@ -78,14 +79,15 @@ def gate_lines(m1, main, gain, rs, f0):
     gate_factor = (gate["inoise_gate_uncorrelated"] ** 2 - main) / source
     density = noise.gate_noise_density(m1["drain_density"], m1["m1_gd0"], m1["m1_cgate"], f0,
                                        sizing.DELTA_OVER_GAMMA)
-    expected = referral ** 2 * density / source
+    expected = devices * referral ** 2 * density / source
+    channel = devices * m1["m1_channel_factor"]
     output = [figure("gate_referral_ohm", referral), figure("replica_channel_factor", replica_factor),
               figure("gate_uncorrelated_factor", gate_factor)]
 
     reasons = []
-    if abs(replica_factor - m1["m1_channel_factor"]) > INJECTION_TOLERANCE * m1["m1_channel_factor"]:
+    if abs(replica_factor - channel) > INJECTION_TOLERANCE * channel:
         reasons.append(f"the drain-noise replica adds {replica_factor:.4g}, not M1's channel term "
-                       f"{m1['m1_channel_factor']:.4g}")
+                       f"{channel:.4g}")
     if abs(gate_factor - expected) > INJECTION_TOLERANCE * expected:
         reasons.append(f"the uncorrelated gate noise adds {gate_factor:.4g}, not the {expected:.4g} "
                        f"that M1's gate noise through {referral:.4g} Ohm gives")
@@ -246,17 +248,7 @@ BENCHES = {"rf": rf, "stability": stability_bench, "twotone": twotone_bench,
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 1 or argv[0] not in BENCHES:
-        print(f"usage: python -m ophlna.benches {{{','.join(BENCHES)}}}", file=sys.stderr)
-        return 2
-    try:
-        output = BENCHES[argv[0]]()
-    except (OSError, ValueError) as error:
-        print(f"{argv[0]}: error: {error}", file=sys.stderr)
-        return 1
-    print("\n".join(output))
-    return 0
+    return run_post("ophlna.benches", BENCHES, sys.argv[1:] if argv is None else argv)
 
 
 if __name__ == "__main__":

@@ -1,0 +1,95 @@
+import math
+import re
+
+import pytest
+
+from bench_run import log_text
+from ophlna import diff, diff_rf
+from ophlna.noise import BOLTZMANN, T0
+from test_benches import RF_LOG, SOURCE_DENSITY
+
+# AVAILABLE LOSS
+
+
+def test_series_resistor_halves_the_available_power():
+    # 1 V behind 50 Ohm, then 50 Ohm in series: Voc 1 V, Rout 100 Ohm, loss 2
+    assert diff_rf.available_loss(1.0, 100.0, 50.0) == pytest.approx(2.0, rel=1e-12)
+
+
+def test_lossless_transformer_has_no_loss():
+    # an ideal 1:2 transformer: Voc 2 V, Rout 200 Ohm
+    assert diff_rf.available_loss(2.0, 200.0, 50.0) == pytest.approx(1.0, rel=1e-12)
+
+
+@pytest.mark.parametrize("voc, rout", [(0.0, 100.0), (1.0, -100.0), (1.0, 0.0), (3.0, 100.0)])
+def test_loss_refuses_an_impossible_network(voc, rout):
+    with pytest.raises(ValueError):
+        diff_rf.available_loss(voc, rout, 50.0)
+
+
+def test_passive_noise_factor_at_the_chip_temperature():
+    assert diff_rf.passive_noise_factor(2.0, T0) == pytest.approx(2.0)
+    assert diff_rf.passive_noise_factor(2.0, 358.15) == pytest.approx(1 + 358.15 / 290)
+
+
+def test_cascade_of_a_loss_and_the_halves():
+    # loss 2 at 290 K, then halves with F = 1.5: 2 + 2 * 0.5 = 3
+    assert diff_rf.cascade_db(2.0, T0, 1.5) == pytest.approx(10 * math.log10(3.0))
+
+
+# BENCH
+
+# The single-ended rf test's M1 and injection with two devices: the replica adds twice the
+# channel term and the uncorrelated gate noise twice its 0.04.
+DIFF_LOG = dict(RF_LOG, rs_half_ohm=100.0, inoise_half=math.sqrt(4 * BOLTZMANN * T0 * 100 * 0.25),
+                side_a_ma=1.9, side_b_ma=1.8, balun_voc=1.0, balun_rout=100.0, vout_dm=3.0, vout_cm=0.03,
+                inoise_replica=math.sqrt(SOURCE_DENSITY * 0.7),
+                inoise_gate_uncorrelated=math.sqrt(SOURCE_DENSITY * 0.58),
+                inoise_gate=math.sqrt(SOURCE_DENSITY * 0.76))
+
+
+def run(tmp_path, monkeypatch, capsys, values):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_TEMP", "16.85")
+    (tmp_path / "run.log").write_text(log_text(values))
+    code = diff.main(["rf"])
+    out = capsys.readouterr().out
+    return code, {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", out, re.MULTILINE)}
+
+
+def test_rf(tmp_path, monkeypatch, capsys):
+    code, figures = run(tmp_path, monkeypatch, capsys, DIFF_LOG)
+    assert code == 0
+    assert figures["nf_db"] == pytest.approx(10 * math.log10(1.5), abs=1e-4)
+    assert figures["nf_half_db"] == pytest.approx(10 * math.log10(1.25), abs=1e-4)
+    assert figures["balun_cost_db"] == pytest.approx(10 * math.log10(1.5 / 1.25), abs=1e-4)
+    assert figures["balun_loss_db"] == pytest.approx(10 * math.log10(2.0), abs=1e-4)
+    assert figures["nf_cascade_db"] == pytest.approx(10 * math.log10(2.5), abs=1e-4)
+    assert figures["cmrr_db"] == pytest.approx(40.0, abs=1e-6)
+    assert figures["replica_channel_factor"] == pytest.approx(0.2, rel=1e-6)
+    # main 0.5, correlated 0.76 less replica 0.7
+    assert figures["nf_gate_db"] == pytest.approx(10 * math.log10(1.56), abs=1e-4)
+
+
+def test_rf_with_one_device_injection_is_refused(tmp_path, monkeypatch, capsys):
+    values = dict(DIFF_LOG, inoise_replica=math.sqrt(SOURCE_DENSITY * 0.6))
+    code, figures = run(tmp_path, monkeypatch, capsys, values)
+    assert code == 0 and "nf_gate_db" not in figures and "nf_db" in figures
+
+
+@pytest.mark.parametrize("side_a, side_b", [(0.5, 1.9), (1.9, 0.5)])
+def test_rf_with_a_dead_half_fails(tmp_path, monkeypatch, capsys, side_a, side_b):
+    code, figures = run(tmp_path, monkeypatch, capsys, dict(DIFF_LOG, side_a_ma=side_a, side_b_ma=side_b))
+    assert code == 1 and not figures
+
+
+def test_rf_without_the_balun_figures_fails(tmp_path, monkeypatch, capsys):
+    values = dict(DIFF_LOG)
+    del values["balun_rout"]
+    code, figures = run(tmp_path, monkeypatch, capsys, values)
+    assert code == 1 and not figures
+
+
+def test_rf_with_a_garbled_figure_fails(tmp_path, monkeypatch, capsys):
+    code, figures = run(tmp_path, monkeypatch, capsys, dict(DIFF_LOG, vout_cm="nan%"))
+    assert code == 1 and not figures
