@@ -59,7 +59,7 @@ build/venv/.done: requirements.txt
 # TESTS AND SIGN-OFF
 # The configurations run side by side, each into its own log, which is printed once it ends.
 # The open items are printed whatever the verdict, and the verdict is the exit status.
-CONFIGS = lna_core ophlna
+CONFIGS = lna_core lna_core_half ophlna ophlna_diff
 
 test: all
 	PYTHONPATH=python $(PYTHON) -m pytest -q tests

@@ -25,7 +25,7 @@ XCvcas vcas vss sky130_fd_pr__cap_mim_m3_1 W=4 L=4 mult=1 m=1
 .subckt gate_bias_half gin g1 iref vb vcas byp byp_b vss vdd
 * REPLICA STACK
 * MB 8 and MBc 4 fingers, a 1:8.75 replica of M1 and of M2. With beta_bias's 230 uA of
-* Iref, each half carries about 1.9 mA at tt and the differential version draws 7.6 mW,
+* Iref, each half carries about 1.9 mA at tt and the differential version draws 7.8 mW,
 * more than the single-ended core, because the balun's loss leaves less room for the
 * halves' own noise.
 XMB x vb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=40 nf=8

@@ -320,3 +320,60 @@ the project with benches kept outside it. Findings RV13 to RV15 follow.
      - None in the circuit. The goal stays open with its analysis and best figure; mu
        above 1 already holds with any passive source and load.
      - stability bench: mu_gain_min at every corner; signoff/pending.
+
+Review of the differential plan
+-------------------------------
+
+The plan for the differential version was worked through by hand, with numpy and with
+short ngspice decks of a half core at the five corners. No balun model, wake transient or
+extraction of the differential version was run in that review. DV1 to DV5 follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DV1
+     - The noise budget added the balun's loss to the core's noise figure in dB. A
+       passive loss of 1.6 dB at 358 K has F = 1 + (L - 1) 358/290, 1.90 dB, and cascaded
+       with the core it gives about 4.1 dB at ss_hot.
+     - high
+     - The balun is budgeted as a hot passive. Each half is judged on 100 Ohm first;
+       the levers are the scaled gate network, the turns ratio and tuning, then current
+       up to 8 mW at tt. The assumptions are not levers.
+     - rf bench of ophlna_diff at every corner: nf_db, nf_half_db, balun_loss_db and
+       nf_cascade_db. The row nf is not met at ss_hot (4.18 dB); three attempts are in
+       doc/failures.rst and the row is in signoff/pending.
+   * - DV2
+     - Each output was loaded by a whole 1 kOhm and 200 fF, twice the specification's
+       mixer input, and the gain budget fell under 15 dB once the load was placed
+       across the outputs.
+     - high
+     - The mixer input is placed once across out_p and out_n behind the coupling
+       capacitors; each side has Ld 9 nH (Q 8) and a 20 um Ct.
+     - rf bench of ophlna_diff at every corner (gain_db at least 19.5 dB) and the
+       stability bench.
+   * - DV3
+     - Only the finger count scaled in the half core, so the closed-bypass loss doubled
+       and setting 1 would wake in 80 to 118 ns.
+     - medium
+     - Rbig and Rsw twice and the bypass switch half, from the layout script's one
+       parameter, with one Cblk unit.
+     - wake bench of ophlna_diff at every corner; LVS of lna_core_half.
+   * - DV4
+     - The replica could not keep 1:14 at 35 M2 fingers, and the ff_hot power budget was
+       below what the single-ended core already drew.
+     - low
+     - The half core's file states its replica (1:8.75, MB 8 and MBc 4 fingers), Iref
+       and bias current; the power row is at tt only.
+     - rf bench prints each half's current; wake bench prints the power.
+   * - DV5
+     - The wake bench planned four cases, and running the configurations one after
+       another would take 31 to 36 minutes.
+     - medium
+     - The six cases are kept and make test runs the four configurations side by side.
+     - .ci/run time on a clean clone, recorded in the README.

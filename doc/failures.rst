@@ -457,3 +457,57 @@ absolute path to the Icarus bank no longer named the file.
 Fix: the bench links the bank into each run folder under a lower-case name and gives
 d_cosim that relative name, as signoff does for the wake bench. The bench then passed
 from a copy of the tree under /tmp/CaseCheck.
+
+Balun's substrate network at the gates
+--------------------------------------
+
+The first sweep of the differential input (a scratch deck of ophlna_diff's parts on the
+schematic half cores, 2 to 8 nH primary, 2 to 8 nH secondary halves, tuning capacitors
+across either winding, Lg set for the match at each point) found no point under 3.9 dB at
+tt, and with an almost ideal balun (k = 0.99, Q times 10^4) still 2.2 dB, against
+1.05 dB for one half on 100 Ohm.
+
+Cause: each half's input is a series RC of about 75 to 100 Ohm and -j480 Ohm, a parallel
+resistance near 2.4 kOhm at the gate node. The secondary's ends sit at that node through
+Rg alone, so the spiral's substrate network at each end (3.67 kOhm behind 357 fF for
+ind_05_125) took more than half as much power as the gate. The winding resistance also
+carries the gate's reactive current when the secondary is small.
+
+Fix: a large secondary (2 x 12 nH halves, 41 nH in all, about 1:4.1 in turns), whose
+nearest kit spiral is ind_05_220 with 5.36 kOhm behind 224 fF, the primary's magnetizing
+current tuned by a 1.1 pF MIM, and Ls for about 75 Ohm a half. The balun's winding and
+substrate loss is still about 2 dB of available gain (balun_loss_db 1.96 dB at tt, 2.22
+dB at ss_hot, extracted half cores).
+
+Noise figure at ss_hot over 4.0 dB
+----------------------------------
+
+The differential version's noise figure is 4.18 dB at ss_hot against the specification's
+4.0 dB (rf bench of ophlna_diff, extracted half cores, ``signoff sim
+signoff/ophlna_diff.toml rf --corner ss_hot``); each half alone on 100 Ohm reads 1.45 dB
+there, and the balun costs 2.7 dB of noise figure against an ideal 1:2 balun. The plan's
+levers were tried in its order.
+
+1. Turns ratio and tuning for the least loss. A sweep of 1 to 12 nH primaries, 2 to
+   24 nH secondary halves, 0 to 8 pF across the primary, 0 to 1.5 pF across the
+   secondary and 1 to 4 nH of Ls (scratch deck, schematic half cores, ideal tuning
+   capacitors) found 4.31 dB at ss_hot as its best with the replica at 1:7.
+2. Current. MB at 8 fingers (1:8.75) raises each half to 1.9 mA at tt and the version
+   to 7.8 mW, within the plan's 8 mW. On the extracted halves with a 14 nH secondary the
+   figure was 4.27 dB at ss_hot.
+3. Secondary and tuning retuned on the extracted halves: 8, 10, 11, 12 and 14 nH halves,
+   Ctp from 0.9 to 1.35 pF, Ls 2 nH, Ld 12 and 15 nH, Rct removed. 12 nH gave 4.18 dB,
+   which is built. A Nelder-Mead search over the primary, the secondary, both tuning
+   capacitors, Ls, Lg, Ld and Ct (scratch deck of the extracted halves at ss_hot, ideal
+   tuning capacitors, S11 held at -13 dB or less) reached 4.13 dB at best from four
+   starts, at two different optima (2.5 and 3.8 nH primaries), so the 0.06 dB left was
+   not taken.
+
+The windings alone, with the assumed k and Q at 85 C and ideal terminations, would lose
+about 1.5 dB, which with the halves' 1.45 dB would give about 3.2 dB. The built input
+loses 2.2 dB of available gain at ss_hot, because the substrate networks sit at the gates'
+high impedance and the terminations that suit the halves' noise are not the windings'
+best. A passive 2.2 dB loss at 358 K ahead of halves at 1.45 dB gives 3.95 dB by itself
+(nf_cascade_db), and the simulated 4.18 dB holds the rest, because the balun's output
+impedance is not each half's noise optimum. Three attempts did not bring the row under
+4.0 dB, so it stays open and is listed in signoff/pending with its best figure.

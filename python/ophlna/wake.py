@@ -76,12 +76,13 @@ def release_figures(start, end, magnitude, release, final):
             "dip": max(0.0, -float(np.min(excursion)))}, None
 
 
-def wake_copy(time, signals, f0, en_time, supply):
+def wake_copy(time, signals, f0, en_time, supply, settle_signals=SETTLE_SIGNALS):
     """Figures of one copy: wake-up, closed-bypass deficit, release step and dip, final
     envelope, supply current, settle margin.
 
     The settle margin is the release minus the time after which g1 and vb, averaged over
-    each carrier period, stay within SETTLE_TOLERANCE of their final values. vcas has a
+    each carrier period, stay within SETTLE_TOLERANCE of their final values (settle_signals
+    names them, one g1 and vb for each half of the differential version). vcas has a
     time constant of its own near 10 ns and does not gate the release. The deficit stands
     only when g1 and vb have settled by the start of the closed window; otherwise it is
     kept as "early_deficit", because it then holds some of the bias settling as well.
@@ -106,7 +107,7 @@ def wake_copy(time, signals, f0, en_time, supply):
         if around is None:
             reasons.append(reason)
 
-    settled = settle_time(time, [signals[name] for name in SETTLE_SIGNALS], f0)
+    settled = settle_time(time, [signals[name] for name in settle_signals], f0)
     margin = release - settled if release is not None and settled is not None else None
     result = {"wakeup": None, "deficit": None, "early_deficit": None, "step": None, "dip": None,
               "reasons": reasons, "final": final, "idd": tail_mean(time, signals["idd"]),
@@ -133,17 +134,24 @@ def copy_count():
     return tuple(range(1, int(count) + 1))
 
 
-def wake_bench():
+def bench_settings():
+    """Copy numbers, the log's figures, each copy's hold setting and the shortest supported
+    setting, as the wake deck printed them."""
     numbers = copy_count()
     names = ["f0_hz", "emf_amplitude_v", "supply_v", "shortest_supported_hold"]
     names += [f"copy{k}_en_ns" for k in numbers] + [f"copy{k}_hold" for k in numbers]
     values = log_figures(names)
-    supply = values["supply_v"]
-    amplitude = values["emf_amplitude_v"]
-    if supply <= 0 or amplitude <= 0:
+    if values["supply_v"] <= 0 or values["emf_amplitude_v"] <= 0:
         raise ValueError("supply_v and emf_amplitude_v must be positive")
     holds = {k: hold_setting(f"copy{k}_hold", values[f"copy{k}_hold"]) for k in numbers}
     shortest = hold_setting("shortest_supported_hold", values["shortest_supported_hold"])
+    return numbers, values, holds, shortest
+
+
+def wake_bench():
+    numbers, values, holds, shortest = bench_settings()
+    supply = values["supply_v"]
+    amplitude = values["emf_amplitude_v"]
 
     columns = ["time"] + [f"{name}{k}" for k in numbers for name in COPY_SIGNALS]
     data = tables.read_table(run_dir() / "wake.dat", columns)
