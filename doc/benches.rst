@@ -86,6 +86,57 @@ build, and the rf, model and seq times from the build before the gate-noise runs
 quiet clock were added, so they are now somewhat longer. The wake and wake_single times
 are from the present build, run two at a time beside other simulations.
 
+The differential version's benches are in ``benches/diff/``, with their post steps in
+``python/ophlna/diff_*.py``. They carry the single-ended figure names, take the output
+across the mixer input (v(load_p) - v(load_n)) and drive the single-ended input through
+50 Ohm and the pad.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Analyses
+     - Figures
+     - CPU time at one corner
+   * - rf
+     - as the single-ended rf bench, with the induced gate noise injected into both halves
+       from their own sources; then one side of the circuit with its own bias leg on a
+       noiseless 100 Ohm source through a lossless inductor set to cancel its input
+       reactance (.ac, .noise); the input network alone between 50 Ohm and open secondary
+       ends (open-circuit voltage and output impedance); equal and opposite test currents
+       into the two gates (.ac)
+     - gain_db, nf_db, nf_gate_db, s11_db (three values), nf_half_db, balun_loss_db,
+       balun_cost_db, nf_cascade_db, balance_db, balance_deg, cmrr_db, side_a_ma,
+       side_b_ma
+     - 6.3 s (tt)
+   * - stability
+     - .op, .sp with three ports (input, out_p, out_n) from 10 MHz to 10 GHz, written as a
+       table because ``wrs2p`` writes two ports only; scikit-rf's se2gmm forms the
+       mixed-mode two-ports
+     - mu_min, mu_differential_min, mu_common_min and their frequencies
+     - 3.2 s (tt)
+   * - twotone
+     - as the single-ended bench, on the differential load voltage
+     - iip3_dbm, im3_slope, fund_slope
+     - 222 s (tt)
+   * - wake
+     - as the single-ended bench, six copies of ophlna_diff, on the differential envelope;
+       g1 and vb of both halves judged for the settle margin
+     - the single-ended figures, each half's current and bias_ma
+     - 679 s (tt), 655 s (ss_cold)
+   * - sleep
+     - as the single-ended bench, one routed sequencer driving both halves
+     - idd_ua
+     - 63 s (ff_hot)
+   * - startup
+     - as the single-ended bench, each half's current after the ramp and after the toggle
+     - core_ma four times, the row takes the least
+     - 5.7 s (tt)
+
+The times are user CPU seconds of ``signoff sim signoff/ophlna_diff.toml BENCH --corner C
+--samples 0`` on the extracted half cores, one bench at a time, except the wake times,
+which were run two at a time beside other simulations.
+
 A whole ``.ci/run`` on a clean clone (build with the OpenROAD flow, Python tests, and
 ``signoff run`` on both configurations side by side) took 12 min 0 s on 8 cores and 59
 CPU minutes, with the spec rows of signoff/ophlna.toml at 548 s and its three planted
@@ -171,6 +222,18 @@ Known limits of the benches
   circuit's alone; the sleep bench is the one that simulates the logic as transistors.
 - wake: six RF phases are tried at the releases. Runs on the schematic with other phases
   showed dips up to 0.2 dB larger than these six give.
+- rf of ophlna_diff: both halves' gate noise is sized from a probe finger at half a's
+  terminals, so under mismatch half b's injection is sized from half a's M1.
+- rf of ophlna_diff: balun_loss_db is the available-gain loss of the pad, Lg, the balun
+  and Ctp between 50 Ohm and the differential secondary; power that the balun delivers in
+  common mode counts as lost. balun_cost_db is nf_db less nf_half_db, the noise figure
+  against the same halves behind an ideal 1:2 balun. cmrr_db compares the differential
+  output from equal and opposite test currents into the two gates with that from equal
+  ones; at nominal it is set by the balun's unequal winding capacitance (one primary end
+  is grounded), so it is about 42 dB at every corner.
+- stability of ophlna_diff: the three ports are 50 Ohm terminations, so the mixer input
+  is left out, as in the single-ended bench; the differential and common-mode outputs
+  are referred to 100 Ohm and 25 Ohm.
 - Noise in transients: ngspice's devices are silent in a transient, so every noise figure
   here comes from ``.noise``.
 

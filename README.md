@@ -9,6 +9,13 @@ settles, and a small SystemVerilog sequencer releases the bypass after a pin-set
 within 1 dB of full gain as soon as its bias has settled, 28 to 62 ns after enable over
 the corners. The core (M1, M2, the bias mirror and the switches) is drawn in Magic.
 
+A differential version, ophlna_diff, is built beside it from the same blocks: an on-chip
+transformer balun takes the single-ended input to two half cores, each the core at half
+width drawn by the same script, and the mixer input sits across the two outputs. Its input
+impedance does not depend on the ground inductance and it rejects common-mode noise from
+the supply, the substrate and the sequencer, for about 1.8 mW more and a noise figure 1.6
+to 2.1 dB higher, which the balun's loss sets.
+
 ```
  vdd ──────────────────────────────────────┬──────────┐
                                            Ld 4.5 nH  Ct 2.0 pF (MIM) + Rct
@@ -21,60 +28,88 @@ the corners. The core (M1, M2, the bias mirror and the switches) is drawn in Mag
           pd_switch: bias_en, bypass  ◄── ophlna_seq (clk, rst_n, en, hold_cycles[1:0])
 ```
 
+```
+                       balun, lp 2.5 nH, 2 x 12 nH secondary, k 0.7 (lumped model)
+ 50 Ohm ─ pad ─ Lg 0.5 nH ─┬─ P ┐┌ S+ ─ Rg ─ lna_core_half (a) ─ Ls 1.5 nH ─ vss   out_p ─ Ld 9 nH ‖ Ct ─ vdd
+             Ctp 1.1 pF ───┘    ││ CT ─ vss                                              mixer 1 kOhm ‖ 200 fF
+                          vss ─ ┘└ S- ─ Rg ─ lna_core_half (b) ─ Ls 1.5 nH ─ vss   out_n ─ Ld 9 nH ‖ Ct ─ vdd
+ beta_bias (two Iref legs) ─ iref_a, iref_b; shared vcas decoupling; one ophlna_seq drives both halves
+```
+
 ## Results
 
-Every figure below comes from `signoff run signoff/ophlna.toml` (run by `make test`) at
-this commit, with lna_core simulated as its Magic extraction (capacitance only) and
-beta_bias, the lumped inductors and the sequencer as schematics. signoff's own table calls
-these rows "met on the schematic" because beta_bias is not drawn; every run folder's
-`cells.spice` holds the extracted lna_core. The model's rows compare the Verilog-A model
-with the transistors at the same corner.
+The single-ended figures come from `signoff run signoff/ophlna.toml`, the differential
+ones from `signoff sim signoff/ophlna_diff.toml BENCH --corner CORNER` at every corner
+(16 mismatch samples at tt where a row asks for them, and at the other corners outside
+the rows), both run at this commit by `make test` as well. lna_core and both half cores are simulated as their Magic extraction
+(capacitance only); beta_bias, the balun, the lumped inductors and the sequencer are
+schematics. signoff calls the rows "met on the schematic" because beta_bias is not drawn;
+every run folder's `cells.spice` holds the extracted cores. The model's rows compare the
+Verilog-A model with the single-ended transistors at the same corner.
 
-| Figure | Limit | tt | Worst corner | Source |
-|---|---|---|---|---|
-| Gain, source EMF to load, 1.5 GHz | at least 15 dB | 19.4 dB | 17.3 dB (ss_cold) | rf bench, extracted core |
-| Noise figure, .noise | at most 4.0 dB | 1.58 dB | 2.09 dB (ss_hot) | rf bench, extracted core |
-| Noise figure with induced gate noise injected, c = +j0.395 | printed only | 1.89 dB | 2.49 dB (ss_hot) | rf bench, extracted core |
-| Noise figure, Shaeffer and Lee estimate | printed only | 2.08 dB | 2.64 dB (ss_hot); none at ff (alpha above 1) | rf bench, extracted core |
-| S11, pad 0.35 to 0.65 pF | at most -10 dB | -14.4 dB | -12.5 dB (ff_cold) | rf bench, extracted core |
-| IIP3, 1.50 and 1.55 GHz | at least -15 dBm | +0.6 dBm | typical only | twotone bench, extracted core |
-| Supply power | at most 12 mW | 6.0 mW | 10.6 mW (ff_hot, printed) | wake bench, extracted core |
-| Wake-up, enable to envelope within 1 dB, settings 1 and 3 | at most 250 ns | 39.0 ns | 62.3 ns (ss_cold) | wake bench, extracted core, sequencer in d_cosim |
-| Wake-up at the shortest supported setting, 1 (stretch) | at most 100 ns | 39.0 ns | 62.3 ns (ss_cold) | wake bench, extracted core; met |
-| Gain after wake-up, whole circuit with logic | at least 15 dB | 19.3 dB | 16.9 dB (ss_cold) | wake bench, extracted core |
-| Supply current powered down, sequencer included | at most 2 uA | | 0.53 uA (ff_hot) | sleep bench, extracted core and the kit's cell transistors |
-| Least mu, 10 MHz to 10 GHz | above 1 | 1.020 | 1.012 (ff_cold) | stability bench, extracted core |
-| Least mu where abs(S21) > 1 (project goal 1.2, not met) | printed only | 1.10 | 1.07 (ff_cold) | stability bench, extracted core |
-| Core current after a supply ramp and an enable toggle | at least 1 mA | 3.05 mA | 1.94 mA (ss_cold) | startup bench, extracted core |
-| Gain, NF and start-up under mismatch, 16 samples | as above | 18.8 dB, 1.69 dB, 2.66 mA (worst samples) | | rf and startup benches, extracted core |
-| Noise figure of the core alone (signoff/lna_core.toml) | at most 4.0 dB | 1.58 dB | 2.09 dB (ss_hot) | rf bench, extracted core |
-| Model gain against the transistors, 1.5 GHz | at most 1 dB | 0.07 dB | 0.44 dB (ss_cold) | model bench: model fitted from block simulations of the extracted core |
-| Bias settling at the earliest release, broken cases (project row) | 0 | 0 | 0 at every corner | model bench: g1 and vb within 5 mV, transistors and model |
-| Sequencer self-checking bench, failed checks | 0 | 0 | | seq bench: Icarus logic bench, and the sequencer bank around the model in ngspice |
-| Sequencer reset test, unknown output bits | 0 | 0 | | seq bench, Icarus |
-| Routed sequencer, setup / hold slack, slow corner (5% derate) | at least 0 | 21.8 / 0.69 ns | | flow bench, stock OpenROAD flow on sky130hd |
-| Routed sequencer, setup / hold slack, fast corner (5% derate) | at least 0 | 22.6 / 0.13 ns | | flow bench |
-| Routed sequencer, route DRC and antenna violations | 0 | 0 and 0 | | flow bench |
+| Figure | Limit | Single-ended tt | Single-ended worst | Differential tt | Differential worst | Bench |
+|---|---|---|---|---|---|---|
+| Gain, source EMF to load, 1.5 GHz | at least 15 dB | 19.4 dB | 17.3 dB (ss_cold) | 22.0 dB | 19.7 dB (ss_hot) | rf |
+| Noise figure, .noise | at most 4.0 dB | 1.58 dB | 2.09 dB (ss_hot) | 3.22 dB | **4.18 dB (ss_hot), not met** | rf |
+| Noise figure with induced gate noise, c = +j0.395 | printed only | 1.89 dB | 2.49 dB (ss_hot) | 3.37 dB | 4.35 dB (ss_hot) | rf |
+| Noise figure, Shaeffer and Lee estimate | printed only | 2.09 dB | 2.76 dB (ss_hot) | | | rf |
+| Each half alone on 100 Ohm (an ideal 1:2 balun) | printed only | | | 1.05 dB | 1.45 dB (ss_hot) | rf |
+| Balun's input network, available-gain loss | printed only | | | 1.96 dB | 2.29 dB (ff_hot) | rf |
+| S11, pad 0.35 to 0.65 pF | at most -10 dB | -14.4 dB | -12.5 dB (ff_cold) | -14.2 dB | -11.6 dB (ff_cold) | rf |
+| Output balance, gain and phase | printed only | | | -0.12 dB, -0.8 deg | 0.50 dB (ss_hot), 6.5 deg (ss_cold), mismatch | rf |
+| Common-mode rejection, gates to load | printed only | | | 42.1 dB | 41.8 dB (ss_hot) | rf |
+| IIP3, 1.50 and 1.55 GHz | at least -15 dBm | +0.6 dBm | typical only | -0.9 dBm | typical only | twotone |
+| Supply power | at most 12 mW | 6.0 mW | 10.6 mW (ff_hot, printed) | 7.8 mW | 13.8 mW (ff_hot, printed) | wake |
+| Wake-up, enable to envelope within 1 dB, settings 1 and 3 | at most 250 ns | 39.0 ns | 62.3 ns (ss_cold) | 31.0 ns | 55.6 ns (ss_cold) | wake, sequencer in d_cosim |
+| Wake-up at the shortest supported setting (stretch) | at most 100 ns | 39.0 ns | 62.3 ns (ss_cold) | 31.0 ns | 55.6 ns (ss_cold) | wake |
+| Gain after wake-up, whole circuit with logic | at least 15 dB | 19.3 dB | 16.9 dB (ss_cold) | 21.8 dB | 19.5 dB (ss_hot) | wake |
+| Supply current powered down, sequencer included | at most 2 uA | | 0.53 uA (ff_hot) | | 0.70 uA (ff_hot) | sleep, the kit's cell transistors |
+| Least mu, 10 MHz to 10 GHz (differential: of the single-ended to differential and to common-mode two-ports) | above 1 | 1.020 | 1.012 (ff_cold) | 1.014 | 1.007 (ff_cold) | stability |
+| Least mu where abs(S21) > 1 (project goal 1.2, not met) | printed only | 1.10 | 1.07 (ff_cold) | | | stability |
+| Core current after a supply ramp and an enable toggle (differential: each half, the lesser) | at least 1 mA | 3.05 mA | 1.94 mA (ss_cold) | 1.92 mA | 1.22 mA (ss_cold) | startup |
+| Gain under mismatch, 16 samples at tt | at least 15 dB | 18.8 dB (worst sample) | | 21.5 dB (worst sample) | 19.2 dB (ss_hot, run outside the row) | rf |
+| NF under mismatch, 16 samples at tt | at most 4.0 dB | 1.69 dB (worst sample) | | 3.30 dB (worst sample) | 4.28 dB (ss_hot, run outside the row) | rf |
+| Start-up under mismatch, 16 samples at tt | at least 1 mA | 2.66 mA (worst sample) | | 1.72 mA (worst sample) | 1.06 mA (ss_cold, run outside the row) | startup |
+| Noise figure with the drawn core(s) alone (lna_core, lna_core_half) | at most 4.0 dB | 1.58 dB | 2.09 dB (ss_hot) | 3.22 dB | **4.18 dB (ss_hot), not met** | rf |
+| Model gain against the transistors, 1.5 GHz | at most 1 dB | 0.07 dB | 0.44 dB (ss_cold) | | | model: fitted from block simulations of the extracted core |
+| Bias settling at setting 1's earliest release, broken cases (project row) | 0 | 0 | 0 at every corner | | | model: g1 and vb within 5 mV, transistors and model |
+| Sequencer self-checking bench, failed checks | 0 | 0 | | | | seq: Icarus logic bench, and the sequencer bank around the model in ngspice |
+| Sequencer reset test, unknown output bits | 0 | 0 | | | | seq, Icarus |
+| Routed sequencer, setup / hold slack, slow corner (5% derate) | at least 0 | 21.8 / 0.69 ns | | | | flow, stock OpenROAD flow on sky130hd |
+| Routed sequencer, setup / hold slack, fast corner (5% derate) | at least 0 | 22.6 / 0.13 ns | | | | flow |
+| Routed sequencer, route DRC and antenna violations | 0 | 0 and 0 | | | | flow |
 
-The drawn core passes signoff's DRC (Magic and KLayout), LVS with netgen and the
-extraction in `signoff run signoff/lna_core.toml`, which ends in SIGNOFF PASS. Its dummy
-fingers sit on islands of their own with every terminal on vss, so the extraction's
-junctions on s1 and d1 equal the drawn fingers, and a strapped p+ ring surrounds the
-array and the replica. `signoff run signoff/ophlna.toml` ends in SIGNOFF OPEN: every row
-is met, and the one open item is the project's own goal of mu at least 1.2 in the gain
-band. The four planted faults are caught:
+Both drawn cores pass signoff's DRC (Magic and KLayout), LVS with netgen and the
+extraction, in `signoff run signoff/lna_core.toml` and `signoff run
+signoff/lna_core_half.toml`. The dummy fingers sit on islands of their own with every
+terminal on vss, so the extraction's junctions on s1 and d1 equal the drawn fingers, and a
+strapped p+ ring surrounds the array and the replica. The half core is 111.5 by 77.9 um.
+`signoff run signoff/ophlna.toml` ends in SIGNOFF OPEN: every row is met, and the one open
+item is the project's own goal of mu at least 1.2 in the gain band.
+
+The differential version misses the noise figure at ss_hot: 4.18 dB against 4.0 dB, and
+4.28 dB at the worst of 16 mismatch samples run there outside the rows. Each half alone on
+100 Ohm reads 1.45 dB at ss_hot, and the balun's input network loses 2.2 dB of available
+gain at 358 K, because its fixed assumptions (k = 0.7, winding Q 20% under the kit's
+spiral of the same inductance, the spiral's substrate network at each end) meet the gates'
+high impedance. The three attempts (turns ratio and tuning, current to 7.8 mW, the
+secondary and tuning retuned on the extracted halves with a search that reached 4.13 dB)
+are in `doc/failures.rst`, and its two rows (nf, and nf_half on the drawn half cores)
+stand in `signoff/pending`. Every other row of both versions is met at every corner. The
+five planted faults are caught:
 
 - the start-up injector left out of beta_bias (startup row);
 - the vcas decoupling sized 3 by 3 um in place of 30 by 30 (gain row, 12.9 dB at
   ss_cold; the model's gain falls with the transistors', so model_gain still holds);
 - a missing via on the mirror in the layout script (LVS of lna_core);
-- the sequencer's clock gate bypassed in the RTL (sleep row at ff_hot, 7.76 uA).
+- the sequencer's clock gate bypassed in the RTL (sleep row at ff_hot, 7.76 uA);
+- both halves of the differential version on the same end of the balun's secondary, a
+  copied instance line (gain row, -221 to -232 dB over the corners).
 
-`signoff/pending` holds the differential version, which is not built, the stability goal
-in the gain band, and the aim of halving the wake bench's CPU time, which reached 60%.
-Three attempts at each of the last two are recorded in `doc/failures.rst`. A whole
-`.ci/run` on a clean clone took 12 min on 8 cores (59 CPU minutes), with the two
-configurations run side by side.
+`signoff/pending` also holds the stability goal in the gain band and the aim of halving
+the single-ended wake bench's CPU time, which reached 60%; three attempts at each are
+recorded in `doc/failures.rst`. A whole `.ci/run` on a clean clone took CI_TIME on 8
+cores, with the four configurations run side by side.
 
 ## Setting up and running
 
@@ -86,10 +121,10 @@ that failed stands in `signoff/pending`.
 
 ```
 make main     # builds everything, then runs the rf bench and one wake-up at tt
-make layout   # draws lna_core into build/layout with layout/lna_core.tcl
+make layout   # draws lna_core and lna_core_half into build/layout with layout/lna_core.tcl
 make model    # compiles model/ophlna.va with OpenVAF
 make flow     # the sequencer through the stock OpenROAD flow, and its routed netlist for the sleep bench
-make test     # Python tests, signoff run on signoff/lna_core.toml and signoff/ophlna.toml, then prints signoff/pending
+make test     # Python tests, signoff run on the four configurations side by side, then prints signoff/pending
 ```
 
 `make plots` redraws the datasheet plots (the layout plot needs `$PYTHON_EXE` with the
@@ -132,7 +167,7 @@ gds/gm (VDS - VDSAT). alpha is then 0.86 to 0.91 at tt and the slow corners and 
 for alpha up to 1.
 
 On the extracted core `nf_gate_db` is 1.89 dB at tt and 2.49 dB at ss_hot, the worst
-corner, 0.3 to 0.4 dB above `nf_db`. The estimate reads 2.08 and 2.64 dB. It is higher
+corner, 0.3 to 0.4 dB above `nf_db`. The estimate reads 2.09 and 2.76 dB. It is higher
 than the injected figure because the real input network carries the gate noise to the
 input through about 114 Ohm, where the derivation's ideal series resonance has
 Rs sqrt(1 + Q_L^2), about 137 Ohm with Q_L = 2.54 from the gate capacitance with
@@ -149,8 +184,9 @@ and 0.97 dB for the device alone. M1 has 140 fingers of 5 um (700 um).
 
 | Port | Direction | Function |
 |---|---|---|
-| rfin | in | RF input at the pad; 50 Ohm source, pad and ESD capacitance 0.35 to 0.65 pF |
+| rfin | in | RF input at the pad, single-ended in both versions; 50 Ohm source, pad and ESD capacitance 0.35 to 0.65 pF |
 | rfout | out | tank node; sits at vdd, so it must be AC-coupled (2 pF in every bench) |
+| out_p, out_n | out | ophlna_diff only, in place of rfout: the two tank nodes at vdd, each AC-coupled (2 pF), with the mixer input once across them |
 | bias_en | in | from ophlna_seq; high starts the bias |
 | byp_in | in | from ophlna_seq; high closes the gate-bias bypass |
 | vdd, vss | supply | 1.62 to 1.98 V |
@@ -159,16 +195,19 @@ The sequencer's ports are in `doc/datasheet.rst`.
 
 ## Files
 
-- `circuit/`: one block a file (cascode, gate_bias, pd_switch, beta_bias, lna_core, ophlna).
-- `layout/lna_core.tcl`: the drawn core, from the kit's Magic device generators.
+- `circuit/`: one block a file (cascode, gate_bias, pd_switch, beta_bias, lna_core, ophlna;
+  balun, lna_core_half and ophlna_diff for the differential version).
+- `layout/lna_core.tcl`: both drawn cores from the kit's Magic device generators, with M1's
+  finger count as the one parameter.
 - `model/ophlna.va`: the behavioural model, compiled by OpenVAF; `python/ophlna/model.py`
   fits it from block simulations and runs it.
 - `rtl/ophlna_seq.sv`: the sequencer; `flow/` takes it through the stock OpenROAD flow and
   types the routed netlist out for the sleep bench. `tools/plots.py` and `tools/layout_plot.py` draw the
   datasheet's plots, and `tools/crossings.py` writes the crossings' configuration.
-- `benches/`: ngspice decks, one for each group of figures; `python/ophlna/`: the
-  measurement and sizing code that their post steps run.
-- `signoff/`: the configurations (ophlna, kind models, and lna_core, kind analog), the
-  locked limits (unchanged copies) and the open items.
+- `benches/`: ngspice decks, one for each group of figures, and `benches/diff/` for the
+  differential version; `python/ophlna/`: the measurement and sizing code that their post
+  steps run.
+- `signoff/`: the configurations (ophlna and ophlna_diff, kind models, and lna_core and
+  lna_core_half, kind analog), the locked limits (unchanged copies) and the open items.
 - `tests/faults/`: the planted faults, each a patch that signoff applies to a copy.
 - `doc/`: datasheet, design review, design failures and bench run times.
