@@ -138,10 +138,9 @@ The times are user CPU seconds of ``signoff sim signoff/ophlna_diff.toml BENCH -
 which were run two at a time beside other simulations.
 
 A whole ``.ci/run`` on a clean clone (build with the OpenROAD flow, Python tests, and
-``signoff run`` on both configurations side by side) took 12 min 0 s on 8 cores and 59
-CPU minutes, with the spec rows of signoff/ophlna.toml at 548 s and its three planted
-faults at 91 s. Another simulation (``make plots``) ran on the same machine for part of
-that time.
+``signoff run`` on the four configurations side by side) took 21 min 13 s on 8 cores and
+141 CPU minutes. The spec rows took 1139 s for ophlna_diff and 922 s for ophlna, most of
+it the two wake benches at five corners each; nothing else ran on the machine.
 
 Wake bench run time
 -------------------

@@ -6,7 +6,7 @@ power-constrained noise optimisation, and it draws about 6 mW. The receiver slee
 fixes, so the LNA is duty-cycled: its gate-bias resistor is bypassed while the bias
 settles, and a small SystemVerilog sequencer releases the bypass after a pin-set number of
 26 MHz clock cycles. The closed bypass costs under 1 dB of gain, so the amplifier is
-within 1 dB of full gain as soon as its bias has settled, 28 to 62 ns after enable over
+within 1 dB of full gain as soon as its bias has settled, 25 to 61 ns after enable over
 the corners. The core (M1, M2, the bias mirror and the switches) is drawn in Magic.
 
 A differential version, ophlna_diff, is built beside it from the same blocks: an on-chip
@@ -58,10 +58,10 @@ Verilog-A model with the single-ended transistors at the same corner.
 | S11, pad 0.35 to 0.65 pF | at most -10 dB | -14.4 dB | -12.5 dB (ff_cold) | -14.2 dB | -11.6 dB (ff_cold) | rf |
 | Output balance, gain and phase | printed only | | | -0.12 dB, -0.8 deg | 0.50 dB (ss_hot), 6.5 deg (ss_cold), mismatch | rf |
 | Common-mode rejection, gates to load | printed only | | | 42.1 dB | 41.8 dB (ss_hot) | rf |
-| IIP3, 1.50 and 1.55 GHz | at least -15 dBm | +0.6 dBm | typical only | -0.9 dBm | typical only | twotone |
+| IIP3, 1.50 and 1.55 GHz | at least -15 dBm | +0.5 dBm | typical only | -0.9 dBm | typical only | twotone |
 | Supply power | at most 12 mW | 6.0 mW | 10.6 mW (ff_hot, printed) | 7.8 mW | 13.8 mW (ff_hot, printed) | wake |
-| Wake-up, enable to envelope within 1 dB, settings 1 and 3 | at most 250 ns | 39.0 ns | 62.3 ns (ss_cold) | 31.0 ns | 55.6 ns (ss_cold) | wake, sequencer in d_cosim |
-| Wake-up at the shortest supported setting (stretch) | at most 100 ns | 39.0 ns | 62.3 ns (ss_cold) | 31.0 ns | 55.6 ns (ss_cold) | wake |
+| Wake-up, enable to envelope within 1 dB, settings 1 and 3 | at most 250 ns | 37.6 ns | 61.0 ns (ss_cold) | 31.0 ns | 55.6 ns (ss_cold) | wake, sequencer in d_cosim |
+| Wake-up at the shortest supported setting (stretch) | at most 100 ns | 37.6 ns | 61.0 ns (ss_cold) | 31.0 ns | 55.6 ns (ss_cold) | wake |
 | Gain after wake-up, whole circuit with logic | at least 15 dB | 19.3 dB | 16.9 dB (ss_cold) | 21.8 dB | 19.5 dB (ss_hot) | wake |
 | Supply current powered down, sequencer included | at most 2 uA | | 0.53 uA (ff_hot) | | 0.70 uA (ff_hot) | sleep, the kit's cell transistors |
 | Least mu, 10 MHz to 10 GHz (differential: of the single-ended to differential and to common-mode two-ports) | above 1 | 1.020 | 1.012 (ff_cold) | 1.014 | 1.007 (ff_cold) | stability |
@@ -108,8 +108,8 @@ five planted faults are caught:
 
 `signoff/pending` also holds the stability goal in the gain band and the aim of halving
 the single-ended wake bench's CPU time, which reached 60%; three attempts at each are
-recorded in `doc/failures.rst`. A whole `.ci/run` on a clean clone took CI_TIME on 8
-cores, with the four configurations run side by side.
+recorded in `doc/failures.rst`. A whole `.ci/run` on a clean clone took 21 min 13 s on 8
+cores (141 CPU minutes), with the four configurations run side by side.
 
 ## Setting up and running
 
