@@ -12,7 +12,7 @@ CELL_VERILOG = $(CELL_DIR)/verilog/primitives.v $(CELL_DIR)/verilog/sky130_fd_sc
 
 SEQ_RTL = rtl/ophlna_seq.sv
 
-.PHONY: all rtl venv test main sizing plots records layout crossings model flow
+.PHONY: all rtl venv test main sizing plots records layout crossings balun_sweep model flow
 
 all: rtl venv layout model flow
 
@@ -85,6 +85,9 @@ plots: all
 	$(SIGNOFF) sim signoff/ophlna.toml rf_sweep wake model_records --corner tt --samples 0 \
 		--out build/plots
 	$(PYTHON) tools/plots.py build/plots/spec doc
+	$(SIGNOFF) sim signoff/ophlna_diff.toml rf_sweep wake --corner tt --samples 0 \
+		--out build/plots_diff
+	$(PYTHON) tools/plots.py --differential build/plots_diff/spec doc
 	$(PYTHON_EXE) tools/layout_plot.py build/layout/lna_core.gds doc/lna_core_layout.png
 	$(PYTHON_EXE) tools/layout_plot.py build/layout/lna_core_half.gds doc/lna_core_half_layout.png
 
@@ -114,7 +117,25 @@ build/layout/lna_core.mag build/layout/lna_core_half.mag: layout/lna_core.tcl
 	@test -f $@
 
 # CROSSINGS OF THE RANGES
-# outside CI; the results are recorded in doc/benches.rst
+# outside CI; the results are recorded in doc/benches.rst. The differential version's runs
+# include its locked rows, so a row missed at a crossing fails the target once all have run.
+crossings: DIFF_CROSSING_BENCHES = rf stability startup sleep wake
 crossings: all
 	$(PYTHON) tools/crossings.py signoff/ophlna.toml build/crossings/ophlna.toml
 	$(SIGNOFF) sim build/crossings/ophlna.toml rf stability startup wake --samples 0 --out build/crossings/run
+	$(PYTHON) tools/crossings.py --differential build/crossings
+	@status=0; \
+		$(SIGNOFF) sim build/crossings/ophlna_diff/ophlna_diff.toml $(DIFF_CROSSING_BENCHES) --samples 0 \
+			--corner ss_cold,ff_hot_low_vdd,ff_cold_low_vdd,ss_hot_high_vdd --out build/crossings/ophlna_diff/run \
+			|| status=1; \
+		$(SIGNOFF) sim build/crossings/ophlna_diff_low_rc/ophlna_diff.toml $(DIFF_CROSSING_BENCHES) --samples 0 \
+			--corner ss_hot_low_rc --out build/crossings/ophlna_diff_low_rc/run || status=1; \
+		$(SIGNOFF) sim build/crossings/ophlna_diff_high_rc/ophlna_diff.toml $(DIFF_CROSSING_BENCHES) --samples 0 \
+			--corner ff_cold_high_rc --out build/crossings/ophlna_diff_high_rc/run || status=1; \
+		exit $$status
+
+# BALUN ASSUMPTIONS
+# The rf bench of ophlna_diff against the balun's k, Q and winding capacitance, one run a
+# point in build/sweeps; outside CI, and written to doc/balun_sweeps.rst and doc/diff_nf_k_q.png
+balun_sweep: all
+	SIGNOFF=$(SIGNOFF) $(PYTHON) tools/balun_sweep.py

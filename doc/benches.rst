@@ -255,6 +255,193 @@ On the present extracted core:
   gain after wake-up at least 17.12 dB, power at most 7.7 mW. The sleep bench was not
   run at the crossings; its row is set at ff_hot only.
 
+On the present extracted half cores of the differential version, with beta_bias as its
+schematic and, in the sleep bench, the routed sequencer as the kit's cell transistors:
+
+- Crossings of the ranges (``make crossings``, whose last three runs are ophlna_diff's):
+  the rf, stability, startup, sleep and wake benches once at each crossing of the table
+  below. ``tools/crossings.py --differential build/crossings`` writes the configurations.
+  They include the locked rows of ophlna_diff, so ``signoff sim ... --corner`` judges every
+  row at every crossing. Slow and cold is the locked ss_cold corner, run again here so that
+  every bench has a record there. The passives go against the transistors at the locked
+  corners whose rows are tightest with those devices, ss_hot for the noise figure and
+  ff_cold for mu and S11.
+- The balun's windings are met5, which has no corner of its own. For the two passives
+  crossings a copy of the circuit scales the balun's Q by met5's sheet resistance in the
+  kit's rescap corner files (rm5 = 0.02339, 0.0285 and 0.03361 Ohm/sq, low, typical and
+  high), so q_scale = 0.0285/rm5 is 1.2185 with low passives and 0.8480 with high ones.
+  The copy changes the balun instance's line alone, and k and c_wind stay as built. The
+  lumped Lg, Ls and Ld keep their Q at every crossing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Specification
+     - ss_cold
+     - ff_hot_low_vdd
+     - ff_cold_low_vdd
+     - ss_hot_high_vdd
+     - ss_hot_low_rc
+     - ff_cold_high_rc
+   * - Process, supply, temperature
+     -
+     - ss, 1.62 V, -40 C
+     - ff, 1.62 V, 85 C
+     - ff, 1.62 V, -40 C
+     - ss, 1.98 V, 85 C
+     - ss, 1.62 V, 85 C
+     - ff, 1.98 V, -40 C
+   * - Resistors and capacitors, balun q_scale
+     -
+     - high, 1
+     - low, 1
+     - low, 1
+     - high, 1
+     - low, 1.2185
+     - high, 0.8480
+   * - gain_db
+     - at least 15
+     - 20.27
+     - 21.82
+     - 22.87
+     - 20.34
+     - 23.23
+     - 20.77
+   * - nf_db
+     - at most 4.0
+     - 2.51
+     - 3.94
+     - 2.28
+     - **4.07, missed**
+     - 3.62
+     - 2.50
+   * - s11_db, worst of the three pads
+     - at most -10
+     - -12.41
+     - -14.12
+     - -11.56
+     - -14.56
+     - -13.28
+     - -12.01
+   * - nf_half_db, balun_loss_db
+     - printed
+     - 0.99, 1.58
+     - 1.15, 2.29
+     - 0.73, 1.64
+     - 1.36, 2.22
+     - 1.16, 1.97
+     - 0.82, 1.79
+   * - nf_gate_db
+     - printed
+     - 2.64
+     - 4.12
+     - 2.41
+     - 4.25
+     - 3.80
+     - 2.66
+   * - balance_db, balance_deg
+     - printed
+     - -0.14, -1.29
+     - -0.12, -0.37
+     - -0.09, -0.45
+     - -0.20, -1.22
+     - -0.11, -0.47
+     - -0.14, -1.14
+   * - cmrr_db
+     - printed
+     - 42.07
+     - 42.03
+     - 42.37
+     - 41.83
+     - 42.27
+     - 42.01
+   * - Current of each half in the rf bench (mA)
+     - printed
+     - 1.22
+     - 2.73
+     - 1.83
+     - 1.92
+     - 2.64
+     - 1.39
+   * - mu_differential_min, mu_common_min
+     - above 1
+     - 1.0128, 1.0165
+     - 1.0151, 1.0193
+     - 1.0076, 1.0116
+     - 1.0207, 1.0243
+     - 1.0120, 1.0176
+     - 1.0127, 1.0152
+   * - core_ma of startup, the least half
+     - at least 1
+     - 1.218
+     - 2.728
+     - 1.830
+     - 1.920
+     - 2.638
+     - 1.388
+   * - idd_ua
+     - at most 2 (ff_hot)
+     - 0.132
+     - 0.376
+     - 0.164
+     - 0.239
+     - 0.163
+     - 0.270
+   * - wakeup_ns, settings 1 and 3
+     - at most 250
+     - 55.6
+     - 24.3
+     - 25.6
+     - 37.0
+     - 32.3
+     - 35.6
+   * - setting0_wakeup_ns, settle_margin_ns
+     - printed
+     - 142.3, 14.7
+     - 24.3, 47.4
+     - 25.6, 49.4
+     - 37.0, 37.4
+     - 32.3, 40.1
+     - 35.0, 40.7
+   * - tran_gain_db
+     - at least 15
+     - 20.02
+     - 21.80
+     - 22.87
+     - 20.10
+     - 23.21
+     - 20.54
+   * - power_mw
+     - at most 12 (tt)
+     - 4.48
+     - 9.96
+     - 6.69
+     - 8.63
+     - 9.74
+     - 6.18
+
+Every binding row held at every crossing except the noise figure at ss_hot_high_vdd,
+4.07 dB against the specification's 4.0 dB. This is the open noise figure of ss_hot
+(4.18 dB) at 1.98 V, where each half carries 1.92 mA instead of 1.74 mA. The power and
+sleep current rows were judged at the crossings too, although the specification sets them
+at tt and ff_hot only, and both held. The stretch noise figure of 2.5 dB was missed at
+every crossing but ff_cold_low_vdd (at ff_cold_high_rc by 0.001 dB), and the stretch
+wake-up held at all six. No block stopped working. The smallest margins are the noise
+figure at ff_hot_low_vdd (3.94 dB), mu at ff_cold_low_vdd (1.0076) and the start-up
+current at ss_cold (1.22 mA). The mismatch rows and IIP3 (twotone, tt only) were not run.
+
+With low passives at ss_hot the beta multiplier's res_high_po sits at its low end, so each
+half draws 2.64 mA against 1.74 mA at the locked ss_hot, and the noise figure falls to
+3.62 dB.
+
+The three runs took 72 CPU minutes (2876, 751 and 712 s, user and system time of
+``signoff sim ... -j 2``, 46 minutes of wall time), most of it the six wake runs.
+
+- Balun assumption sweeps (``make balun_sweep``): the rf bench at tt and ss_hot with the
+  balun's k, q_scale and c_wind moved one at a time, 26 runs of 7 CPU seconds each, none
+  failed. The figures are in the generated document Balun assumption sweeps.
+
 On the extracted core as it was before the dummies were mended (not repeated on the
 present core):
 

@@ -2,10 +2,11 @@ ophlna datasheet
 ================
 
 ophlna is a 1.5 GHz inductively degenerated cascode LNA on SKY130 1.8 V devices, with a
-self-biased bias cell, a bypassed gate-bias resistor and a sequencer for fast wake-up.
-Every figure here comes from the run named beside it, with lna_core (M1, M2, the bias
-mirror and the switches) simulated as its Magic extraction and beta_bias, the inductors
-and the sequencer as schematics, unless it is marked as a figure of the model.
+self-biased bias cell, a bypassed gate-bias resistor and a sequencer for fast wake-up. A
+differential version, ophlna_diff, with an on-chip balun is described in its own section
+at the end. Every figure here comes from the run named beside it, with lna_core (M1, M2,
+the bias mirror and the switches) simulated as its Magic extraction and beta_bias, the
+inductors and the sequencer as schematics, unless it is marked as a figure of the model.
 
 Ports
 -----
@@ -43,7 +44,7 @@ Integration in a receiver
 - ophlna_seq runs from the receiver's 26 MHz reference. The clock may run through sleep,
   since the sequencer gates it. hold_cycles must be 1, 2 or 3, and en can rise at any
   phase of the clock.
-- The LNA is within 1 dB of its final gain 28 to 62 ns after en over the corners, and
+- The LNA is within 1 dB of its final gain 25 to 61 ns after en over the corners, and
   ready rises 77 to 192 ns after en, depending on the setting and the clock phase. A
   receiver that waits for ready loses nothing but time.
 
@@ -66,7 +67,7 @@ extracted core). This is the state between the bias settling and the release.
 
 Wake-up at tt (``signoff sim signoff/ophlna.toml wake --corner tt``, extracted core, with
 the sequencer in d_cosim). With the bypass closed the gain is at most 0.49 dB below final,
-so the envelope enters its 1 dB band 39 ns after enable, as soon as the bias has settled,
+so the envelope enters its 1 dB band 38 ns after enable, as soon as the bias has settled,
 and the release only lifts it by the remaining few tenths of a dB. The switch opens on a
 ramp of more than 10 ns, so the release does not ring the input resonance (the largest
 dip below the closed level is 0.04 dB at tt and 0.12 dB at ff_hot).
@@ -88,40 +89,40 @@ clock edge; setting 0 is run in the same way but is not supported.
      - Settle margin before the release (ns)
      - Wake-up at setting 0 (ns)
    * - tt
-     - 39.0
+     - 37.6
      - 0.49
      - 0.48
-     - 36.7
-     - 39.0
+     - 37.4
+     - 37.6
    * - ss_cold
-     - 62.3
-     - 0.53
-     - 0.38
-     - 10.0
-     - 199.0
+     - 61.0
+     - 0.51
+     - 0.37
+     - 10.7
+     - 187.6
    * - ss_hot
-     - 53.6
+     - 53.0
      - 0.44
-     - 0.46
+     - 0.45
      - 18.7
      - 53.0
    * - ff_cold
-     - 29.6
+     - 27.6
      - 0.62
      - 0.61
      - 48.0
-     - 29.0
-   * - ff_hot
      - 27.6
+   * - ff_hot
+     - 25.0
      - 0.58
      - 0.59
      - 46.0
-     - 27.6
+     - 25.0
 
 The step at the release is the rise from the closed-bypass level to final, so at the fast
 corners it is 0.1 dB over the 0.5 dB that the review aimed for. The settle margin is the
 time from g1 and vb reaching their final values within 5 mV to the earliest release of
-setting 1. It is 10 ns at ss_cold, under the 15 ns of the plan, and no row reads it. The
+setting 1. It is 10.7 ns at ss_cold, under the 15 ns of the plan, and no row reads it. The
 gain after wake-up is 16.9 dB at ss_cold and 19.3 dB at tt (tran_gain_db, least over the
 six copies).
 
@@ -262,7 +263,7 @@ Choices for 1.8 V devices
   res_xhigh_po is avoided. All designed capacitors are cap_mim_m3_1.
 - Linearity is what 1.8 V costs first. M1 runs at about 30 mV over its threshold to reach
   Q_L near 4 at 3.3 mA (4.3 from the intrinsic Cgg, 2.5 with the overlaps), and its drain
-  sits 0.33 V over VDSAT, so the IIP3 is +0.6 dBm at tt (twotone bench) and about
+  sits 0.33 V over VDSAT, so the IIP3 is +0.5 dBm at tt (twotone bench) and about
   -3.4 dBm at ff_hot (model bench's own two-tone on the transistors). The row asks for
   -15 dBm.
 - Sleep current is what 1.8 V costs next. Thin-oxide leakage rises steeply with
@@ -447,28 +448,28 @@ block simulations of the kit's devices, like every other part:
    * - tt
      - 19.32 / 19.39
      - 1.58 / 1.58
-     - +1.4 / +0.6
-     - 41.1 / 25.3
+     - +1.4 / +0.5
+     - 40.7 / 21.9
    * - ss_cold
      - 16.81 / 17.26
      - 1.46 / 1.45
      - -4.6 / -2.3
-     - 68.1 / 38.9
+     - 67.3 / 36.3
    * - ss_hot
      - 16.87 / 17.28
      - 2.11 / 2.09
      - -2.5 / none
-     - 59.5 / 36.9
+     - 59.3 / 34.7
    * - ff_cold
      - 20.09 / 19.80
      - 1.08 / 1.09
-     - +1.4 / none
-     - 29.7 / 17.5
+     - +1.5 / none
+     - 29.9 / 14.5
    * - ff_hot
      - 19.75 / 19.49
      - 1.61 / 1.63
      - none / -3.4
-     - 31.5 / 17.9
+     - 31.7 / 14.3
 
 The gain agrees within 0.44 dB (ss_cold) and the noise figure within 0.02 dB. The IIP3
 is printed only where the IM3 line rises at 3 dB/dB within 0.3 (where it says none, the
@@ -477,8 +478,8 @@ at ff, and is not changed by Rct.
 
 The bench also judges the bias settling at the earliest release of a setting: g1 and vb
 must be within 5 mV of their final values, on the transistors and in the model. At
-ss_cold setting 1 has 8.8 ns to spare (model error 2.6 mV) and setting 0 is 29.6 ns
-short (45 mV), which is why setting 0 is not supported. The count of broken cases is 0
+ss_cold setting 1 has 9.6 ns to spare (model error 2.4 mV) and setting 0 is 28.8 ns
+short (44 mV), which is why setting 0 is not supported. The count of broken cases is 0
 at every corner (the project's row model_settling).
 
 Long records on the model (``make records``, that is ``signoff sim signoff/ophlna.toml
@@ -542,3 +543,324 @@ vcas (165, 81 and 13 fF before). The extraction also puts 111 fF from g1 to gin 
 Cblk, which is not in the silicon: Magic counts metal 4 over metal 3 across the MIM's
 area, while the kit's MIM model already holds the plate capacitance. It adds 4.5% to
 Cblk and is left in.
+
+Differential version
+--------------------
+
+ophlna_diff is built from the same blocks: an on-chip transformer balun turns the
+single-ended input into two antiphase gate drives, each for a half core (lna_core at half
+width, drawn by the same script), and the mixer input sits once across the two tank
+outputs. One beta_bias with two matched Iref legs and one ophlna_seq serve both halves.
+Its figures come from ``signoff run signoff/ophlna_diff.toml`` (run by ``make test``) with
+both half cores simulated as their Magic extraction, and the balun, the inductors,
+beta_bias and the sequencer as schematics.
+
+Why differential, and what it costs
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A differential pair of inductively degenerated stages (Low-Noise Amplifiers, section MOS
+LNA, LNA topologies) has a virtual ground at the common source node, so its input
+impedance does not depend on the inductance of the ground connection, which in the
+single-ended version sits in series with Ls. Noise and interference that reach both
+halves alike (from the supply, the substrate and the sequencer's clock) leave the
+differential output, and even-order products cancel. The price is a second stage and an
+input balun: the halves together draw the single-ended core's current and more, and the
+balun's loss comes before any gain, so it adds to the noise figure almost dB for dB.
+
+Here that price is 1.8 mW (7.8 mW against 6.0 mW at tt) and 1.6 to 2.1 dB of noise
+figure (3.22 against 1.58 dB at tt, 4.18 against 2.09 dB at ss_hot), which misses the
+specification's 4.0 dB at ss_hot. Each half alone on 100 Ohm, that is behind an ideal
+1:2 balun, reads 1.05 dB at tt and 1.45 dB at ss_hot (nf_half_db). The rest is the balun:
+its input network loses 1.96 dB of available gain at tt and 2.22 dB at ss_hot
+(balun_loss_db), and a passive loss at 358 K costs more noise figure than its dB
+(doc/failures.rst, "Noise figure at ss_hot over 4.0 dB").
+
+Ports
+~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - rfin
+     - in
+     - single-ended RF input behind the pad; 50 Ohm source, pad and ESD capacitance 0.35
+       to 0.65 pF
+   * - out_p, out_n
+     - out
+     - the two tank nodes; both sit at vdd through Ld, so the mixer input must be
+       AC-coupled on each side
+   * - bias_en
+     - in
+     - from ophlna_seq; high starts the bias of both halves
+   * - byp_in
+     - in
+     - from ophlna_seq; high closes both halves' gate-bias bypass
+   * - vdd, vss
+     - supply
+     - 1.62 to 1.98 V, -40 to 85 C
+
+Load and AC coupling
+~~~~~~~~~~~~~~~~~~~~
+
+The mixer input (1 kOhm in parallel with 200 fF) is placed once across out_p and out_n,
+behind a 2 pF coupling capacitor on each side, so each tank sees 500 Ohm and 400 fF. Each
+load node needs a DC path of its own (50 kOhm to ground in every bench), which costs
+under 0.1 dB. Each side's Ld (9 nH, Q 8) and Ct (a 20 um MIM with Rct in series) are set
+for that load; a load to ground on each side instead would double the resistance each
+tank sees and detune it.
+
+The balun and its assumptions
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The kit has a spiral inductor model with a centre tap but no transformer, and the machine
+has no field solver, so the balun (``circuit/balun.spice``) is a lumped model whose
+assumptions are fixed and were never tuned to meet a row:
+
+- coupling k = 0.7 between the primary and each secondary half, and between the halves;
+- each winding's Q at 1.5 GHz and 27 C is the kit's spiral of the same inductance less
+  20% for the second winding beside it (the spirals give 6.9 at 1.53 nH, 11.8 at
+  6.1 nH and 12.6 at 12.1 nH, read linearly in between and held above);
+- the winding resistance has met5's temperature coefficient, 3.5e-3 per K;
+- each winding end carries the substrate network of the kit's spiral nearest in
+  inductance;
+- 100 fF between the windings at each end.
+
+The design's own choices are a 2.5 nH primary, two 12 nH secondary halves (41 nH in all,
+about 1:4.1 in turns), 1.1 pF of MIM across the primary to tune its magnetizing current,
+0.5 nH of Lg (Q 30) ahead of it, and the centre tap on vss. The large secondary keeps the
+substrate networks at its ends (5.36 kOhm behind 224 fF for the 12 nH spiral) small
+beside the gates' high impedance.
+
+What each assumption costs was run with ``make balun_sweep`` (26 runs of the rf bench,
+each with one assumption moved in a copy and nothing retuned, extracted half cores, none
+failed; every point is in doc/balun_sweeps.rst). The noise figure is most sensitive to the
+windings' Q: 25% less Q adds 0.50 dB at tt and 0.64 dB at ss_hot, and 25% more takes off
+0.31 and 0.40 dB, so the ss_hot row would be met with Q 1.25 times the assumed value (3.78
+dB). Coupling costs 0.41 dB at tt and 0.44 dB at ss_hot from 0.7 down to 0.6, and gives
+back 0.22 dB each from 0.7 up to 0.8 (3.95 dB at ss_hot). At k = 0.5 and 0.9 S11 rises to
+-8.3 and -8.6 dB at tt, because the input match was set for k = 0.7. The capacitance
+between the windings sets the balance and the common-mode rejection rather than the noise:
+from 50 to 200 fF the phase error at tt grows from 0.4 to 1.6 degrees (0.6 to 2.6 degrees
+at ss_hot), and the common-mode rejection falls from 48 to 36 dB.
+
+.. image:: diff_nf_k_q.png
+
+Typical performance
+~~~~~~~~~~~~~~~~~~~
+
+.. image:: rf_diff_tt.png
+
+Gain from source EMF to the differential load voltage, S11 at the single-ended input and
+the noise figure from ``.noise`` at tt (``signoff sim signoff/ophlna_diff.toml rf_sweep
+--corner tt``, extracted half cores). The gain peaks at 22.1 dB at 1.47 GHz and stays
+within 3 dB of it from 1.31 to 1.64 GHz; S11 is under -10 dB from 1.39 to 1.78 GHz, and
+the noise figure is least, 3.17 dB, at 1.58 GHz. At 1.5 GHz the figures are those of the
+rf bench below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Gain (dB)
+     - NF (dB)
+     - NF with gate noise (dB)
+     - Each half on 100 Ohm (dB)
+     - Balun loss (dB)
+     - S11, worst pad (dB)
+     - Balance (dB, deg)
+     - CMRR (dB)
+   * - tt
+     - 21.98
+     - 3.22
+     - 3.37
+     - 1.05
+     - 1.96
+     - -14.2
+     - -0.12, -0.8
+     - 42.1
+   * - ss_cold
+     - 20.27
+     - 2.51
+     - 2.64
+     - 0.99
+     - 1.58
+     - -12.4
+     - -0.14, -1.3
+     - 42.1
+   * - ss_hot
+     - 19.74
+     - 4.18 (not met)
+     - 4.35
+     - 1.45
+     - 2.22
+     - -14.2
+     - -0.21, -1.2
+     - 41.8
+   * - ff_cold
+     - 23.62
+     - 2.21
+     - 2.34
+     - 0.67
+     - 1.64
+     - -11.6
+     - -0.09, -0.4
+     - 42.4
+   * - ff_hot
+     - 22.62
+     - 3.83
+     - 4.01
+     - 1.05
+     - 2.29
+     - -14.0
+     - -0.12, -0.4
+     - 42.1
+
+From the rf bench of ``signoff run signoff/ophlna_diff.toml`` (extracted half cores). The
+balance is out_p against out_n at 1.5 GHz, in gain and in phase from 180 degrees. The
+common-mode rejection compares the differential output from equal and opposite test
+currents into the two gates with that from equal ones; the balun's unequal winding
+capacitance (one primary end is grounded) sets it near 42 dB. Under mismatch (16 samples
+at every corner, ``signoff sim signoff/ophlna_diff.toml rf --samples 16``, outside the
+rows, which run at tt) the balance spreads to 0.50 dB (ss_hot) and 6.5 degrees
+(ss_cold), the gain stays above 19.2 dB, and the noise figure reaches 4.28 dB at ss_hot.
+
+The two-tone IIP3 at tt is -0.9 dBm (tones at 1.50 and 1.55 GHz, differential output),
+mu stays above 1.007 (ff_cold, the single-ended to differential two-port near 8.9 GHz;
+the common-mode two-port is at least 1.011), and the sleep current is 0.70 uA at ff_hot
+with the routed sequencer as the kit's transistors. Each half carries at least 1.22 mA
+after a supply ramp and after an enable toggle (ss_cold), and 1.06 mA at the worst of 16
+mismatch samples there (outside the row, which runs at tt, where the least is 1.72 mA).
+
+Wake-up
+~~~~~~~
+
+.. image:: wake_diff_tt.png
+
+Wake-up at tt (``signoff sim signoff/ophlna_diff.toml wake --corner tt``, extracted half
+cores, sequencers in d_cosim), the envelope of the differential output for settings 0, 1
+and 3. All six copies enter the 1 dB band 31.0 ns after enable, before any release,
+because the closed bypass costs only 0.39 to 0.67 dB; the release then lifts the gain by
+the rest, with a dip of at most 0.003 dB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Wake-up, settings 1 and 3 (ns)
+     - Closed-bypass loss (dB)
+     - Largest step at the release (dB)
+     - Settle margin (ns)
+     - Wake-up at setting 0 (ns)
+     - Gain after wake-up (dB)
+     - Supply power (mW)
+   * - tt
+     - 31.0
+     - 0.45
+     - 0.49
+     - 44.1
+     - 31.0
+     - 21.83
+     - 7.83
+   * - ss_cold
+     - 55.6
+     - 0.39
+     - 0.27
+     - 14.7
+     - 142.3
+     - 20.02
+     - 4.48
+   * - ss_hot
+     - 44.3
+     - 0.34
+     - 0.38
+     - 27.4
+     - 44.3
+     - 19.50
+     - 6.40
+   * - ff_cold
+     - 22.3
+     - 0.55
+     - 0.57
+     - 52.7
+     - 22.3
+     - 23.63
+     - 9.22
+   * - ff_hot
+     - 20.3
+     - 0.50
+     - 0.53
+     - 51.4
+     - 20.3
+     - 22.60
+     - 13.79
+
+From the wake bench of ``signoff run signoff/ophlna_diff.toml`` (six copies, each with its
+own RF phase, enable 1 ns before and after a clock edge, the sequencers in d_cosim). The
+envelope is of the differential load voltage, so the common-mode kick of the release
+leaves it. Rbig and Rsw are twice the single-ended values and the bypass switch half, so
+the closed bypass costs under 0.6 dB at every corner and the wake-up is the bias settling
+alone, as in the single-ended version. The supply power is judged at tt only; at ff_hot
+it is 13.8 mW.
+
+Half core layout
+~~~~~~~~~~~~~~~~
+
+.. image:: lna_core_half_layout.png
+
+The half core as drawn by ``layout/lna_core.tcl`` with 70 fingers (``make layout``),
+111.5 by 77.9 um (8683 um2). M1 has 70 fingers of 5 um in five rows of 14 and M2 35 in
+five rows of 7, with the dummies, taps and p+ ring of the single-ended core. The replica
+is MB 8 and MBc 4 fingers (1:8.75), one 25 um Cblk unit sits on the left, Rbig is three
+24 um legs in series (72 um), and the bypass switch is half the single-ended one. Both
+half cores pass DRC (Magic and KLayout), LVS and the extraction in ``signoff run
+signoff/lna_core_half.toml``, whose one row (the noise figure with both halves
+extracted) reads the same 4.18 dB at ss_hot and stands open with the rf row.
+
+Choosing a version
+~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ophlna
+     - ophlna_diff
+   * - Noise figure, tt / ss_hot
+     - 1.58 / 2.09 dB
+     - 3.22 / 4.18 dB
+   * - Gain, tt / worst corner
+     - 19.4 / 17.3 dB
+     - 22.0 / 19.7 dB
+   * - Supply power, tt
+     - 6.0 mW
+     - 7.8 mW
+   * - Output
+     - single-ended, one coupling capacitor
+     - differential, balance within 0.5 dB and 6.5 degrees under mismatch
+   * - Common-mode rejection
+     - not applicable
+     - about 42 dB from the gates
+   * - On-chip inductors and balun
+     - Ld 4.5 nH and Ls 1.05 nH, about 0.04 mm2
+     - two Ld of 9 nH, two Ls of 1.5 nH and the balun (41 nH secondary), about 0.28 mm2
+   * - Drawn core
+     - 8565 um2
+     - two half cores, 17365 um2
+   * - Wake-up, worst corner
+     - 61.0 ns
+     - 55.6 ns
+
+The inductor areas are estimates from the modified Wheeler expression for square spirals
+(Mohan, Hershenson, Boyd and Lee, Simple Accurate Expressions for Planar Spiral
+Inductances) with 6 um lines and 6 um spaces and an inner diameter of at least 30% of the
+outer; none of the inductors is drawn.
+
+We would choose the single-ended version for a receiver whose mixer takes a single-ended
+input and whose package gives a short, well-defined ground, because it has 1.6 to 2.1 dB
+less noise figure and draws less. The differential version suits a differential mixer,
+an uncertain ground inductance, or a die where the sequencer's clock and the digital
+supply share the substrate with the LNA; its noise figure then costs the receiver about
+2 dB of sensitivity, and at ss_hot it is 0.18 dB over the specification's 4.0 dB.

@@ -1,3 +1,4 @@
+import argparse
 import sys
 from pathlib import Path
 
@@ -13,46 +14,76 @@ from ophlna import envelope, noise, tables  # noqa: E402
 F0 = 1.5e9
 EMF = 2e-3
 
+# copies of both wake benches that are enabled at 47.7 ns
+WAKE_COPIES = ((1, "setting 0 (not supported)"), (3, "setting 1"), (5, "setting 3"))
 
-def rf_plot(run, out):
+
+def sweep_plot(run, gain_label, title, path):
     ac = tables.read_table(run / "rf_sweep" / "tt" / "rf_sweep_ac.dat", ["frequency", "gain_db", "s11_db"])
     spectrum = tables.read_table(run / "rf_sweep" / "tt" / "rf_sweep_noise.dat", ["frequency", "inoise_emf"])
     nf = [noise.noise_figure_db(value ** 2, 50.0) for value in spectrum["inoise_emf"]]
 
     figure, axis = plt.subplots(figsize=(6, 3.6), dpi=100)
-    axis.plot(ac["frequency"] / 1e9, ac["gain_db"], label="gain, EMF to load")
+    axis.plot(ac["frequency"] / 1e9, ac["gain_db"], label=gain_label)
     axis.plot(ac["frequency"] / 1e9, ac["s11_db"], label="S11")
     axis.plot(spectrum["frequency"] / 1e9, nf, label="NF (.noise)")
     axis.axvline(1.5, color="grey", linewidth=0.5)
     axis.set_xlabel("frequency (GHz)")
     axis.set_ylabel("dB")
-    axis.set_title("ophlna, tt, extracted core (signoff sim rf_sweep --corner tt)", fontsize=9)
+    axis.set_title(title, fontsize=9)
     axis.grid(True, linewidth=0.3)
     axis.legend(fontsize=8)
     figure.tight_layout()
-    figure.savefig(out / "rf_tt.png")
+    figure.savefig(path)
 
 
-def wake_plot(run, out):
-    copies = ((1, "setting 0 (not supported)"), (3, "setting 1"), (5, "setting 3"))
-    names = ["time"] + [f"{name}{k}" for k, _ in copies for name in ("out", "byp")]
-    data = tables.read_table(run / "wake" / "tt" / "wake.dat", names)
+def rf_plot(run, out):
+    sweep_plot(run, "gain, EMF to load", "ophlna, tt, extracted core (signoff sim rf_sweep --corner tt)",
+               out / "rf_tt.png")
+
+
+def rf_diff_plot(run, out):
+    sweep_plot(run, "gain, EMF to load_p - load_n",
+               "ophlna_diff, tt, extracted half cores\n(signoff sim signoff/ophlna_diff.toml rf_sweep --corner tt)",
+               out / "rf_diff_tt.png")
+
+
+def envelope_plot(time, copies, title, path):
+    """copies holds, for each label, the output across the load and the bypass output."""
     figure, axis = plt.subplots(figsize=(6, 3.6), dpi=100)
-    for k, label in copies:
-        start, _, amplitude = envelope.demodulate(data["time"], data[f"out{k}"], F0)
+    for label, (output, bypass) in copies.items():
+        start, _, amplitude = envelope.demodulate(time, output, F0)
         gain = 20 * np.log10(np.maximum(np.abs(amplitude), 1e-9) / EMF)
         line, = axis.plot(start * 1e9, gain, label=f"gain, {label}")
-        release = data["time"][np.flatnonzero(data[f"byp{k}"] > 0.9)[-1]]
+        release = time[np.flatnonzero(bypass > 0.9)[-1]]
         axis.axvline(release * 1e9, color=line.get_color(), linewidth=0.6, linestyle="--")
     axis.set_ylim(-10, 25)
     axis.set_xlim(30, 300)
     axis.set_xlabel("time (ns); en rises at 47.7 ns, dashed lines mark the releases")
     axis.set_ylabel("envelope gain (dB)")
-    axis.set_title("ophlna wake-up, tt, extracted core (signoff sim wake --corner tt)", fontsize=9)
+    axis.set_title(title, fontsize=9)
     axis.grid(True, linewidth=0.3)
     axis.legend(fontsize=8, loc="lower right")
     figure.tight_layout()
-    figure.savefig(out / "wake_tt.png")
+    figure.savefig(path)
+
+
+def wake_plot(run, out):
+    names = ["time"] + [f"{name}{k}" for k, _ in WAKE_COPIES for name in ("out", "byp")]
+    data = tables.read_table(run / "wake" / "tt" / "wake.dat", names)
+    copies = {label: (data[f"out{k}"], data[f"byp{k}"]) for k, label in WAKE_COPIES}
+    envelope_plot(data["time"], copies, "ophlna wake-up, tt, extracted core (signoff sim wake --corner tt)",
+                  out / "wake_tt.png")
+
+
+def wake_diff_plot(run, out):
+    names = ["time"] + [f"{name}{k}" for k, _ in WAKE_COPIES for name in ("outp", "outn", "byp")]
+    data = tables.read_table(run / "wake" / "tt" / "wake.dat", names)
+    copies = {label: (data[f"outp{k}"] - data[f"outn{k}"], data[f"byp{k}"]) for k, label in WAKE_COPIES}
+    envelope_plot(data["time"], copies,
+                  "ophlna_diff wake-up, tt, extracted half cores\n"
+                  "(signoff sim signoff/ophlna_diff.toml wake --corner tt)",
+                  out / "wake_diff_tt.png")
 
 
 def model_plot(run, out):
@@ -89,14 +120,19 @@ def model_plot(run, out):
 
 
 def main():
-    if len(sys.argv) != 3:
-        print("usage: python tools/plots.py RUN_FOLDER DOC_FOLDER "
-              "(RUN_FOLDER holds rf_sweep/tt, wake/tt and model_records/tt)", file=sys.stderr)
-        return 2
-    run, out = Path(sys.argv[1]), Path(sys.argv[2])
-    rf_plot(run, out)
-    wake_plot(run, out)
-    model_plot(run, out)
+    parser = argparse.ArgumentParser(description="Datasheet plots at tt from a signoff sim run folder")
+    parser.add_argument("run", type=Path, help="holds rf_sweep/tt and wake/tt, and model_records/tt for ophlna")
+    parser.add_argument("doc", type=Path)
+    parser.add_argument("--differential", action="store_true", help="the run is of signoff/ophlna_diff.toml")
+    arguments = parser.parse_args()
+
+    if arguments.differential:
+        rf_diff_plot(arguments.run, arguments.doc)
+        wake_diff_plot(arguments.run, arguments.doc)
+    else:
+        rf_plot(arguments.run, arguments.doc)
+        wake_plot(arguments.run, arguments.doc)
+        model_plot(arguments.run, arguments.doc)
     return 0
 
 

@@ -127,10 +127,12 @@ make flow     # the sequencer through the stock OpenROAD flow, and its routed ne
 make test     # Python tests, signoff run on the four configurations side by side, then prints signoff/pending
 ```
 
-`make plots` redraws the datasheet plots (the layout plot needs `$PYTHON_EXE` with the
-klayout module), `make records` runs the long records on the model, `make sizing` runs the
-sizing sweep, and `make crossings` runs the rf, stability, startup and wake benches at the
-crossings of the ranges. None of these runs in CI. The
+`make plots` redraws the datasheet plots of both versions (the layout plot needs
+`$PYTHON_EXE` with the klayout module), `make records` runs the long records on the model,
+`make sizing` runs the sizing sweep, `make crossings` runs the benches of both versions at
+the crossings of the ranges, and `make balun_sweep` runs the differential version's rf
+bench against the balun's assumed coupling, winding Q and inter-winding capacitance
+(written to `doc/balun_sweeps.rst`). None of these runs in CI. The
 Python packages are pinned in `requirements.txt` and installed from PyPI into
 `build/venv`; every package named in the specification is served there.
 
@@ -203,7 +205,8 @@ The sequencer's ports are in `doc/datasheet.rst`.
   fits it from block simulations and runs it.
 - `rtl/ophlna_seq.sv`: the sequencer; `flow/` takes it through the stock OpenROAD flow and
   types the routed netlist out for the sleep bench. `tools/plots.py` and `tools/layout_plot.py` draw the
-  datasheet's plots, and `tools/crossings.py` writes the crossings' configuration.
+  datasheet's plots, `tools/crossings.py` writes the crossings' configurations, and
+  `tools/balun_sweep.py` runs the balun sweeps and writes their table and plot.
 - `benches/`: ngspice decks, one for each group of figures, and `benches/diff/` for the
   differential version; `python/ophlna/`: the measurement and sizing code that their post
   steps run.
