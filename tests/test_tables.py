@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from ophlna.tables import read_figures, read_table
+from ophlna.tables import read_figures, read_repeated, read_table
 
 CASES = Path(__file__).parent / "cases"
 
@@ -103,3 +103,14 @@ def test_garbled_table(tmp_path, text, message):
     path.write_text(text)
     with pytest.raises(ValueError, match=message):
         read_table(path, ["time", "vin"])
+
+
+def test_repeated_figure_in_order():
+    text = "s11_db = -15\nnf_db = 3\ns11_db = -12.5\ns11_db = -14\n"
+    assert read_repeated(text, "s11_db", 3) == [-15.0, -12.5, -14.0]
+
+
+@pytest.mark.parametrize("text", ["s11_db = -15\ns11_db = -12.5\n", "s11_db = -15\ns11_db = nan\ns11_db = -1\n"])
+def test_repeated_figure_short_or_garbled_fails(text):
+    with pytest.raises(ValueError, match="s11_db"):
+        read_repeated(text, "s11_db", 3)

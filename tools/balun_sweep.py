@@ -1,5 +1,4 @@
 import argparse
-import math
 import os
 import re
 import resource
@@ -34,10 +33,10 @@ CORNERS = ("tt", "ss_hot")
 
 # FIGURES
 # s11_db comes once for each of the rf bench's three pad capacitances; the table keeps the worst.
-FIGURES = ["gain_db", "nf_db", "nf_half_db", "balun_loss_db", "balance_db", "balance_deg", "cmrr_db"]
-PAD_CASES = 3
 COLUMNS = ["gain_db", "nf_db", "nf_half_db", "balun_loss_db", "s11_db", "balance_db", "balance_deg",
            "cmrr_db"]
+FIGURES = [column for column in COLUMNS if column != "s11_db"]
+PAD_CASES = 3
 
 
 # CONFIGURATION TEXT
@@ -160,25 +159,7 @@ def point_settings(point):
 def read_point(text):
     """The sweep's figures from the rf bench's log and its post's output."""
     values = tables.read_figures(text, FIGURES)
-    s11 = []
-    for line in text.splitlines():
-        failed = tables.FAILED_MEASURE.match(line)
-        if failed and failed.group(1).lower() == "s11_db" and (
-                "failed" in line or line.lstrip().lower().startswith("error")):
-            raise ValueError(f"measure s11_db failed: {line.strip()}")
-        match = tables.FIGURE_LINE.match(line)
-        if not match or match.group(1).lower() != "s11_db":
-            continue
-        try:
-            number = float(match.group(2))
-        except ValueError:
-            raise ValueError(f"s11_db is not a number: {line.strip()}") from None
-        if not math.isfinite(number):
-            raise ValueError(f"s11_db is not finite: {line.strip()}")
-        s11.append(number)
-    if len(s11) != PAD_CASES:
-        raise ValueError(f"s11_db printed {len(s11)} times, once for each of {PAD_CASES} pad capacitances")
-    values["s11_db"] = max(s11)
+    values["s11_db"] = max(tables.read_repeated(text, "s11_db", PAD_CASES))
     return values
 
 
@@ -257,8 +238,7 @@ def summary(results, name, column, what, unit):
     return f"{what} runs " + ", and ".join(parts) + "."
 
 
-HEADER = ["Corner", "k", "q_scale", "c_wind (fF)", "gain_db", "nf_db", "nf_half_db", "balun_loss_db",
-          "s11_db", "balance_db", "balance_deg", "cmrr_db"]
+HEADER = ["Corner", "k", "q_scale", "c_wind (fF)"] + COLUMNS
 
 INTRO = """\
 The balun of ophlna_diff is a lumped model with three assumptions: the coupling k between

@@ -8,10 +8,10 @@ FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S*)")
 FAILED_MEASURE = re.compile(r"^\s*(?:Error:\s*measure|\.?meas(?:ure)?\s+\w+)\s+(\w+)\b", re.IGNORECASE)
 
 
-def read_figures(text, names):
+def figure_lines(text, names):
+    """(name, value) for every printed line of the named figures, in order. A failed measure
+    of one of them, a value that is not a number or one that is not finite raises."""
     wanted = {name.lower(): name for name in names}
-    values = {}
-
     for line in text.splitlines():
         failed = FAILED_MEASURE.match(line)
         if failed and failed.group(1).lower() in wanted and (
@@ -28,6 +28,12 @@ def read_figures(text, names):
             raise ValueError(f"{name} is not a number: {line.strip()}") from None
         if not math.isfinite(value):
             raise ValueError(f"{name} is not finite: {line.strip()}")
+        yield name, value
+
+
+def read_figures(text, names):
+    values = {}
+    for name, value in figure_lines(text, names):
         if name in values and values[name] != value:
             raise ValueError(f"{name} printed twice with different values "
                              f"({values[name]:g} and {value:g})")
@@ -36,6 +42,14 @@ def read_figures(text, names):
     missing = [name for name in names if name not in values]
     if missing:
         raise ValueError("not printed: " + ", ".join(missing))
+    return values
+
+
+def read_repeated(text, name, count):
+    """Every printed value of a figure that a deck prints count times, in order."""
+    values = [value for _, value in figure_lines(text, [name])]
+    if len(values) != count:
+        raise ValueError(f"{name} printed {len(values)} times, {count} expected")
     return values
 
 
