@@ -2,14 +2,16 @@
 * 0.5 nH with Q = 30 (bond wire and board) trims the match; the balun and Ctp do the rest
 Llg rfin nlg 0.5n
 Rlg nlg np 0.157
-* 2.5 nH primary and 2 x 12 nH secondary halves, about 1:4.1 in turns at k = 0.7. The
-* large secondary keeps the gates' high impedance off the winding loss, and Ctp tunes the
-* primary's magnetizing current. Chosen by sweeping the turns ratio, the secondary and the
-* tuning for the least noise figure at ss_hot.
-Xbalun np vss sp sn vss vss balun lp=2.5n lh=12n
+Xbalun np vss sp sn vss vss input_balun
 * 1.1 pF across the primary
 XCtp np vss sky130_fd_pr__cap_mim_m3_1 W=23.5 L=23.5 mult=1 m=1
 .ends diff_input
+
+.subckt input_balun p pn sp sn ct vss
+* 2.5 nH primary and a 12 nH centre-tapped secondary (first cut on the repaired model,
+* not yet tuned)
+Xwindings p pn sp sn ct vss balun lp=2.5n ls=12n
+.ends input_balun
 
 .subckt diff_side gate out iref vcas bias_en byp_in pd pd_b vdd vss
 * Rg of the half's 70 fingers, twice the single-ended core's
