@@ -38,6 +38,9 @@ XCdec vcas vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 mult=1 m=1
 * BIAS
 Xbeta iref vdd pd pd_b vdd vss beta_bias
 
+* SUPPLY DECOUPLING
+Xdecoupling vdd vss decoupling
+
 * ESTIMATED WIRE LOADS
 Cw_gin gin vss 30f
 Cw_s1 s1 vss 20f

@@ -51,4 +51,5 @@ XCdec vcas vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 mult=1 m=1
 
 * BIAS
 Xbeta iref_a iref_b pd pd_b vdd vss beta_bias
+Xdecoupling vdd vss decoupling
 .ends ophlna_diff

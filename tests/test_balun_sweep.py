@@ -154,5 +154,5 @@ def test_includes_point_at_copies_and_originals():
     text = balun_sweep.repoint((root / deck).read_text(), Path(deck), folder, copies)
     includes = [line for line in text.splitlines() if line.lower().startswith(".include")]
     assert includes == [".include ../../../circuit/beta_bias.spice", ".include balun.spice",
-                        ".include ophlna_diff.spice"]
+                        ".include ophlna_diff.spice", ".include ../../../circuit/decoupling.spice"]
     assert text.splitlines()[0] == (root / deck).read_text().splitlines()[0]

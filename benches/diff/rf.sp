@@ -2,6 +2,7 @@ ophlna_diff rf bench: gain, noise figure and S11 at 1.5 GHz, each half on 100 Oh
 .include ../../circuit/beta_bias.spice
 .include ../../circuit/balun.spice
 .include ../../circuit/ophlna_diff.spice
+.include ../../circuit/decoupling.spice
 .options sparse
 * pad and ESD capacitance: 0.5 pF nominal, 0.35 to 0.65 pF allowed
 .param cpad=0.5p

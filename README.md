@@ -198,7 +198,7 @@ The sequencer's ports are in `doc/datasheet.rst`.
 ## Files
 
 - `circuit/`: one block a file (cascode, gate_bias, pd_switch, beta_bias, lna_core, ophlna;
-  balun, lna_core_half and ophlna_diff for the differential version).
+  balun, lna_core_half and ophlna_diff for the differential version; decoupling in both).
 - `layout/lna_core.tcl`: both drawn cores from the kit's Magic device generators, with M1's
   finger count as the one parameter.
 - `model/ophlna.va`: the behavioural model, compiled by OpenVAF; `python/ophlna/model.py`
