@@ -1,4 +1,4 @@
-ophlna rf bench: gain, noise figure and S11 at 1.5 GHz, and the noise figure with induced gate noise
+ophlna rf bench: gain, noise figure and S11 at 1.5 GHz, the noise figure with induced gate noise, and the package's supply and ground return
 .include ../circuit/lna_core.spice
 .include ../circuit/ophlna.spice
 .include ../circuit/beta_bias.spice
@@ -7,8 +7,19 @@ ophlna rf bench: gain, noise figure and S11 at 1.5 GHz, and the noise figure wit
 * pad and ESD capacitance: 0.5 pF nominal, 0.35 to 0.65 pF allowed
 .param cpad=0.5p
 
-* SUPPLY AND CONTROLS
-Vdd vdd 0 {vdd}
+* SUPPLY
+Vdd supply 0 dc {vdd} ac 0
+
+* PACKAGE
+* The supply pin feeds the chip's vdd through Rsupply and Lsupply, and the chip's vss returns
+* to the bench's ground through Lground. All three are negligible until the package figures
+* at the end set them. The source, the supply and the controls return to the bench's ground;
+* the pad's ESD capacitance and the mixer load sit on the chip and return to its vss.
+Rsupply supply supply_l 1u
+Lsupply supply_l vdd 1f
+Lground vss 0 1f
+
+* CONTROLS
 Ven en_src 0 {vdd}
 Ren en_src en 2k
 Vbyp byp_src 0 0
@@ -18,15 +29,15 @@ Rbyp byp_src byp 2k
 * noiseless 50 Ohm source, so F = 1 + S_in/(4 k 290 K 50 Ohm) at every corner
 Vemf emf 0 dc 0 ac 1
 Rs emf rfin 50 noisy=0
-Cpad rfin 0 {cpad}
+Cpad rfin vss {cpad}
 
-Xdut rfin rfout en byp vdd 0 ophlna
+Xdut rfin rfout en byp vdd vss ophlna
 
 * MIXER LOAD
 * rfout sits at vdd through Ld, so the load is AC-coupled by a 2 pF MIM capacitor
 XCc rfout load sky130_fd_pr__cap_mim_m3_1 W=32 L=32 mult=1 m=1
-Rload load 0 1k
-Cload load 0 200f
+Rload load vss 1k
+Cload load vss 200f
 
 * M1 PROBE
 * Extraction renames the core's devices, so M1's operating point comes from one finger of
@@ -209,5 +220,39 @@ alter Igtest acmag = 1
 ac lin 1 1.5g 1.5g
 let gate_transfer_ohm = mag(v(load))
 print gate_transfer_ohm
+alter Igtest acmag = 0
+alter Vemf acmag = 1
+
+* GROUND RETURN OF 0.5 NH
+alter Lground = 0.5n
+ac lin 1 1.5g 1.5g
+let zin = v(rfin)/((v(emf) - v(rfin))/50)
+let s11_ground_db = db((zin - 50)/(zin + 50))
+let gain_ground_db = db((v(load) - v(vss))/v(emf))
+print s11_ground_db gain_ground_db
+alter Lground = 1f
+
+* SUPPLY OF 1 NH AND 0.5 OHM
+alter Rsupply = 0.5
+alter Lsupply = 1n
+ac lin 1 1.5g 1.5g
+let gain_supply_db = db((v(load) - v(vss))/v(emf))
+print gain_supply_db
+
+* SUPPLY TONE
+* from the supply pin to the chip's vdd and to the load; the post step takes the worst of
+* the sweep
+alter Vemf acmag = 0
+alter Vdd acmag = 1
+ac lin 1 1.5g 1.5g
+let tone_vdd_db = db((v(vdd) - v(vss))/v(supply))
+let tone_load_db = db((v(load) - v(vss))/v(supply))
+print tone_vdd_db tone_load_db
+set wr_singlescale
+set wr_vecnames
+ac lin 291 0.1g 3g
+let vdd_db = db((v(vdd) - v(vss))/v(supply))
+let load_db = db((v(load) - v(vss))/v(supply))
+wrdata supply_tone.dat vdd_db load_db
 .endc
 .end

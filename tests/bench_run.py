@@ -15,3 +15,14 @@ def run(bench, folder, monkeypatch, capsys, log=None):
 
 def log_text(values):
     return "".join(f"{name} = {value!r}\n" for name, value in values.items())
+
+
+def supply_record(folder, vdd_peak=2.0, load_peak=1.0):
+    """A supply tone record in the rf benches' format, 0.1 to 3 GHz in 10 MHz steps: -10 dB
+    everywhere but the given peaks at 0.5 GHz."""
+    rows = [" frequency vdd_db load_db"]
+    for step in range(291):
+        frequency = 0.1e9 + step * 10e6
+        peak = step == 40
+        rows.append(f" {frequency:.8e} {vdd_peak if peak else -10.0:.8e} {load_peak if peak else -10.0:.8e}")
+    (folder / "supply_tone.dat").write_text("\n".join(rows) + "\n")

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from bench_run import log_text, run
+from bench_run import log_text, run, supply_record
 from ophlna import benches
 from ophlna.noise import BOLTZMANN, T0
 
@@ -32,7 +32,13 @@ RF_LOG = {"rs_ohm": 50.0, "f0_hz": 1.5e9, "inoise_emf": math.sqrt(SOURCE_DENSITY
           "channel_transfer_ohm": 50.0, "gate_transfer_ohm": 1000.0,
           "inoise_replica": math.sqrt(SOURCE_DENSITY * 0.6),
           "inoise_gate_uncorrelated": math.sqrt(SOURCE_DENSITY * 0.54),
-          "inoise_gate": math.sqrt(SOURCE_DENSITY * 0.63)}
+          "inoise_gate": math.sqrt(SOURCE_DENSITY * 0.63),
+          "gain_supply_db": 19.0, "tone_load_db": -9.0}
+
+
+@pytest.fixture(autouse=True)
+def supply_tone(tmp_path):
+    supply_record(tmp_path)
 
 
 def test_rf(tmp_path, monkeypatch, capsys):
@@ -55,6 +61,15 @@ def test_rf(tmp_path, monkeypatch, capsys):
     assert figures["nf_estimate_db"] == pytest.approx(10 * math.log10(1.5 + 1.450180 * 0.1), abs=1e-4)
     assert figures["nf_gate_db"] == pytest.approx(10 * math.log10(1.53), abs=1e-4)
     assert figures["nf_gate_uncorrelated_db"] == pytest.approx(10 * math.log10(1.54), abs=1e-4)
+    assert figures["tone_vdd_worst_db"] == pytest.approx(2.0, abs=1e-9)
+    assert figures["tone_load_worst_db"] == pytest.approx(1.0, abs=1e-9)
+    assert figures["tone_rejection_db"] == pytest.approx(28.0, abs=1e-9)
+
+
+def test_rf_without_the_supply_tone_fails(tmp_path, monkeypatch, capsys):
+    (tmp_path / "supply_tone.dat").unlink()
+    code, figures, _ = run("rf", tmp_path, monkeypatch, capsys, log_text(RF_LOG))
+    assert code == 1 and not figures
 
 
 def test_rf_estimate_at_85_c(tmp_path, monkeypatch, capsys):

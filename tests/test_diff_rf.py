@@ -3,7 +3,7 @@ import re
 
 import pytest
 
-from bench_run import log_text
+from bench_run import log_text, supply_record
 from ophlna import diff, diff_rf
 from ophlna.noise import BOLTZMANN, T0
 from test_benches import RF_LOG, SOURCE_DENSITY
@@ -52,6 +52,7 @@ def run(tmp_path, monkeypatch, capsys, values):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_TEMP", "16.85")
     (tmp_path / "run.log").write_text(log_text(values))
+    supply_record(tmp_path, vdd_peak=1.5, load_peak=-3.0)
     code = diff.main(["rf"])
     out = capsys.readouterr().out
     return code, {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", out, re.MULTILINE)}
@@ -69,6 +70,9 @@ def test_rf(tmp_path, monkeypatch, capsys):
     assert figures["replica_channel_factor"] == pytest.approx(0.2, rel=1e-6)
     # main 0.5, correlated 0.76 less replica 0.7
     assert figures["nf_gate_db"] == pytest.approx(10 * math.log10(1.56), abs=1e-4)
+    assert figures["tone_vdd_worst_db"] == pytest.approx(1.5, abs=1e-9)
+    assert figures["tone_load_worst_db"] == pytest.approx(-3.0, abs=1e-9)
+    assert figures["tone_rejection_db"] == pytest.approx(28.0, abs=1e-9)
 
 
 def test_rf_with_one_device_injection_is_refused(tmp_path, monkeypatch, capsys):

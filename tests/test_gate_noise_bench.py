@@ -2,11 +2,12 @@ import math
 
 import pytest
 
-from bench_run import log_text, run
+from bench_run import log_text, run, supply_record
 from test_benches import RF_LOG, SOURCE_DENSITY
 
 
 def rf_lines(tmp_path, monkeypatch, capsys, values, text=None):
+    supply_record(tmp_path)
     code, figures, out = run("rf", tmp_path, monkeypatch, capsys, text or log_text(values))
     assert code == 0
     assert figures["nf_db"] == pytest.approx(1.7609, abs=1e-4)

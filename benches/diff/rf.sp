@@ -1,4 +1,4 @@
-ophlna_diff rf bench: gain, noise figure and S11 at 1.5 GHz, each half on 100 Ohm, the balun's loss, balance and common-mode rejection
+ophlna_diff rf bench: gain, noise figure and S11 at 1.5 GHz, each half on 100 Ohm, the balun's loss, balance, common-mode rejection, and the package's supply and ground return
 .include ../../circuit/beta_bias.spice
 .include ../../circuit/balun.spice
 .include ../../circuit/ophlna_diff.spice
@@ -7,8 +7,19 @@ ophlna_diff rf bench: gain, noise figure and S11 at 1.5 GHz, each half on 100 Oh
 * pad and ESD capacitance: 0.5 pF nominal, 0.35 to 0.65 pF allowed
 .param cpad=0.5p
 
-* SUPPLY AND CONTROLS
-Vdd vdd 0 {vdd}
+* SUPPLY
+Vdd supply 0 dc {vdd} ac 0
+
+* PACKAGE
+* The supply pin feeds the chip's vdd through Rsupply and Lsupply, and the chip's vss returns
+* to the bench's ground through Lground. All three are negligible until the package figures
+* at the end set them. The source, the supply and the controls return to the bench's ground;
+* the pad's ESD capacitance and the mixer load sit on the chip and return to its vss.
+Rsupply supply supply_l 1u
+Lsupply supply_l vdd 1f
+Lground vss 0 1f
+
+* CONTROLS
 Ven en_src 0 {vdd}
 Ren en_src en 2k
 Vbyp byp_src 0 0
@@ -18,19 +29,19 @@ Rbyp byp_src byp 2k
 * noiseless 50 Ohm source, so F = 1 + S_in/(4 k 290 K 50 Ohm) at every corner
 Vemf emf 0 dc 0 ac 1
 Rs emf rfin 50 noisy=0
-Cpad rfin 0 {cpad}
+Cpad rfin vss {cpad}
 
-Xdut rfin out_p out_n en byp vdd 0 ophlna_diff
+Xdut rfin out_p out_n en byp vdd vss ophlna_diff
 
 * MIXER LOAD
-* once across the outputs, each side AC-coupled by a 2 pF MIM capacitor; 50 kOhm to ground
+* once across the outputs, each side AC-coupled by a 2 pF MIM capacitor; 50 kOhm to vss
 * sets the load's DC level
 XCc_p out_p load_p sky130_fd_pr__cap_mim_m3_1 W=32 L=32 mult=1 m=1
 XCc_n out_n load_n sky130_fd_pr__cap_mim_m3_1 W=32 L=32 mult=1 m=1
 Rload load_p load_n 1k
 Cload load_p load_n 200f
-Rdc_p load_p 0 50k
-Rdc_n load_n 0 50k
+Rdc_p load_p vss 50k
+Rdc_n load_n vss 50k
 
 * ONE HALF ON 100 OHM
 * One side of the circuit with its own bias leg, driven from a noiseless 100 Ohm source
@@ -294,5 +305,40 @@ alter Icm_b acphase = 0
 ac lin 1 1.5g 1.5g
 let vout_cm = mag(v(load_p) - v(load_n))
 print vout_cm
+alter Icm_a acmag = 0
+alter Icm_b acmag = 0
+alter Vemf acmag = 1
+
+* GROUND RETURN OF 0.5 NH
+alter Lground = 0.5n
+ac lin 1 1.5g 1.5g
+let zin = v(rfin)/((v(emf) - v(rfin))/50)
+let s11_ground_db = db((zin - 50)/(zin + 50))
+let gain_ground_db = db((v(load_p) - v(load_n))/v(emf))
+print s11_ground_db gain_ground_db
+alter Lground = 1f
+
+* SUPPLY OF 1 NH AND 0.5 OHM
+alter Rsupply = 0.5
+alter Lsupply = 1n
+ac lin 1 1.5g 1.5g
+let gain_supply_db = db((v(load_p) - v(load_n))/v(emf))
+print gain_supply_db
+
+* SUPPLY TONE
+* from the supply pin to the chip's vdd and to the mixer input; the post step takes the
+* worst of the sweep
+alter Vemf acmag = 0
+alter Vdd acmag = 1
+ac lin 1 1.5g 1.5g
+let tone_vdd_db = db((v(vdd) - v(vss))/v(supply))
+let tone_load_db = db((v(load_p) - v(load_n))/v(supply))
+print tone_vdd_db tone_load_db
+set wr_singlescale
+set wr_vecnames
+ac lin 291 0.1g 3g
+let vdd_db = db((v(vdd) - v(vss))/v(supply))
+let load_db = db((v(load_p) - v(load_n))/v(supply))
+wrdata supply_tone.dat vdd_db load_db
 .endc
 .end

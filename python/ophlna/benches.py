@@ -4,7 +4,7 @@ import sys
 
 import numpy as np
 
-from . import noise, sizing, stability, tables, twotone, wake
+from . import noise, sizing, stability, supply, tables, twotone, wake
 from .post import figure, log_figures, run_dir, run_post
 
 MIN_CORE_MA = 1.0
@@ -139,6 +139,10 @@ def estimate_lines(probe, m1, f_sim, rs, f0):
     return output
 
 
+def rf_bench():
+    return rf() + supply.tone_lines()
+
+
 # STABILITY
 
 def stability_bench():
@@ -243,7 +247,7 @@ def sweep_table(text, temperature):
     return dict(zip(sizing.TABLE_COLUMNS, columns))
 
 
-BENCHES = {"rf": rf, "stability": stability_bench, "twotone": twotone_bench,
+BENCHES = {"rf": rf_bench, "stability": stability_bench, "twotone": twotone_bench,
            "wake": wake.wake_bench, "sizing": sizing_bench}
 
 

@@ -1,6 +1,6 @@
 import math
 
-from . import noise
+from . import noise, supply
 from .benches import MIN_CORE_MA, PROBE_FIGURES, corner_kelvin, gate_lines, m1_figures
 from .post import figure, log_figures
 
@@ -31,6 +31,10 @@ def cascade_db(loss, kelvin, half_factor):
 
 
 def bench():
+    return rf_lines() + supply.tone_lines()
+
+
+def rf_lines():
     values = log_figures(FIGURES)
     least = min(values["side_a_ma"], values["side_b_ma"])
     if least < MIN_CORE_MA:

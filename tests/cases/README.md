@@ -11,6 +11,7 @@ is kept as ngspice wrote it:
 | rc_tran.dat | rc_tran.sp |
 | rc_ac_real.dat, rc_ac_complex.dat | rc_ac.sp |
 | measures.log | measures.sp (the log is ngspice's output) |
+| supply_divider.dat | supply_divider.sp |
 
 attenuator_3db.sp is run by the tests themselves at three temperatures, so it has no
 stored output. gate_noise_ideal.sp, an ideal inductively degenerated stage with the rf
