@@ -7,6 +7,7 @@ from bench_run import log_text
 from ophlna import diff, diff_rf
 from ophlna.noise import BOLTZMANN, T0
 from test_benches import RF_LOG, SOURCE_DENSITY
+from test_windings import GRID, resonance, winding
 
 # AVAILABLE LOSS
 
@@ -45,13 +46,29 @@ DIFF_LOG = dict(RF_LOG, rs_half_ohm=100.0, inoise_half=math.sqrt(4 * BOLTZMANN *
                 side_a_ma=1.9, side_b_ma=1.8, balun_voc=1.0, balun_rout=100.0, vout_dm=3.0, vout_cm=0.03,
                 inoise_replica=math.sqrt(SOURCE_DENSITY * 0.7),
                 inoise_gate_uncorrelated=math.sqrt(SOURCE_DENSITY * 0.58),
-                inoise_gate=math.sqrt(SOURCE_DENSITY * 0.76))
+                inoise_gate=math.sqrt(SOURCE_DENSITY * 0.76), windings_mutual_h=0.0, windings_between_f=0.0)
+
+# WINDINGS ALONE
+# a 3 nH primary and a 10 nH secondary, each with its own Q and capacitance
+PRIMARY = {"inductance": 3e-9, "resistance": 4.0, "capacitance": 30e-15}
+SECONDARY = {"inductance": 10e-9, "resistance": 9.0, "capacitance": 150e-15}
 
 
-def run(tmp_path, monkeypatch, capsys, values):
+def windings_table(primary=PRIMARY, secondary=SECONDARY):
+    rows = ["frequency primary_re primary_im secondary_re secondary_im"]
+    for f, first, second in zip(GRID, winding(GRID, **primary), winding(GRID, **secondary)):
+        rows.append(f"{f:.10e} {first.real:.10e} {first.imag:.10e} {second.real:.10e} {second.imag:.10e}")
+    return "\n".join(rows) + "\n"
+
+
+def run(tmp_path, monkeypatch, capsys, values, table=None):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_TEMP", "16.85")
     (tmp_path / "run.log").write_text(log_text(values))
+    if table is None:
+        table = windings_table()
+    if table:
+        (tmp_path / "windings.dat").write_text(table)
     code = diff.main(["rf"])
     out = capsys.readouterr().out
     return code, {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", out, re.MULTILINE)}
@@ -92,4 +109,49 @@ def test_rf_without_the_balun_figures_fails(tmp_path, monkeypatch, capsys):
 
 def test_rf_with_a_garbled_figure_fails(tmp_path, monkeypatch, capsys):
     code, figures = run(tmp_path, monkeypatch, capsys, dict(DIFF_LOG, vout_cm="nan%"))
+    assert code == 1 and not figures
+
+
+# WINDINGS ALONE
+
+def test_winding_figures(tmp_path, monkeypatch, capsys):
+    code, figures = run(tmp_path, monkeypatch, capsys, DIFF_LOG)
+    assert code == 0
+    for name, winding_values in (("primary", PRIMARY), ("secondary", SECONDARY)):
+        inductance = winding_values["inductance"]
+        capacitance = winding_values["capacitance"]
+        w = 2 * math.pi * 1.5e9
+        rise = 1 / (1 - w ** 2 * inductance * capacitance)
+        assert figures[f"{name}_nh"] == pytest.approx(inductance * 1e9 * rise, rel=2e-3)
+        assert figures[f"{name}_q"] == pytest.approx(w * inductance / winding_values["resistance"] / rise, rel=3e-3)
+        assert figures[f"{name}_srf_ghz"] == pytest.approx(resonance(**winding_values) * 1e-9, rel=2e-3)
+
+
+def test_swapped_windings_read_swapped(tmp_path, monkeypatch, capsys):
+    code, figures = run(tmp_path, monkeypatch, capsys, DIFF_LOG, windings_table(SECONDARY, PRIMARY))
+    assert code == 0
+    assert figures["primary_nh"] > 9 and figures["secondary_nh"] < 4
+
+
+@pytest.mark.parametrize("name", ["windings_mutual_h", "windings_between_f"])
+def test_windings_left_coupled_fail(tmp_path, monkeypatch, capsys, name):
+    code, figures = run(tmp_path, monkeypatch, capsys, dict(DIFF_LOG, **{name: 1e-13}))
+    assert code == 1 and not figures
+
+
+def test_windings_without_their_table_fail(tmp_path, monkeypatch, capsys):
+    code, figures = run(tmp_path, monkeypatch, capsys, DIFF_LOG, table="")
+    assert code == 1 and not figures
+
+
+def test_windings_swept_short_of_their_resonance_fail(tmp_path, monkeypatch, capsys):
+    rows = windings_table().splitlines()
+    short = [rows[0]] + [row for row in rows[1:] if float(row.split()[0]) < 5e9]
+    code, figures = run(tmp_path, monkeypatch, capsys, DIFF_LOG, "\n".join(short) + "\n")
+    assert code == 1 and not figures
+
+
+def test_windings_with_a_garbled_table_fail(tmp_path, monkeypatch, capsys):
+    table = windings_table().replace("frequency primary_re", "frequency primary_xx")
+    code, figures = run(tmp_path, monkeypatch, capsys, DIFF_LOG, table)
     assert code == 1 and not figures

@@ -1,4 +1,4 @@
-ophlna_diff rf bench: gain, noise figure and S11 at 1.5 GHz, each half on 100 Ohm, the balun's loss, balance and common-mode rejection
+ophlna_diff rf bench: gain, noise figure and S11 at 1.5 GHz, each half on 100 Ohm, the balun's loss and windings, balance and common-mode rejection
 .include ../../circuit/beta_bias.spice
 .include ../../circuit/balun.spice
 .include ../../circuit/ophlna_diff.spice
@@ -54,6 +54,18 @@ Rs_in emf_in rfin_in 50
 Cpad_in rfin_in 0 {cpad}
 Xinput_alone rfin_in sp_in sn_in 0 diff_input
 Itest_in sn_in sp_in dc 0 ac 0
+
+* WINDINGS ALONE
+* Two copies of the input balun, one for each winding, driven at one end with the other end
+* grounded. The couplings to the other winding and the capacitors between the windings are
+* set to zero before their analysis at the end; the halves' own coupling stays. 1 GOhm holds
+* the open winding at DC.
+Iprimary 0 primary dc 0 ac 0
+Xprimary_alone primary 0 primary_sp primary_sn primary_ct 0 input_balun
+Rprimary_open primary_ct 0 1g
+Isecondary 0 secondary dc 0 ac 0
+Xsecondary_alone secondary_p secondary_pn secondary 0 secondary_ct 0 input_balun
+Rsecondary_open secondary_pn 0 1g
 
 * COMMON-MODE TEST
 * equal and opposite test currents into the two gates, each in its own analysis at the end
@@ -293,5 +305,36 @@ alter Icm_b acphase = 0
 ac lin 1 1.5g 1.5g
 let vout_cm = mag(v(load_p) - v(load_n))
 print vout_cm
+alter Icm_a acmag = 0
+alter Icm_b acmag = 0
+
+* WINDINGS ALONE
+* The mutual inductances read back as zero only after the analysis that follows the alter.
+alter @k.xprimary_alone.xwindings.kpa[k] = 0
+alter @k.xprimary_alone.xwindings.kpb[k] = 0
+alter @c.xprimary_alone.xwindings.cw_p[capacitance] = 0
+alter @c.xprimary_alone.xwindings.cw_n[capacitance] = 0
+alter @k.xsecondary_alone.xwindings.kpa[k] = 0
+alter @k.xsecondary_alone.xwindings.kpb[k] = 0
+alter @c.xsecondary_alone.xwindings.cw_p[capacitance] = 0
+alter @c.xsecondary_alone.xwindings.cw_n[capacitance] = 0
+alter Iprimary acmag = 1
+alter Isecondary acmag = 1
+ac lin 600 50meg 30g
+let windings_mutual_h = abs(@k.xprimary_alone.xwindings.kpa[k]) + abs(@k.xprimary_alone.xwindings.kpb[k])
+let windings_mutual_h = windings_mutual_h + abs(@k.xsecondary_alone.xwindings.kpa[k])
+let windings_mutual_h = windings_mutual_h + abs(@k.xsecondary_alone.xwindings.kpb[k])
+let windings_between_f = @c.xprimary_alone.xwindings.cw_p[capacitance] + @c.xprimary_alone.xwindings.cw_n[capacitance]
+let windings_between_f = windings_between_f + @c.xsecondary_alone.xwindings.cw_p[capacitance]
+let windings_between_f = windings_between_f + @c.xsecondary_alone.xwindings.cw_n[capacitance]
+print windings_mutual_h windings_between_f
+let primary_re = real(v(primary))
+let primary_im = imag(v(primary))
+let secondary_re = real(v(secondary))
+let secondary_im = imag(v(secondary))
+set numdgt=10
+set wr_singlescale
+set wr_vecnames
+wrdata windings.dat primary_re primary_im secondary_re secondary_im
 .endc
 .end

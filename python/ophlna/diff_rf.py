@@ -1,11 +1,12 @@
 import math
 
-from . import noise
+from . import noise, windings
 from .benches import MIN_CORE_MA, PROBE_FIGURES, corner_kelvin, gate_lines, m1_figures
-from .post import figure, log_figures
+from .post import figure, log_figures, run_dir
 
 FIGURES = ["rs_ohm", "rs_half_ohm", "inoise_emf", "inoise_half", "gain_emf", "side_a_ma", "side_b_ma",
            "balun_voc", "balun_rout", "vout_dm", "vout_cm"]
+WINDINGS = ("primary", "secondary")
 
 
 def available_loss(voc, rout, rs):
@@ -30,6 +31,20 @@ def cascade_db(loss, kelvin, half_factor):
     return noise.to_db(passive_noise_factor(loss, kelvin) + loss * (half_factor - 1))
 
 
+def winding_lines():
+    """Each winding of the input balun alone, from the bench's table."""
+    left = log_figures(["windings_mutual_h", "windings_between_f"])
+    if left["windings_mutual_h"] != 0 or left["windings_between_f"] != 0:
+        raise ValueError(f"the windings alone keep {left['windings_mutual_h']:.3g} H of mutual inductance "
+                         f"and {left['windings_between_f']:.3g} F between them")
+    frequency, impedances = windings.read_impedances(run_dir() / "windings.dat", WINDINGS)
+    lines = []
+    for name in WINDINGS:
+        figures = windings.winding_figures(frequency, impedances[name])
+        lines += [figure(f"{name}_{key}", value) for key, value in figures.items()]
+    return lines
+
+
 def bench():
     values = log_figures(FIGURES)
     least = min(values["side_a_ma"], values["side_b_ma"])
@@ -48,6 +63,7 @@ def bench():
             figure("balun_loss_db", 10 * math.log10(loss)),
             figure("nf_cascade_db", cascade_db(loss, kelvin, half_factor)),
             figure("cmrr_db", 20 * math.log10(values["vout_dm"] / values["vout_cm"]))]
+    output += winding_lines()
 
     # induced gate noise in both halves, each sized from half a's M1
     try:
