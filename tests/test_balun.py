@@ -243,13 +243,10 @@ def balun_instances(root):
     found = []
     for path in sorted((root / "circuit").glob("*.spice")):
         for line in logical_lines(path.read_text()):
+            if windings.instance_cell(line) != "balun":
+                continue
             words = re.sub(r"\s*=\s*", "=", line).split()
-            if words[0][0].lower() != "x":
-                continue
             ends = [index for index, word in enumerate(words) if "=" in word]
-            cell = words[(ends[0] if ends else len(words)) - 1]
-            if cell.lower() != "balun":
-                continue
             settings = " ".join(words[ends[0]:] if ends else [])
             unknown = sorted({name.lower() for name in re.findall(r"(\w+)=", settings)} - names)
             if re.sub(r"\w+=(\{[^}]*\}|\S+)\s*", "", settings) or unknown:
@@ -294,8 +291,7 @@ def tree_copy(folder, edit):
     for path in (ROOT / "circuit").glob("*.spice"):
         lines = path.read_text().splitlines()
         for number, line in enumerate(lines):
-            words = line.split()
-            if words and words[0][0].lower() == "x" and "balun" in [word.lower() for word in words]:
+            if windings.instance_cell(line) == "balun":
                 lines[number] = edit(line)
                 edited += 1
         (folder / "circuit" / path.name).write_text("\n".join(lines) + "\n")

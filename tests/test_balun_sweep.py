@@ -5,6 +5,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
 import balun_sweep  # noqa: E402
+from ophlna import windings  # noqa: E402
 from balun_sweep import balun_text, collect, document, points, read_point, rst_table  # noqa: E402
 
 # RF BENCH OUTPUT
@@ -93,30 +94,54 @@ def test_complete_run_folder(tmp_path):
 # BALUN LINE
 
 TOP = """\
-* 2.5 nH primary
-Xbalun np vss sp sn vss vss balun lp=2.5n lh=12n
-XCtp np vss sky130_fd_pr__cap_mim_m3_1 W=23.5 L=23.5 mult=1 m=1
+.subckt input_balun p pn sp sn ct vss
+Xwindings p pn sp sn ct vss balun lp=2.5n ls=12n
+XCtp p pn sky130_fd_pr__cap_mim_m3_1 W=23.5 L=23.5 mult=1 m=1
+.ends input_balun
 """
 
 
 def test_balun_settings_added():
     text = balun_text(TOP, {"k": "0.5", "q_scale": "1", "c_wind": "100f"})
     lines = text.splitlines()
-    assert lines[1] == "Xbalun np vss sp sn vss vss balun lp=2.5n lh=12n k=0.5 q_scale=1 c_wind=100f"
+    assert lines[1] == "Xwindings p pn sp sn ct vss balun lp=2.5n ls=12n k=0.5 q_scale=1 c_wind=100f"
     assert lines[0] == TOP.splitlines()[0]
-    assert lines[2] == TOP.splitlines()[2]
+    assert lines[2:] == TOP.splitlines()[2:]
 
 
-def test_balun_setting_replaced():
-    text = balun_text(TOP.replace("lh=12n", "lh=12n K=0.7"), {"k": "0.9"})
-    assert text.splitlines()[1] == "Xbalun np vss sp sn vss vss balun lp=2.5n lh=12n k=0.9"
+@pytest.mark.parametrize("written", ["K=0.7", "k = 0.7", "k= 0.7"])
+def test_balun_setting_replaced(written):
+    text = balun_text(TOP.replace("ls=12n", f"ls=12n {written}"), {"k": "0.9"})
+    assert text.splitlines()[1] == "Xwindings p pn sp sn ct vss balun lp=2.5n ls=12n k=0.9"
 
 
-@pytest.mark.parametrize("top", [TOP.replace("Xbalun", "Xother"), TOP + TOP.splitlines()[1] + "\n",
-                                 TOP.replace("lh=12n\n", "lh=12n\n+ k=0.7\n")])
+def test_k_handle_moves_both_couplings():
+    point = dict(balun_sweep.NOMINAL, corner="tt", k=0.5)
+    text = balun_text(TOP.replace("ls=12n", "ls=12n k_halves=0.7"), balun_sweep.point_settings(point))
+    words = text.splitlines()[1].split()
+    assert "k=0.5" in words and "k_halves=0.5" in words
+    assert "k_halves=0.7" not in words
+
+
+def test_only_the_balun_line_changes():
+    top = TOP.replace("XCtp p pn", "Xbalun p pn sp sn vss vss input_balun\nXCtp p pn")
+    text = balun_text(top, {"k": "0.9"})
+    assert [line for line in text.splitlines() if line not in top.splitlines()] == [
+        "Xwindings p pn sp sn ct vss balun lp=2.5n ls=12n k=0.9"]
+
+
+@pytest.mark.parametrize("top", [TOP.replace(" balun lp", " other lp"), TOP + TOP.splitlines()[1] + "\n",
+                                 TOP.replace("ls=12n\n", "ls=12n\n+ k=0.7\n")])
 def test_balun_line_must_be_one(top):
-    with pytest.raises(ValueError, match="Xbalun"):
+    with pytest.raises(ValueError, match="instantiate"):
         balun_text(top, {"k": "0.5"})
+
+
+def test_balun_line_of_the_design():
+    root = balun_sweep.ROOT
+    text = balun_text((root / "circuit/ophlna_diff.spice").read_text(), {"q_scale": "0.5"})
+    changed = [line for line in text.splitlines() if "q_scale=0.5" in line]
+    assert len(changed) == 1 and windings.instance_cell(changed[0]) == "balun"
 
 
 # POINTS AND TABLE

@@ -139,3 +139,19 @@ def test_impedances_from_a_table(tmp_path):
         windings.read_impedances(tmp_path / "windings.dat", ["secondary"])
     with pytest.raises(FileNotFoundError):
         windings.read_impedances(tmp_path / "missing.dat", ["primary"])
+
+
+# INSTANCE LINES
+
+@pytest.mark.parametrize("line, cell", [
+    ("Xwindings p pn sp sn ct vss balun lp=2.5n ls=12n", "balun"),
+    ("xw p pn sp sn ct vss BALUN", "balun"),
+    ("Xw p pn sp sn ct vss balun lp = 2.5n ls= 12n", "balun"),
+    ("Xbalun np vss sp sn vss vss input_balun", "input_balun"),
+    ("XCtp np vss sky130_fd_pr__cap_mim_m3_1 W=23.5 L=23.5 mult=1 m=1", "sky130_fd_pr__cap_mim_m3_1"),
+    ("Lp p np 2.5n", None),
+    ("* Xw p pn sp sn ct vss balun", None),
+    ("", None),
+])
+def test_instance_cell(line, cell):
+    assert windings.instance_cell(line) == cell

@@ -11,7 +11,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "python"))
-from ophlna import tables  # noqa: E402
+from ophlna import tables, windings  # noqa: E402
 
 SOURCE = "signoff/ophlna_diff.toml"
 LIMITS = "signoff/ophlna_diff.limits.toml"
@@ -66,17 +66,19 @@ def locked_corner(name):
 # COPY OF THE DESIGN
 
 def balun_text(text, settings):
-    """The top level with the balun instance's parameters set; every other line is kept."""
+    """The top level with the parameters of its one instance of balun set; every other line is
+    kept."""
     lines = text.splitlines(keepends=True)
-    found = [number for number, line in enumerate(lines) if line.lower().startswith("xbalun ")]
+    found = [number for number, line in enumerate(lines) if windings.instance_cell(line) == "balun"]
     if len(found) != 1:
-        raise ValueError(f"{len(found)} Xbalun lines, one expected")
+        raise ValueError(f"{len(found)} lines instantiate balun, one expected")
     number = found[0]
     if number + 1 < len(lines) and lines[number + 1].lstrip().startswith("+"):
-        raise ValueError("the Xbalun line goes on to a + line")
+        raise ValueError("the line that instantiates balun goes on to a + line")
 
     names = {name.lower() for name in settings}
-    words = [word for word in lines[number].split() if word.split("=")[0].lower() not in names]
+    line = re.sub(r"\s*=\s*", "=", lines[number])
+    words = [word for word in line.split() if word.split("=")[0].lower() not in names]
     words += [f"{name}={setting}" for name, setting in settings.items()]
     lines[number] = " ".join(words) + "\n"
     return "".join(lines)
@@ -153,7 +155,9 @@ def point_name(point):
 
 
 def point_settings(point):
-    return {"k": f"{point['k']:g}", "q_scale": f"{point['q_scale']:g}", "c_wind": f"{point['c_wind']}f"}
+    # k and k_halves are one assumption, the coupling between any two windings
+    return {"k": f"{point['k']:g}", "k_halves": f"{point['k']:g}", "q_scale": f"{point['q_scale']:g}",
+            "c_wind": f"{point['c_wind']}f"}
 
 
 def read_point(text):

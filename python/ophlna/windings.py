@@ -1,4 +1,5 @@
 import math
+import re
 
 import numpy as np
 
@@ -66,3 +67,13 @@ def read_impedances(path, names):
     columns = [f"{name}_{part}" for name in names for part in ("re", "im")]
     data = tables.read_table(path, ["frequency"] + columns)
     return data["frequency"], {name: data[f"{name}_re"] + 1j * data[f"{name}_im"] for name in names}
+
+
+def instance_cell(line):
+    """The subcircuit that one SPICE instance line names (its word before the first parameter),
+    or None for a line that is not an instance."""
+    words = re.sub(r"\s*=\s*", "=", line.split("$")[0]).split()
+    if len(words) < 2 or words[0][0].lower() != "x":
+        return None
+    ends = [index for index, word in enumerate(words) if "=" in word]
+    return words[(ends[0] if ends else len(words)) - 1].lower()
