@@ -1,8 +1,8 @@
-.subckt diff_input rfin sp sn vss
+.subckt diff_input rfin sp sn ct vss
 * 0.5 nH with Q = 30 (bond wire and board) trims the match; the balun and Ctp do the rest
 Llg rfin nlg 0.5n
 Rlg nlg np 0.157
-Xbalun np vss sp sn vss vss input_balun
+Xbalun np vss sp sn ct vss input_balun
 * 1.1 pF across the primary
 XCtp np vss sky130_fd_pr__cap_mim_m3_1 W=23.5 L=23.5 mult=1 m=1
 .ends diff_input
@@ -38,8 +38,8 @@ Cw_s1 s1 vss 20f
 Cw_out out vss 30f
 .ends diff_side
 
-.subckt ophlna_diff rfin out_p out_n bias_en byp_in vdd vss
-Xinput rfin sp sn vss diff_input
+.subckt diff_amplifier rfin out_p out_n bias_en byp_in ct vdd vss
+Xinput rfin sp sn ct vss diff_input
 
 * HALVES
 Xside_a sp out_p iref_a vcas bias_en byp_in pd pd_b vdd vss diff_side
@@ -51,4 +51,9 @@ XCdec vcas vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 mult=1 m=1
 
 * BIAS
 Xbeta iref_a iref_b pd pd_b vdd vss beta_bias
+.ends diff_amplifier
+
+.subckt ophlna_diff rfin out_p out_n bias_en byp_in vdd vss
+* the secondary's centre tap returns to vss on chip
+Xamplifier rfin out_p out_n bias_en byp_in vss vdd vss diff_amplifier
 .ends ophlna_diff

@@ -52,7 +52,7 @@ Cload_half load_half 0 400f
 Vemf_in emf_in 0 dc 0 ac 1
 Rs_in emf_in rfin_in 50
 Cpad_in rfin_in 0 {cpad}
-Xinput_alone rfin_in sp_in sn_in 0 diff_input
+Xinput_alone rfin_in sp_in sn_in 0 0 diff_input
 Itest_in sn_in sp_in dc 0 ac 0
 
 * WINDINGS ALONE
@@ -69,8 +69,8 @@ Rsecondary_open secondary_pn 0 1g
 
 * COMMON-MODE TEST
 * equal and opposite test currents into the two gates, each in its own analysis at the end
-Icm_a 0 xdut.sp dc 0 ac 0
-Icm_b 0 xdut.sn dc 0 ac 0
+Icm_a 0 xdut.xamplifier.sp dc 0 ac 0
+Icm_b 0 xdut.xamplifier.sn dc 0 ac 0
 
 * M1 PROBE
 * Extraction renames the halves' devices, so M1's operating point comes from one finger of
@@ -93,8 +93,8 @@ XMzero zero_s zero_g zero_s 0 sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1
 
 * CHANNEL AND GATE NOISE TRANSFER
 * test currents in parallel with half a's channel and across its gate and source
-Itest xdut.xside_a.xhalf.xcascode_d1 xdut.xside_a.s1 dc 0 ac 0
-Igtest xdut.xside_a.xhalf.g1 xdut.xside_a.s1 dc 0 ac 0
+Itest xdut.xamplifier.xside_a.xhalf.xcascode_d1 xdut.xamplifier.xside_a.s1 dc 0 ac 0
+Igtest xdut.xamplifier.xside_a.xhalf.g1 xdut.xamplifier.xside_a.s1 dc 0 ac 0
 
 * INDUCED GATE NOISE
 * The single-ended bench's injection, once in each half with its own sources, so that the
@@ -102,27 +102,27 @@ Igtest xdut.xside_a.xhalf.g1 xdut.xside_a.s1 dc 0 ac 0
 * analyses at the end.
 Vgn_a gate_noise_a 0 0
 Rgn_a gate_noise_a 0 1k
-Fgn_a xdut.xside_a.xhalf.g1 xdut.xside_a.s1 Vgn_a 0
+Fgn_a xdut.xamplifier.xside_a.xhalf.g1 xdut.xamplifier.xside_a.s1 Vgn_a 0
 Vdr_a replica_a 0 0
 Rdr_a replica_a 0 1k
-Fdr_a xdut.xside_a.xhalf.xcascode_d1 xdut.xside_a.s1 Vdr_a 0
+Fdr_a xdut.xamplifier.xside_a.xhalf.xcascode_d1 xdut.xamplifier.xside_a.s1 Vdr_a 0
 Fq_a 0 quadrature_a Vdr_a 1
 Lq_a quadrature_a 0 1n
-Gc_a xdut.xside_a.xhalf.g1 xdut.xside_a.s1 quadrature_a 0 0
+Gc_a xdut.xamplifier.xside_a.xhalf.g1 xdut.xamplifier.xside_a.s1 quadrature_a 0 0
 Vgn_b gate_noise_b 0 0
 Rgn_b gate_noise_b 0 1k
-Fgn_b xdut.xside_b.xhalf.g1 xdut.xside_b.s1 Vgn_b 0
+Fgn_b xdut.xamplifier.xside_b.xhalf.g1 xdut.xamplifier.xside_b.s1 Vgn_b 0
 Vdr_b replica_b 0 0
 Rdr_b replica_b 0 1k
-Fdr_b xdut.xside_b.xhalf.xcascode_d1 xdut.xside_b.s1 Vdr_b 0
+Fdr_b xdut.xamplifier.xside_b.xhalf.xcascode_d1 xdut.xamplifier.xside_b.s1 Vdr_b 0
 Fq_b 0 quadrature_b Vdr_b 1
 Lq_b quadrature_b 0 1n
-Gc_b xdut.xside_b.xhalf.g1 xdut.xside_b.s1 quadrature_b 0 0
+Gc_b xdut.xamplifier.xside_b.xhalf.g1 xdut.xamplifier.xside_b.s1 quadrature_b 0 0
 
 .control
 op
-let side_a_ma = 1000*@l.xdut.xside_a.lld[i]
-let side_b_ma = 1000*@l.xdut.xside_b.lld[i]
+let side_a_ma = 1000*@l.xdut.xamplifier.xside_a.lld[i]
+let side_b_ma = 1000*@l.xdut.xamplifier.xside_b.lld[i]
 let core_ma = side_a_ma + side_b_ma
 let half_ma = 1000*@l.xside_half.lld[i]
 print side_a_ma side_b_ma core_ma half_ma
@@ -191,23 +191,23 @@ echo rs_half_ohm = 100
 
 * HALF A'S M1 TERMINALS
 op
-alter Vprobe_g dc = v(xdut.xside_a.xhalf.g1)
-alter Vprobe_s dc = v(xdut.xside_a.s1)
-alter Vprobe_d dc = v(xdut.xside_a.xhalf.xcascode_d1)
-alter Vzero_g dc = v(xdut.xside_a.xhalf.g1)
-alter Vzero_s dc = v(xdut.xside_a.s1)
+alter Vprobe_g dc = v(xdut.xamplifier.xside_a.xhalf.g1)
+alter Vprobe_s dc = v(xdut.xamplifier.xside_a.s1)
+alter Vprobe_d dc = v(xdut.xamplifier.xside_a.xhalf.xcascode_d1)
+alter Vzero_g dc = v(xdut.xamplifier.xside_a.xhalf.g1)
+alter Vzero_s dc = v(xdut.xamplifier.xside_a.s1)
 op
 
 * THRESHOLD SHIFT
 let gds0_at_vgs = @m.xmzero.msky130_fd_pr__nfet_01v8[gds]
 print gds0_at_vgs
-let rise = v(xdut.xside_a.xhalf.xcascode_d1) - v(xdut.xside_a.s1) - @m.xmprobe.msky130_fd_pr__nfet_01v8[vdsat]
+let rise = v(xdut.xamplifier.xside_a.xhalf.xcascode_d1) - v(xdut.xamplifier.xside_a.s1) - @m.xmprobe.msky130_fd_pr__nfet_01v8[vdsat]
 let shift = rise*@m.xmprobe.msky130_fd_pr__nfet_01v8[gds]/@m.xmprobe.msky130_fd_pr__nfet_01v8[gm]
 let zero_gate = v(zero_g) + shift + @m.xmzero.msky130_fd_pr__nfet_01v8[vth] - @m.xmprobe.msky130_fd_pr__nfet_01v8[vth]
 alter Vzero_g dc = zero_gate
 op
-let m1_vgs = v(xdut.xside_a.xhalf.g1) - v(xdut.xside_a.s1)
-let m1_vds = v(xdut.xside_a.xhalf.xcascode_d1) - v(xdut.xside_a.s1)
+let m1_vgs = v(xdut.xamplifier.xside_a.xhalf.g1) - v(xdut.xamplifier.xside_a.s1)
+let m1_vds = v(xdut.xamplifier.xside_a.xhalf.xcascode_d1) - v(xdut.xamplifier.xside_a.s1)
 let probe_vth = @m.xmprobe.msky130_fd_pr__nfet_01v8[vth]
 let probe_vdsat = @m.xmprobe.msky130_fd_pr__nfet_01v8[vdsat]
 let probe_gm = @m.xmprobe.msky130_fd_pr__nfet_01v8[gm]

@@ -31,8 +31,8 @@ Rdc_n load_n 0 50k
 .control
 * BIAS
 op
-let side_a_ma = 1000*@l.xdut.xside_a.lld[i]
-let side_b_ma = 1000*@l.xdut.xside_b.lld[i]
+let side_a_ma = 1000*@l.xdut.xamplifier.xside_a.lld[i]
+let side_b_ma = 1000*@l.xdut.xamplifier.xside_b.lld[i]
 print side_a_ma side_b_ma
 
 * GAIN AND S11

@@ -23,8 +23,8 @@ Vport3 port_n 0 dc 0 ac 0 portnum 3 z0 50
 
 .control
 op
-let core_a_ma = 1000*@l.xdut.xside_a.lld[i]
-let core_b_ma = 1000*@l.xdut.xside_b.lld[i]
+let core_a_ma = 1000*@l.xdut.xamplifier.xside_a.lld[i]
+let core_b_ma = 1000*@l.xdut.xamplifier.xside_b.lld[i]
 print core_a_ma core_b_ma
 
 sp dec 40 10meg 10g

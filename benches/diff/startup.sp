@@ -31,12 +31,12 @@ Rdc_p load_p 0 50k
 Rdc_n load_n 0 50k
 
 .control
-save @l.xdut.xside_a.lld[i] @l.xdut.xside_b.lld[i] v(vdd)
+save @l.xdut.xamplifier.xside_a.lld[i] @l.xdut.xamplifier.xside_b.lld[i] v(vdd)
 tran 2n 14u 0 20n
-meas tran ramp_core_a avg @l.xdut.xside_a.lld[i] from=11.5u to=12u
-meas tran ramp_core_b avg @l.xdut.xside_b.lld[i] from=11.5u to=12u
-meas tran toggle_core_a avg @l.xdut.xside_a.lld[i] from=13.5u to=14u
-meas tran toggle_core_b avg @l.xdut.xside_b.lld[i] from=13.5u to=14u
+meas tran ramp_core_a avg @l.xdut.xamplifier.xside_a.lld[i] from=11.5u to=12u
+meas tran ramp_core_b avg @l.xdut.xamplifier.xside_b.lld[i] from=11.5u to=12u
+meas tran toggle_core_a avg @l.xdut.xamplifier.xside_a.lld[i] from=13.5u to=14u
+meas tran toggle_core_b avg @l.xdut.xamplifier.xside_b.lld[i] from=13.5u to=14u
 
 * every value is judged, so the row takes the least of the four
 let core_ma = 1000*ramp_core_a

@@ -94,19 +94,19 @@ save v(load_p1) v(load_p2) v(load_p3) v(load_p4) v(load_p5) v(load_p6)
 + v(bypass1) v(bypass2) v(bypass3) v(bypass4) v(bypass5) v(bypass6)
 + v(ready1) v(ready2) v(ready3) v(ready4) v(ready5) v(ready6)
 + i(Vdd1) i(Vdd2) i(Vdd3) i(Vdd4) i(Vdd5) i(Vdd6) v(vdd1)
-+ v(x1.xdut.xside_a.xhalf.g1) v(x2.xdut.xside_a.xhalf.g1) v(x3.xdut.xside_a.xhalf.g1)
-+ v(x4.xdut.xside_a.xhalf.g1) v(x5.xdut.xside_a.xhalf.g1) v(x6.xdut.xside_a.xhalf.g1)
-+ v(x1.xdut.xside_b.xhalf.g1) v(x2.xdut.xside_b.xhalf.g1) v(x3.xdut.xside_b.xhalf.g1)
-+ v(x4.xdut.xside_b.xhalf.g1) v(x5.xdut.xside_b.xhalf.g1) v(x6.xdut.xside_b.xhalf.g1)
-+ v(x1.xdut.xside_a.xhalf.vb) v(x2.xdut.xside_a.xhalf.vb) v(x3.xdut.xside_a.xhalf.vb)
-+ v(x4.xdut.xside_a.xhalf.vb) v(x5.xdut.xside_a.xhalf.vb) v(x6.xdut.xside_a.xhalf.vb)
-+ v(x1.xdut.xside_b.xhalf.vb) v(x2.xdut.xside_b.xhalf.vb) v(x3.xdut.xside_b.xhalf.vb)
-+ v(x4.xdut.xside_b.xhalf.vb) v(x5.xdut.xside_b.xhalf.vb) v(x6.xdut.xside_b.xhalf.vb)
-+ i(l.x1.xdut.xside_a.lld) i(l.x2.xdut.xside_a.lld) i(l.x3.xdut.xside_a.lld)
-+ i(l.x4.xdut.xside_a.lld) i(l.x5.xdut.xside_a.lld) i(l.x6.xdut.xside_a.lld)
-+ i(l.x1.xdut.xside_b.lld) i(l.x2.xdut.xside_b.lld) i(l.x3.xdut.xside_b.lld)
-+ i(l.x4.xdut.xside_b.lld) i(l.x5.xdut.xside_b.lld) i(l.x6.xdut.xside_b.lld)
-+ v(x3.xdut.xside_a.xhalf.byp) v(x3.xdut.xside_a.xhalf.byp_b)
++ v(x1.xdut.xamplifier.xside_a.xhalf.g1) v(x2.xdut.xamplifier.xside_a.xhalf.g1) v(x3.xdut.xamplifier.xside_a.xhalf.g1)
++ v(x4.xdut.xamplifier.xside_a.xhalf.g1) v(x5.xdut.xamplifier.xside_a.xhalf.g1) v(x6.xdut.xamplifier.xside_a.xhalf.g1)
++ v(x1.xdut.xamplifier.xside_b.xhalf.g1) v(x2.xdut.xamplifier.xside_b.xhalf.g1) v(x3.xdut.xamplifier.xside_b.xhalf.g1)
++ v(x4.xdut.xamplifier.xside_b.xhalf.g1) v(x5.xdut.xamplifier.xside_b.xhalf.g1) v(x6.xdut.xamplifier.xside_b.xhalf.g1)
++ v(x1.xdut.xamplifier.xside_a.xhalf.vb) v(x2.xdut.xamplifier.xside_a.xhalf.vb) v(x3.xdut.xamplifier.xside_a.xhalf.vb)
++ v(x4.xdut.xamplifier.xside_a.xhalf.vb) v(x5.xdut.xamplifier.xside_a.xhalf.vb) v(x6.xdut.xamplifier.xside_a.xhalf.vb)
++ v(x1.xdut.xamplifier.xside_b.xhalf.vb) v(x2.xdut.xamplifier.xside_b.xhalf.vb) v(x3.xdut.xamplifier.xside_b.xhalf.vb)
++ v(x4.xdut.xamplifier.xside_b.xhalf.vb) v(x5.xdut.xamplifier.xside_b.xhalf.vb) v(x6.xdut.xamplifier.xside_b.xhalf.vb)
++ i(l.x1.xdut.xamplifier.xside_a.lld) i(l.x2.xdut.xamplifier.xside_a.lld) i(l.x3.xdut.xamplifier.xside_a.lld)
++ i(l.x4.xdut.xamplifier.xside_a.lld) i(l.x5.xdut.xamplifier.xside_a.lld) i(l.x6.xdut.xamplifier.xside_a.lld)
++ i(l.x1.xdut.xamplifier.xside_b.lld) i(l.x2.xdut.xamplifier.xside_b.lld) i(l.x3.xdut.xamplifier.xside_b.lld)
++ i(l.x4.xdut.xamplifier.xside_b.lld) i(l.x5.xdut.xamplifier.xside_b.lld) i(l.x6.xdut.xamplifier.xside_b.lld)
++ v(x3.xdut.xamplifier.xside_a.xhalf.byp) v(x3.xdut.xamplifier.xside_a.xhalf.byp_b)
 * time step and record of the single-ended bench: one linearized sample is 1/24 of a
 * carrier period, and the record ends about five Rbig (Cblk + Cgs) time constants after
 * the last release
@@ -117,8 +117,8 @@ meas tran supply_v avg v(vdd1) from=800n to=900n
 * half a of copy 3 at its release, 10 to 90% of the supply
 let ramp_low = 0.1*supply_v
 let ramp_high = 0.9*supply_v
-meas tran switch_n_fall trig v(x3.xdut.xside_a.xhalf.byp) val=$&ramp_high fall=last targ v(x3.xdut.xside_a.xhalf.byp) val=$&ramp_low fall=last
-meas tran switch_p_rise trig v(x3.xdut.xside_a.xhalf.byp_b) val=$&ramp_low rise=last targ v(x3.xdut.xside_a.xhalf.byp_b) val=$&ramp_high rise=last
+meas tran switch_n_fall trig v(x3.xdut.xamplifier.xside_a.xhalf.byp) val=$&ramp_high fall=last targ v(x3.xdut.xamplifier.xside_a.xhalf.byp) val=$&ramp_low fall=last
+meas tran switch_p_rise trig v(x3.xdut.xamplifier.xside_a.xhalf.byp_b) val=$&ramp_low rise=last targ v(x3.xdut.xamplifier.xside_a.xhalf.byp_b) val=$&ramp_high rise=last
 let switch_n_fall_ns = 1e9*switch_n_fall
 let switch_p_rise_ns = 1e9*switch_p_rise
 print switch_n_fall_ns switch_p_rise_ns
@@ -150,48 +150,48 @@ let rdy3 = v(ready3)
 let rdy4 = v(ready4)
 let rdy5 = v(ready5)
 let rdy6 = v(ready6)
-let g1a1 = v(x1.xdut.xside_a.xhalf.g1)
-let g1a2 = v(x2.xdut.xside_a.xhalf.g1)
-let g1a3 = v(x3.xdut.xside_a.xhalf.g1)
-let g1a4 = v(x4.xdut.xside_a.xhalf.g1)
-let g1a5 = v(x5.xdut.xside_a.xhalf.g1)
-let g1a6 = v(x6.xdut.xside_a.xhalf.g1)
-let g1b1 = v(x1.xdut.xside_b.xhalf.g1)
-let g1b2 = v(x2.xdut.xside_b.xhalf.g1)
-let g1b3 = v(x3.xdut.xside_b.xhalf.g1)
-let g1b4 = v(x4.xdut.xside_b.xhalf.g1)
-let g1b5 = v(x5.xdut.xside_b.xhalf.g1)
-let g1b6 = v(x6.xdut.xside_b.xhalf.g1)
-let vba1 = v(x1.xdut.xside_a.xhalf.vb)
-let vba2 = v(x2.xdut.xside_a.xhalf.vb)
-let vba3 = v(x3.xdut.xside_a.xhalf.vb)
-let vba4 = v(x4.xdut.xside_a.xhalf.vb)
-let vba5 = v(x5.xdut.xside_a.xhalf.vb)
-let vba6 = v(x6.xdut.xside_a.xhalf.vb)
-let vbb1 = v(x1.xdut.xside_b.xhalf.vb)
-let vbb2 = v(x2.xdut.xside_b.xhalf.vb)
-let vbb3 = v(x3.xdut.xside_b.xhalf.vb)
-let vbb4 = v(x4.xdut.xside_b.xhalf.vb)
-let vbb5 = v(x5.xdut.xside_b.xhalf.vb)
-let vbb6 = v(x6.xdut.xside_b.xhalf.vb)
+let g1a1 = v(x1.xdut.xamplifier.xside_a.xhalf.g1)
+let g1a2 = v(x2.xdut.xamplifier.xside_a.xhalf.g1)
+let g1a3 = v(x3.xdut.xamplifier.xside_a.xhalf.g1)
+let g1a4 = v(x4.xdut.xamplifier.xside_a.xhalf.g1)
+let g1a5 = v(x5.xdut.xamplifier.xside_a.xhalf.g1)
+let g1a6 = v(x6.xdut.xamplifier.xside_a.xhalf.g1)
+let g1b1 = v(x1.xdut.xamplifier.xside_b.xhalf.g1)
+let g1b2 = v(x2.xdut.xamplifier.xside_b.xhalf.g1)
+let g1b3 = v(x3.xdut.xamplifier.xside_b.xhalf.g1)
+let g1b4 = v(x4.xdut.xamplifier.xside_b.xhalf.g1)
+let g1b5 = v(x5.xdut.xamplifier.xside_b.xhalf.g1)
+let g1b6 = v(x6.xdut.xamplifier.xside_b.xhalf.g1)
+let vba1 = v(x1.xdut.xamplifier.xside_a.xhalf.vb)
+let vba2 = v(x2.xdut.xamplifier.xside_a.xhalf.vb)
+let vba3 = v(x3.xdut.xamplifier.xside_a.xhalf.vb)
+let vba4 = v(x4.xdut.xamplifier.xside_a.xhalf.vb)
+let vba5 = v(x5.xdut.xamplifier.xside_a.xhalf.vb)
+let vba6 = v(x6.xdut.xamplifier.xside_a.xhalf.vb)
+let vbb1 = v(x1.xdut.xamplifier.xside_b.xhalf.vb)
+let vbb2 = v(x2.xdut.xamplifier.xside_b.xhalf.vb)
+let vbb3 = v(x3.xdut.xamplifier.xside_b.xhalf.vb)
+let vbb4 = v(x4.xdut.xamplifier.xside_b.xhalf.vb)
+let vbb5 = v(x5.xdut.xamplifier.xside_b.xhalf.vb)
+let vbb6 = v(x6.xdut.xamplifier.xside_b.xhalf.vb)
 let idd1 = -i(Vdd1)
 let idd2 = -i(Vdd2)
 let idd3 = -i(Vdd3)
 let idd4 = -i(Vdd4)
 let idd5 = -i(Vdd5)
 let idd6 = -i(Vdd6)
-let ia1 = i(l.x1.xdut.xside_a.lld)
-let ia2 = i(l.x2.xdut.xside_a.lld)
-let ia3 = i(l.x3.xdut.xside_a.lld)
-let ia4 = i(l.x4.xdut.xside_a.lld)
-let ia5 = i(l.x5.xdut.xside_a.lld)
-let ia6 = i(l.x6.xdut.xside_a.lld)
-let ib1 = i(l.x1.xdut.xside_b.lld)
-let ib2 = i(l.x2.xdut.xside_b.lld)
-let ib3 = i(l.x3.xdut.xside_b.lld)
-let ib4 = i(l.x4.xdut.xside_b.lld)
-let ib5 = i(l.x5.xdut.xside_b.lld)
-let ib6 = i(l.x6.xdut.xside_b.lld)
+let ia1 = i(l.x1.xdut.xamplifier.xside_a.lld)
+let ia2 = i(l.x2.xdut.xamplifier.xside_a.lld)
+let ia3 = i(l.x3.xdut.xamplifier.xside_a.lld)
+let ia4 = i(l.x4.xdut.xamplifier.xside_a.lld)
+let ia5 = i(l.x5.xdut.xamplifier.xside_a.lld)
+let ia6 = i(l.x6.xdut.xamplifier.xside_a.lld)
+let ib1 = i(l.x1.xdut.xamplifier.xside_b.lld)
+let ib2 = i(l.x2.xdut.xamplifier.xside_b.lld)
+let ib3 = i(l.x3.xdut.xamplifier.xside_b.lld)
+let ib4 = i(l.x4.xdut.xamplifier.xside_b.lld)
+let ib5 = i(l.x5.xdut.xamplifier.xside_b.lld)
+let ib6 = i(l.x6.xdut.xamplifier.xside_b.lld)
 wrdata wake.dat outp1 outn1 byp1 rdy1 g1a1 g1b1 vba1 vbb1 idd1 ia1 ib1
 + outp2 outn2 byp2 rdy2 g1a2 g1b2 vba2 vbb2 idd2 ia2 ib2
 + outp3 outn3 byp3 rdy3 g1a3 g1b3 vba3 vbb3 idd3 ia3 ib3
