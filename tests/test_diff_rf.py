@@ -43,7 +43,8 @@ def test_cascade_of_a_loss_and_the_halves():
 # The single-ended rf test's M1 and injection with two devices: the replica adds twice the
 # channel term and the uncorrelated gate noise twice its 0.04.
 DIFF_LOG = dict(RF_LOG, rs_half_ohm=100.0, inoise_half=math.sqrt(4 * BOLTZMANN * T0 * 100 * 0.25),
-                side_a_ma=1.9, side_b_ma=1.8, balun_voc=1.0, balun_rout=100.0, vout_dm=3.0, vout_cm=0.03,
+                side_a_ma=1.9, side_b_ma=1.8, balun_voc=1.0, balun_rout=100.0, vout_dm=3.0, vgate_dm=1.5,
+                vout_cm=0.03, vgate_cm=0.15, vgate_cm_dm=0.0075, ct_out=0.1, ct_side_a_ma=1.7, ct_side_b_ma=1.95,
                 inoise_replica=math.sqrt(SOURCE_DENSITY * 0.7),
                 inoise_gate_uncorrelated=math.sqrt(SOURCE_DENSITY * 0.58),
                 inoise_gate=math.sqrt(SOURCE_DENSITY * 0.76), windings_mutual_h=0.0, windings_between_f=0.0)
@@ -61,9 +62,9 @@ def windings_table(primary=PRIMARY, secondary=SECONDARY):
     return "\n".join(rows) + "\n"
 
 
-def run(tmp_path, monkeypatch, capsys, values, table=None):
+def run(tmp_path, monkeypatch, capsys, values, table=None, celsius="16.85"):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_TEMP", "16.85")
+    monkeypatch.setenv("SIGNOFF_TEMP", celsius)
     (tmp_path / "run.log").write_text(log_text(values))
     if table is None:
         table = windings_table()
@@ -82,7 +83,11 @@ def test_rf(tmp_path, monkeypatch, capsys):
     assert figures["balun_cost_db"] == pytest.approx(10 * math.log10(1.5 / 1.25), abs=1e-4)
     assert figures["balun_loss_db"] == pytest.approx(10 * math.log10(2.0), abs=1e-4)
     assert figures["nf_cascade_db"] == pytest.approx(10 * math.log10(2.5), abs=1e-4)
-    assert figures["cmrr_db"] == pytest.approx(40.0, abs=1e-6)
+    # outputs 40 dB apart, gates 20 dB apart
+    assert figures["cmrr_db"] == pytest.approx(20.0, abs=1e-4)
+    assert figures["balun_conversion_db"] == pytest.approx(20 * math.log10(0.05), abs=1e-4)
+    assert figures["ct_transfer_db"] == pytest.approx(-20.0, abs=1e-4)
+    assert figures["ct_rejection_db"] == pytest.approx(40.0, abs=1e-4)
     assert figures["replica_channel_factor"] == pytest.approx(0.2, rel=1e-6)
     # main 0.5, correlated 0.76 less replica 0.7
     assert figures["nf_gate_db"] == pytest.approx(10 * math.log10(1.56), abs=1e-4)
@@ -94,9 +99,9 @@ def test_rf_with_one_device_injection_is_refused(tmp_path, monkeypatch, capsys):
     assert code == 0 and "nf_gate_db" not in figures and "nf_db" in figures
 
 
-@pytest.mark.parametrize("side_a, side_b", [(0.5, 1.9), (1.9, 0.5)])
-def test_rf_with_a_dead_half_fails(tmp_path, monkeypatch, capsys, side_a, side_b):
-    code, figures = run(tmp_path, monkeypatch, capsys, dict(DIFF_LOG, side_a_ma=side_a, side_b_ma=side_b))
+@pytest.mark.parametrize("name", ["side_a_ma", "side_b_ma", "ct_side_a_ma", "ct_side_b_ma"])
+def test_rf_with_a_dead_half_fails(tmp_path, monkeypatch, capsys, name):
+    code, figures = run(tmp_path, monkeypatch, capsys, dict(DIFF_LOG, **{name: 0.5}))
     assert code == 1 and not figures
 
 
@@ -107,8 +112,63 @@ def test_rf_without_the_balun_figures_fails(tmp_path, monkeypatch, capsys):
     assert code == 1 and not figures
 
 
-def test_rf_with_a_garbled_figure_fails(tmp_path, monkeypatch, capsys):
-    code, figures = run(tmp_path, monkeypatch, capsys, dict(DIFF_LOG, vout_cm="nan%"))
+@pytest.mark.parametrize("name", ["vout_cm", "vgate_dm", "ct_out"])
+def test_rf_with_a_garbled_figure_fails(tmp_path, monkeypatch, capsys, name):
+    code, figures = run(tmp_path, monkeypatch, capsys, dict(DIFF_LOG, **{name: "nan%"}))
+    assert code == 1 and not figures
+
+
+# COMMON-MODE REJECTION
+
+def test_rejection_referred_to_the_gates(tmp_path, monkeypatch, capsys):
+    # opposite currents give 15 times the gate voltage of equal ones, outputs 42.2 dB apart
+    values = dict(DIFF_LOG, vout_dm=3.0, vgate_dm=15.0, vout_cm=3.0 / 10 ** (42.2 / 20), vgate_cm=1.0)
+    code, figures = run(tmp_path, monkeypatch, capsys, values)
+    assert code == 0
+    assert figures["cmrr_db"] == pytest.approx(18.68, abs=0.01)
+    assert figures["cmrr_db"] == pytest.approx(42.2 - 20 * math.log10(15), abs=1e-4)
+
+
+def rejection_log(gain_a, gain_b, conversion, ratio=15.0):
+    """The bench's magnitudes for halves whose outputs are gain_a v_sp - gain_b v_sn, gates that
+    take the opposite currents at ratio times the voltage of the equal ones, and a balun that
+    turns the equal currents' common-mode voltage into conversion times that much difference."""
+    sp, sn = ratio / 2, -ratio / 2
+    opposite = {"vout_dm": abs(gain_a * sp - gain_b * sn), "vgate_dm": abs(sp - sn)}
+    sp, sn = 1 + conversion / 2, 1 - conversion / 2
+    equal = {"vout_cm": abs(gain_a * sp - gain_b * sn), "vgate_cm": abs((sp + sn) / 2),
+             "vgate_cm_dm": abs(sp - sn)}
+    return dict(DIFF_LOG, **opposite, **equal)
+
+
+def test_balanced_halves_reject_what_the_balun_does_not_convert(tmp_path, monkeypatch, capsys):
+    code, figures = run(tmp_path, monkeypatch, capsys, rejection_log(3.0, 3.0, 0.05j))
+    assert code == 0
+    assert figures["cmrr_db"] == pytest.approx(-20 * math.log10(0.05), abs=1e-4)
+    assert figures["balun_conversion_db"] == pytest.approx(20 * math.log10(0.05), abs=1e-4)
+
+
+@pytest.mark.parametrize("gain_a, gain_b", [(2.7, 3.0), (3.0, 2.7)])
+def test_half_gain_low_lowers_the_rejection(tmp_path, monkeypatch, capsys, gain_a, gain_b):
+    code, balanced = run(tmp_path, monkeypatch, capsys, rejection_log(3.0, 3.0, 0.05j))
+    code, unequal = run(tmp_path, monkeypatch, capsys, rejection_log(gain_a, gain_b, 0.05j))
+    assert code == 0
+    # 0.1 of the common-mode voltage beside 0.05 converted: about 7 dB less
+    assert unequal["cmrr_db"] < balanced["cmrr_db"] - 6
+    assert unequal["balun_conversion_db"] == pytest.approx(balanced["balun_conversion_db"], abs=1e-9)
+
+
+@pytest.mark.parametrize("name", ["vgate_dm", "vgate_cm", "vgate_cm_dm", "ct_out", "ct_side_b_ma"])
+def test_rejection_without_its_figures_fails(tmp_path, monkeypatch, capsys, name):
+    values = dict(DIFF_LOG)
+    del values[name]
+    code, figures = run(tmp_path, monkeypatch, capsys, values)
+    assert code == 1 and not figures
+
+
+@pytest.mark.parametrize("name", ["vgate_dm", "vgate_cm", "vout_cm", "ct_out"])
+def test_rejection_with_a_zero_fails(tmp_path, monkeypatch, capsys, name):
+    code, figures = run(tmp_path, monkeypatch, capsys, dict(DIFF_LOG, **{name: 0.0}))
     assert code == 1 and not figures
 
 

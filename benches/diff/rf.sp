@@ -1,4 +1,4 @@
-ophlna_diff rf bench: gain, noise figure and S11 at 1.5 GHz, each half on 100 Ohm, the balun's loss and windings, balance and common-mode rejection
+ophlna_diff rf bench: gain, noise figure and S11 at 1.5 GHz, each half on 100 Ohm, the balun's loss and windings, balance, common-mode rejection and the centre tap's return
 .include ../../circuit/beta_bias.spice
 .include ../../circuit/balun.spice
 .include ../../circuit/ophlna_diff.spice
@@ -72,6 +72,23 @@ Rsecondary_open secondary_pn 0 1g
 Icm_a 0 xdut.xamplifier.sp dc 0 ac 0
 Icm_b 0 xdut.xamplifier.sn dc 0 ac 0
 
+* CENTRE-TAP RETURN
+* A second amplifier, on its own 50 Ohm, pad and mixer load, whose centre tap returns to
+* ground through a source that is on only in its analysis at the end. It has its own
+* control resistors, so that none of its noise reaches the first one.
+Rs_ct rfin_ct 0 50
+Cpad_ct rfin_ct 0 {cpad}
+Ren_ct en_src en_ct 2k
+Rbyp_ct byp_src byp_ct 2k
+Vct ct_return 0 dc 0 ac 0
+Xct_dut rfin_ct out_p_ct out_n_ct en_ct byp_ct ct_return vdd 0 diff_amplifier
+XCc_p_ct out_p_ct load_p_ct sky130_fd_pr__cap_mim_m3_1 W=32 L=32 mult=1 m=1
+XCc_n_ct out_n_ct load_n_ct sky130_fd_pr__cap_mim_m3_1 W=32 L=32 mult=1 m=1
+Rload_ct load_p_ct load_n_ct 1k
+Cload_ct load_p_ct load_n_ct 200f
+Rdc_p_ct load_p_ct 0 50k
+Rdc_n_ct load_n_ct 0 50k
+
 * M1 PROBE
 * Extraction renames the halves' devices, so M1's operating point comes from one finger of
 * the bench, held at half a's M1 terminal voltages and scaled to its 70 fingers. The 1 Ohm
@@ -125,7 +142,9 @@ let side_a_ma = 1000*@l.xdut.xamplifier.xside_a.lld[i]
 let side_b_ma = 1000*@l.xdut.xamplifier.xside_b.lld[i]
 let core_ma = side_a_ma + side_b_ma
 let half_ma = 1000*@l.xside_half.lld[i]
-print side_a_ma side_b_ma core_ma half_ma
+let ct_side_a_ma = 1000*@l.xct_dut.xside_a.lld[i]
+let ct_side_b_ma = 1000*@l.xct_dut.xside_b.lld[i]
+print side_a_ma side_b_ma core_ma half_ma ct_side_a_ma ct_side_b_ma
 
 * GAIN, S11 AND BALANCE
 ac lin 1 1.5g 1.5g
@@ -294,19 +313,31 @@ print gate_transfer_ohm
 alter Igtest acmag = 0
 
 * COMMON-MODE REJECTION
+* The output and the gate voltages under opposite currents, then under equal ones, for the
+* gains referred to the gates' differential and common-mode voltages
 alter Vemf acmag = 0
 alter Icm_a acmag = 1m
 alter Icm_b acmag = 1m
 alter Icm_b acphase = 180
 ac lin 1 1.5g 1.5g
 let vout_dm = mag(v(load_p) - v(load_n))
-print vout_dm
+let vgate_dm = mag(v(xdut.xamplifier.sp) - v(xdut.xamplifier.sn))
+print vout_dm vgate_dm
 alter Icm_b acphase = 0
 ac lin 1 1.5g 1.5g
 let vout_cm = mag(v(load_p) - v(load_n))
-print vout_cm
+let vgate_cm = mag((v(xdut.xamplifier.sp) + v(xdut.xamplifier.sn))/2)
+let vgate_cm_dm = mag(v(xdut.xamplifier.sp) - v(xdut.xamplifier.sn))
+print vout_cm vgate_cm vgate_cm_dm
 alter Icm_a acmag = 0
 alter Icm_b acmag = 0
+
+* CENTRE-TAP RETURN
+alter Vct acmag = 1
+ac lin 1 1.5g 1.5g
+let ct_out = mag(v(load_p_ct) - v(load_n_ct))
+print ct_out
+alter Vct acmag = 0
 
 * WINDINGS ALONE
 * The mutual inductances read back as zero only after the analysis that follows the alter.

@@ -5,7 +5,8 @@ from .benches import MIN_CORE_MA, PROBE_FIGURES, corner_kelvin, gate_lines, m1_f
 from .post import figure, log_figures, run_dir
 
 FIGURES = ["rs_ohm", "rs_half_ohm", "inoise_emf", "inoise_half", "gain_emf", "side_a_ma", "side_b_ma",
-           "balun_voc", "balun_rout", "vout_dm", "vout_cm"]
+           "balun_voc", "balun_rout", "vout_dm", "vgate_dm", "vout_cm", "vgate_cm", "vgate_cm_dm", "ct_out",
+           "ct_side_a_ma", "ct_side_b_ma"]
 WINDINGS = ("primary", "secondary")
 
 
@@ -31,6 +32,16 @@ def cascade_db(loss, kelvin, half_factor):
     return noise.to_db(passive_noise_factor(loss, kelvin) + loss * (half_factor - 1))
 
 
+def rejection_db(vout_dm, vgate_dm, vout_cm, vgate_cm):
+    """Differential over common-mode gain, each referred to the gates: the output over the gates'
+    difference under opposite test currents, and over their mean under equal ones."""
+    for name, value in (("vout_dm", vout_dm), ("vgate_dm", vgate_dm), ("vout_cm", vout_cm),
+                        ("vgate_cm", vgate_cm)):
+        if not value > 0:
+            raise ValueError(f"{name} of {value:g} V must be positive")
+    return 20 * math.log10((vout_dm / vgate_dm) / (vout_cm / vgate_cm))
+
+
 def winding_lines():
     """Each winding of the input balun alone, from the bench's table."""
     left = log_figures(["windings_mutual_h", "windings_between_f"])
@@ -47,11 +58,12 @@ def winding_lines():
 
 def bench():
     values = log_figures(FIGURES)
-    least = min(values["side_a_ma"], values["side_b_ma"])
+    least = min(values[name] for name in ("side_a_ma", "side_b_ma", "ct_side_a_ma", "ct_side_b_ma"))
     if least < MIN_CORE_MA:
         raise ValueError(f"a half carries {least:.3g} mA, under {MIN_CORE_MA:g} mA")
-    if values["gain_emf"] <= 0 or values["vout_cm"] <= 0:
-        raise ValueError("the gain and the common-mode output must be positive")
+    if values["gain_emf"] <= 0 or values["ct_out"] <= 0 or values["vgate_cm_dm"] <= 0:
+        raise ValueError("the gain, the output from the centre tap and the gates' difference under equal "
+                         "currents must be positive")
 
     nf = noise.noise_figure_db(values["inoise_emf"] ** 2, values["rs_ohm"])
     half_factor = noise.noise_factor(values["inoise_half"] ** 2, values["rs_half_ohm"])
@@ -62,7 +74,11 @@ def bench():
             figure("balun_cost_db", nf - noise.to_db(half_factor)),
             figure("balun_loss_db", 10 * math.log10(loss)),
             figure("nf_cascade_db", cascade_db(loss, kelvin, half_factor)),
-            figure("cmrr_db", 20 * math.log10(values["vout_dm"] / values["vout_cm"]))]
+            figure("cmrr_db", rejection_db(values["vout_dm"], values["vgate_dm"], values["vout_cm"],
+                                           values["vgate_cm"])),
+            figure("balun_conversion_db", 20 * math.log10(values["vgate_cm_dm"] / values["vgate_cm"])),
+            figure("ct_transfer_db", 20 * math.log10(values["ct_out"])),
+            figure("ct_rejection_db", 20 * math.log10(values["gain_emf"] / values["ct_out"]))]
     output += winding_lines()
 
     # induced gate noise in both halves, each sized from half a's M1
