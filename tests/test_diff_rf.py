@@ -62,7 +62,7 @@ def windings_table(primary=PRIMARY, secondary=SECONDARY):
     return "\n".join(rows) + "\n"
 
 
-def run(tmp_path, monkeypatch, capsys, values, table=None, celsius="16.85"):
+def run(tmp_path, monkeypatch, capsys, values, table=None, celsius="85"):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_TEMP", celsius)
     (tmp_path / "run.log").write_text(log_text(values))
@@ -82,7 +82,10 @@ def test_rf(tmp_path, monkeypatch, capsys):
     assert figures["nf_half_db"] == pytest.approx(10 * math.log10(1.25), abs=1e-4)
     assert figures["balun_cost_db"] == pytest.approx(10 * math.log10(1.5 / 1.25), abs=1e-4)
     assert figures["balun_loss_db"] == pytest.approx(10 * math.log10(2.0), abs=1e-4)
-    assert figures["nf_cascade_db"] == pytest.approx(10 * math.log10(2.5), abs=1e-4)
+    # loss 2 at 85 C, then halves with F = 1.25: 1 + 358.15/290 + 0.25 * 2 = 2.735
+    assert figures["nf_cascade_db"] == pytest.approx(4.36957, abs=1e-4)
+    assert figures["nf_cascade_db"] == pytest.approx(10 * math.log10(1 + (2 - 1) * 358.15 / 290 + (1.25 - 1) * 2),
+                                                     abs=1e-4)
     # outputs 40 dB apart, gates 20 dB apart
     assert figures["cmrr_db"] == pytest.approx(20.0, abs=1e-4)
     assert figures["balun_conversion_db"] == pytest.approx(20 * math.log10(0.05), abs=1e-4)
@@ -97,6 +100,14 @@ def test_rf_with_one_device_injection_is_refused(tmp_path, monkeypatch, capsys):
     values = dict(DIFF_LOG, inoise_replica=math.sqrt(SOURCE_DENSITY * 0.6))
     code, figures = run(tmp_path, monkeypatch, capsys, values)
     assert code == 0 and "nf_gate_db" not in figures and "nf_db" in figures
+
+
+def test_cascade_follows_the_corner_temperature(tmp_path, monkeypatch, capsys):
+    code, hot = run(tmp_path, monkeypatch, capsys, DIFF_LOG)
+    code, cold = run(tmp_path, monkeypatch, capsys, DIFF_LOG, celsius="-40")
+    # 1 + 233.15/290 + 0.5 = 2.304
+    assert cold["nf_cascade_db"] == pytest.approx(10 * math.log10(2.30397), abs=1e-4)
+    assert hot["nf_cascade_db"] - cold["nf_cascade_db"] > 0.7
 
 
 @pytest.mark.parametrize("name", ["side_a_ma", "side_b_ma", "ct_side_a_ma", "ct_side_b_ma"])
