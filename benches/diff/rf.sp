@@ -1,4 +1,4 @@
-ophlna_diff rf bench: gain, noise figure and S11 at 1.5 GHz, each half on 100 Ohm, the balun's loss, balance, common-mode rejection, and the package's supply and ground return
+ophlna_diff rf bench: gain, noise figure and S11 at 1.5 GHz, each half on 100 Ohm, the balun's loss and windings, balance, common-mode rejection, the centre tap's return, and the package's supply and ground return
 .include ../../circuit/beta_bias.spice
 .include ../../circuit/balun.spice
 .include ../../circuit/ophlna_diff.spice
@@ -64,13 +64,43 @@ Cload_half load_half 0 400f
 Vemf_in emf_in 0 dc 0 ac 1
 Rs_in emf_in rfin_in 50
 Cpad_in rfin_in 0 {cpad}
-Xinput_alone rfin_in sp_in sn_in 0 diff_input
+Xinput_alone rfin_in sp_in sn_in 0 0 diff_input
 Itest_in sn_in sp_in dc 0 ac 0
+
+* WINDINGS ALONE
+* Two copies of the input balun, one for each winding, driven at one end with the other end
+* grounded. The couplings to the other winding and the capacitors between the windings are
+* set to zero before their analysis at the end; the halves' own coupling stays. 1 GOhm holds
+* the open winding at DC.
+Iprimary 0 primary dc 0 ac 0
+Xprimary_alone primary 0 primary_sp primary_sn primary_ct 0 input_balun
+Rprimary_open primary_ct 0 1g
+Isecondary 0 secondary dc 0 ac 0
+Xsecondary_alone secondary_p secondary_pn secondary 0 secondary_ct 0 input_balun
+Rsecondary_open secondary_pn 0 1g
 
 * COMMON-MODE TEST
 * equal and opposite test currents into the two gates, each in its own analysis at the end
-Icm_a 0 xdut.sp dc 0 ac 0
-Icm_b 0 xdut.sn dc 0 ac 0
+Icm_a 0 xdut.xamplifier.sp dc 0 ac 0
+Icm_b 0 xdut.xamplifier.sn dc 0 ac 0
+
+* CENTRE-TAP RETURN
+* A second amplifier, on its own 50 Ohm, pad and mixer load, whose centre tap returns to
+* ground through a source that is on only in its analysis at the end. It has its own supply
+* and control resistors, so that none of its noise or decoupling reaches the first one.
+Rs_ct rfin_ct 0 50
+Cpad_ct rfin_ct 0 {cpad}
+Ren_ct en_src en_ct 2k
+Rbyp_ct byp_src byp_ct 2k
+Vct ct_return 0 dc 0 ac 0
+Vdd_ct vdd_ct 0 {vdd}
+Xct_dut rfin_ct out_p_ct out_n_ct en_ct byp_ct ct_return vdd_ct 0 diff_amplifier
+XCc_p_ct out_p_ct load_p_ct sky130_fd_pr__cap_mim_m3_1 W=32 L=32 mult=1 m=1
+XCc_n_ct out_n_ct load_n_ct sky130_fd_pr__cap_mim_m3_1 W=32 L=32 mult=1 m=1
+Rload_ct load_p_ct load_n_ct 1k
+Cload_ct load_p_ct load_n_ct 200f
+Rdc_p_ct load_p_ct 0 50k
+Rdc_n_ct load_n_ct 0 50k
 
 * M1 PROBE
 * Extraction renames the halves' devices, so M1's operating point comes from one finger of
@@ -93,8 +123,8 @@ XMzero zero_s zero_g zero_s 0 sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1
 
 * CHANNEL AND GATE NOISE TRANSFER
 * test currents in parallel with half a's channel and across its gate and source
-Itest xdut.xside_a.xhalf.xcascode_d1 xdut.xside_a.s1 dc 0 ac 0
-Igtest xdut.xside_a.xhalf.g1 xdut.xside_a.s1 dc 0 ac 0
+Itest xdut.xamplifier.xside_a.xhalf.xcascode_d1 xdut.xamplifier.xside_a.s1 dc 0 ac 0
+Igtest xdut.xamplifier.xside_a.xhalf.g1 xdut.xamplifier.xside_a.s1 dc 0 ac 0
 
 * INDUCED GATE NOISE
 * The single-ended bench's injection, once in each half with its own sources, so that the
@@ -102,30 +132,32 @@ Igtest xdut.xside_a.xhalf.g1 xdut.xside_a.s1 dc 0 ac 0
 * analyses at the end.
 Vgn_a gate_noise_a 0 0
 Rgn_a gate_noise_a 0 1k
-Fgn_a xdut.xside_a.xhalf.g1 xdut.xside_a.s1 Vgn_a 0
+Fgn_a xdut.xamplifier.xside_a.xhalf.g1 xdut.xamplifier.xside_a.s1 Vgn_a 0
 Vdr_a replica_a 0 0
 Rdr_a replica_a 0 1k
-Fdr_a xdut.xside_a.xhalf.xcascode_d1 xdut.xside_a.s1 Vdr_a 0
+Fdr_a xdut.xamplifier.xside_a.xhalf.xcascode_d1 xdut.xamplifier.xside_a.s1 Vdr_a 0
 Fq_a 0 quadrature_a Vdr_a 1
 Lq_a quadrature_a 0 1n
-Gc_a xdut.xside_a.xhalf.g1 xdut.xside_a.s1 quadrature_a 0 0
+Gc_a xdut.xamplifier.xside_a.xhalf.g1 xdut.xamplifier.xside_a.s1 quadrature_a 0 0
 Vgn_b gate_noise_b 0 0
 Rgn_b gate_noise_b 0 1k
-Fgn_b xdut.xside_b.xhalf.g1 xdut.xside_b.s1 Vgn_b 0
+Fgn_b xdut.xamplifier.xside_b.xhalf.g1 xdut.xamplifier.xside_b.s1 Vgn_b 0
 Vdr_b replica_b 0 0
 Rdr_b replica_b 0 1k
-Fdr_b xdut.xside_b.xhalf.xcascode_d1 xdut.xside_b.s1 Vdr_b 0
+Fdr_b xdut.xamplifier.xside_b.xhalf.xcascode_d1 xdut.xamplifier.xside_b.s1 Vdr_b 0
 Fq_b 0 quadrature_b Vdr_b 1
 Lq_b quadrature_b 0 1n
-Gc_b xdut.xside_b.xhalf.g1 xdut.xside_b.s1 quadrature_b 0 0
+Gc_b xdut.xamplifier.xside_b.xhalf.g1 xdut.xamplifier.xside_b.s1 quadrature_b 0 0
 
 .control
 op
-let side_a_ma = 1000*@l.xdut.xside_a.lld[i]
-let side_b_ma = 1000*@l.xdut.xside_b.lld[i]
+let side_a_ma = 1000*@l.xdut.xamplifier.xside_a.lld[i]
+let side_b_ma = 1000*@l.xdut.xamplifier.xside_b.lld[i]
 let core_ma = side_a_ma + side_b_ma
 let half_ma = 1000*@l.xside_half.lld[i]
-print side_a_ma side_b_ma core_ma half_ma
+let ct_side_a_ma = 1000*@l.xct_dut.xside_a.lld[i]
+let ct_side_b_ma = 1000*@l.xct_dut.xside_b.lld[i]
+print side_a_ma side_b_ma core_ma half_ma ct_side_a_ma ct_side_b_ma
 
 * GAIN, S11 AND BALANCE
 ac lin 1 1.5g 1.5g
@@ -191,23 +223,23 @@ echo rs_half_ohm = 100
 
 * HALF A'S M1 TERMINALS
 op
-alter Vprobe_g dc = v(xdut.xside_a.xhalf.g1)
-alter Vprobe_s dc = v(xdut.xside_a.s1)
-alter Vprobe_d dc = v(xdut.xside_a.xhalf.xcascode_d1)
-alter Vzero_g dc = v(xdut.xside_a.xhalf.g1)
-alter Vzero_s dc = v(xdut.xside_a.s1)
+alter Vprobe_g dc = v(xdut.xamplifier.xside_a.xhalf.g1)
+alter Vprobe_s dc = v(xdut.xamplifier.xside_a.s1)
+alter Vprobe_d dc = v(xdut.xamplifier.xside_a.xhalf.xcascode_d1)
+alter Vzero_g dc = v(xdut.xamplifier.xside_a.xhalf.g1)
+alter Vzero_s dc = v(xdut.xamplifier.xside_a.s1)
 op
 
 * THRESHOLD SHIFT
 let gds0_at_vgs = @m.xmzero.msky130_fd_pr__nfet_01v8[gds]
 print gds0_at_vgs
-let rise = v(xdut.xside_a.xhalf.xcascode_d1) - v(xdut.xside_a.s1) - @m.xmprobe.msky130_fd_pr__nfet_01v8[vdsat]
+let rise = v(xdut.xamplifier.xside_a.xhalf.xcascode_d1) - v(xdut.xamplifier.xside_a.s1) - @m.xmprobe.msky130_fd_pr__nfet_01v8[vdsat]
 let shift = rise*@m.xmprobe.msky130_fd_pr__nfet_01v8[gds]/@m.xmprobe.msky130_fd_pr__nfet_01v8[gm]
 let zero_gate = v(zero_g) + shift + @m.xmzero.msky130_fd_pr__nfet_01v8[vth] - @m.xmprobe.msky130_fd_pr__nfet_01v8[vth]
 alter Vzero_g dc = zero_gate
 op
-let m1_vgs = v(xdut.xside_a.xhalf.g1) - v(xdut.xside_a.s1)
-let m1_vds = v(xdut.xside_a.xhalf.xcascode_d1) - v(xdut.xside_a.s1)
+let m1_vgs = v(xdut.xamplifier.xside_a.xhalf.g1) - v(xdut.xamplifier.xside_a.s1)
+let m1_vds = v(xdut.xamplifier.xside_a.xhalf.xcascode_d1) - v(xdut.xamplifier.xside_a.s1)
 let probe_vth = @m.xmprobe.msky130_fd_pr__nfet_01v8[vth]
 let probe_vdsat = @m.xmprobe.msky130_fd_pr__nfet_01v8[vdsat]
 let probe_gm = @m.xmprobe.msky130_fd_pr__nfet_01v8[gm]
@@ -294,19 +326,61 @@ print gate_transfer_ohm
 alter Igtest acmag = 0
 
 * COMMON-MODE REJECTION
+* The output and the gate voltages under opposite currents, then under equal ones, for the
+* gains referred to the gates' differential and common-mode voltages
 alter Vemf acmag = 0
 alter Icm_a acmag = 1m
 alter Icm_b acmag = 1m
 alter Icm_b acphase = 180
 ac lin 1 1.5g 1.5g
 let vout_dm = mag(v(load_p) - v(load_n))
-print vout_dm
+let vgate_dm = mag(v(xdut.xamplifier.sp) - v(xdut.xamplifier.sn))
+print vout_dm vgate_dm
 alter Icm_b acphase = 0
 ac lin 1 1.5g 1.5g
 let vout_cm = mag(v(load_p) - v(load_n))
-print vout_cm
+let vgate_cm = mag((v(xdut.xamplifier.sp) + v(xdut.xamplifier.sn))/2)
+let vgate_cm_dm = mag(v(xdut.xamplifier.sp) - v(xdut.xamplifier.sn))
+print vout_cm vgate_cm vgate_cm_dm
 alter Icm_a acmag = 0
 alter Icm_b acmag = 0
+
+* CENTRE-TAP RETURN
+alter Vct acmag = 1
+ac lin 1 1.5g 1.5g
+let ct_out = mag(v(load_p_ct) - v(load_n_ct))
+print ct_out
+alter Vct acmag = 0
+
+* WINDINGS ALONE
+* The mutual inductances read back as zero only after the analysis that follows the alter.
+alter @k.xprimary_alone.xwindings.kpa[k] = 0
+alter @k.xprimary_alone.xwindings.kpb[k] = 0
+alter @c.xprimary_alone.xwindings.cw_p[capacitance] = 0
+alter @c.xprimary_alone.xwindings.cw_n[capacitance] = 0
+alter @k.xsecondary_alone.xwindings.kpa[k] = 0
+alter @k.xsecondary_alone.xwindings.kpb[k] = 0
+alter @c.xsecondary_alone.xwindings.cw_p[capacitance] = 0
+alter @c.xsecondary_alone.xwindings.cw_n[capacitance] = 0
+alter Iprimary acmag = 1
+alter Isecondary acmag = 1
+ac lin 600 50meg 30g
+let windings_mutual_h = abs(@k.xprimary_alone.xwindings.kpa[k]) + abs(@k.xprimary_alone.xwindings.kpb[k])
+let windings_mutual_h = windings_mutual_h + abs(@k.xsecondary_alone.xwindings.kpa[k])
+let windings_mutual_h = windings_mutual_h + abs(@k.xsecondary_alone.xwindings.kpb[k])
+let windings_between_f = @c.xprimary_alone.xwindings.cw_p[capacitance] + @c.xprimary_alone.xwindings.cw_n[capacitance]
+let windings_between_f = windings_between_f + @c.xsecondary_alone.xwindings.cw_p[capacitance]
+let windings_between_f = windings_between_f + @c.xsecondary_alone.xwindings.cw_n[capacitance]
+print windings_mutual_h windings_between_f
+let primary_re = real(v(primary))
+let primary_im = imag(v(primary))
+let secondary_re = real(v(secondary))
+let secondary_im = imag(v(secondary))
+set numdgt=10
+set wr_singlescale
+set wr_vecnames
+wrdata windings.dat primary_re primary_im secondary_re secondary_im
+
 alter Vemf acmag = 1
 
 * GROUND RETURN OF 0.5 NH
