@@ -1,12 +1,12 @@
 .include pd_switch.spice
 
 * HALF CORE
-* One side of the differential version, driven from 100 Ohm. Everything that sets the
+* One side of the differential version. Everything that sets the
 * gate's impedance and the bias time constants scales with the finger count: M1 and M2 at
 * half width, one Cblk unit, Rbig and Rsw twice, the bypass switch half.
 *
-* Replica ratio 1:8.75 (MB 8 of M1's 70 fingers, MBc 4 of M2's 35), Iref about 230 uA at
-* tt from beta_bias, so each half's stack carries about 1.9 mA at tt.
+* Replica ratio 1:11.7 (MB 6 of M1's 70 fingers, MBc 3 of M2's 35), Iref about 230 uA at
+* tt from beta_bias, so each half's stack carries about 2.55 mA at tt.
 
 .subckt cascode_half g1 s1 out vcas vss
 * INPUT DEVICE
@@ -24,14 +24,14 @@ XCvcas vcas vss sky130_fd_pr__cap_mim_m3_1 W=4 L=4 mult=1 m=1
 
 .subckt gate_bias_half gin g1 iref vb vcas byp byp_b vss vdd
 * REPLICA STACK
-* MB 8 and MBc 4 fingers, a 1:8.75 replica of M1 and of M2. With beta_bias's 230 uA of
-* Iref, each half carries about 1.9 mA at tt and the differential version draws 7.8 mW,
-* more than the single-ended core, because the balun's loss leaves less room for the
-* halves' own noise.
-XMB x vb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=40 nf=8
-+ ad=6.6 as=8.05 pd=42.64 ps=53.22 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
-XMBc vb iref x vss sky130_fd_pr__nfet_01v8 L=0.15 W=20 nf=4
-+ ad=3.3 as=4.75 pd=21.32 ps=31.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
+* MB 6 and MBc 3 fingers, a 1:11.7 replica of M1 and of M2. With beta_bias's 230 uA of
+* Iref, each half carries about 2.55 mA at tt and the differential version draws 10.1 mW,
+* under 10.8 mW, because the balun's loss ahead of the halves leaves their own noise
+* little room.
+XMB x vb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=30 nf=6
++ ad=4.95 as=6.4 pd=31.98 ps=42.56 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
+XMBc vb iref x vss sky130_fd_pr__nfet_01v8 L=0.15 W=15 nf=3
++ ad=3.2 as=3.2 pd=21.28 ps=21.28 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
 XRc iref vb vss sky130_fd_pr__res_high_po w=0.69 l=3.2
 * CASCODE GATE FILTER
 XRf iref vcas vss sky130_fd_pr__res_high_po w=0.69 l=2.4

@@ -6,7 +6,7 @@
 set m1_fingers [expr {[info exists env(CORE_FINGERS)] ? $env(CORE_FINGERS) : 140}]
 set cores {
     140 {lna_core 10 5}
-    70  {lna_core_half 8 4}
+    70  {lna_core_half 6 3}
 }
 if {![dict exists $cores $m1_fingers]} {
     error "no core is drawn with $m1_fingers M1 fingers"
