@@ -230,6 +230,14 @@ let zin = v(rfin)/((v(emf) - v(rfin))/50)
 let s11_ground_db = db((zin - 50)/(zin + 50))
 let gain_ground_db = db((v(load) - v(vss))/v(emf))
 print s11_ground_db gain_ground_db
+
+* GROUND RETURN OF 0.2 NH
+alter Lground = 0.2n
+ac lin 1 1.5g 1.5g
+let zin = v(rfin)/((v(emf) - v(rfin))/50)
+let s11_ground_low_db = db((zin - 50)/(zin + 50))
+let gain_ground_low_db = db((v(load) - v(vss))/v(emf))
+print s11_ground_low_db gain_ground_low_db
 alter Lground = 1f
 
 * SUPPLY OF 1 NH AND 0.5 OHM

@@ -25,7 +25,7 @@ XCvcas vcas vss sky130_fd_pr__cap_mim_m3_1 W=4 L=4 mult=1 m=1
 .subckt gate_bias_half gin g1 iref vb vcas byp byp_b vss vdd
 * REPLICA STACK
 * MB 6 and MBc 3 fingers, a 1:11.7 replica of M1 and of M2. With beta_bias's 230 uA of
-* Iref, each half carries about 2.55 mA at tt and the differential version draws 10.1 mW,
+* Iref, each half carries about 2.55 mA at tt and the differential version draws 9.9 mW,
 * under 10.8 mW, because the balun's loss ahead of the halves leaves their own noise
 * little room.
 XMB x vb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=30 nf=6

@@ -1,22 +1,21 @@
 .subckt diff_input rfin sp sn ct vss
-* 0.56 nH with Q = 30 (bond wire and board) trims the match; the balun and Ctp do the rest
-Llg rfin nlg 0.56n
-Rlg nlg np 0.176
+* 0.3 nH with Q = 30 (bond wire and board) trims the match; the balun and Ctp do the rest
+Llg rfin nlg 0.3n
+Rlg nlg np 0.094
 Xbalun np vss sp sn ct vss input_balun
-* 1.9 pF across the primary, two 21.8 um units; with the primary's 1.73 nH it sets the
-* real part of the input near 50 Ohm
-XCtp1 np vss sky130_fd_pr__cap_mim_m3_1 W=21.8 L=21.8 mult=1 m=1
-XCtp2 np vss sky130_fd_pr__cap_mim_m3_1 W=21.8 L=21.8 mult=1 m=1
-* 0.2 pF across the secondary pulls its resonance with the gates toward the band, so the
+* 1.6 pF across the primary; with the primary's 1.6 nH it sets the real part of the input
+* near 50 Ohm
+XCtp np vss sky130_fd_pr__cap_mim_m3_1 W=28.3 L=28.3 mult=1 m=1
+* 0.36 pF across the secondary pulls its resonance with the gates toward the band, so the
 * halves see a source closer to their noise optimum
-XCsec sp sn sky130_fd_pr__cap_mim_m3_1 W=10 L=10 mult=1 m=1
+XCsec sp sn sky130_fd_pr__cap_mim_m3_1 W=13.4 L=13.4 mult=1 m=1
 .ends diff_input
 
 .subckt input_balun p pn sp sn ct vss
 * The whole secondary is the kit's largest spiral, 12 nH at 1.5 GHz, the most step-up the
-* windings allow. The primary is near the kit's smallest, 1.73 nH: a larger one raises
+* windings allow. The primary is near the kit's smallest, 1.6 nH: a larger one raises
 * its own loss faster than the transformer's coupling gains.
-Xwindings p pn sp sn ct vss balun lp=1.73n ls=12n
+Xwindings p pn sp sn ct vss balun lp=1.6n ls=12n
 .ends input_balun
 
 .subckt diff_side gate out iref vcas bias_en byp_in pd pd_b vdd vss
@@ -25,14 +24,14 @@ Rrg gate gin 4.6
 Xhalf gin s1 out iref vcas bias_en byp_in pd pd_b vdd vss lna_core_half
 
 * GATE-SOURCE CAPACITOR
-* 0.66 pF beside M1's 0.42 pF lowers the half's input Q, so a few tens of ohms at the
+* 0.47 pF beside M1's 0.42 pF lowers the half's input Q, so a few tens of ohms at the
 * secondary, all that a 12 nH winding can offer, still tune and match the gate
-XCex gin s1 sky130_fd_pr__cap_mim_m3_1 W=18.1 L=18.1 mult=1 m=1
+XCex gin s1 sky130_fd_pr__cap_mim_m3_1 W=15.3 L=15.3 mult=1 m=1
 
 * DEGENERATION
-* 1.14 nH with Q = 8 sets the real part of the half's input with Cex in place
-Lls s1 nls 1.14n
-Rls nls vss 1.34
+* 1.68 nH with Q = 8 sets the real part of the half's input with Cex in place
+Lls s1 nls 1.68n
+Rls nls vss 1.98
 
 * LOAD TANK
 * 9 nH with Q = 8 against 500 Ohm and 400 fF, the side's share of the mixer input. Ct

@@ -368,8 +368,9 @@ extraction of the differential version was run in that review. DV1 to DV5 follow
      - The replica could not keep 1:14 at 35 M2 fingers, and the ff_hot power budget was
        below what the single-ended core already drew.
      - low
-     - The half core's file states its replica (1:8.75, MB 8 and MBc 4 fingers), Iref
-       and bias current; the power row is at tt only.
+     - The half core's file states its replica (1:8.75 then, MB 8 and MBc 4 fingers;
+       1:11.7, MB 6 and MBc 3 since the retune on the fitted windings), Iref and bias
+       current; the power row is at tt only.
      - rf bench prints each half's current; wake bench prints the power.
    * - DV5
      - The wake bench planned four cases, and running the configurations one after
@@ -377,3 +378,118 @@ extraction of the differential version was run in that review. DV1 to DV5 follow
      - medium
      - The six cases are kept and make test runs the four configurations side by side.
      - .ci/run time on a clean clone, recorded in the README.
+
+Review of the differential version
+----------------------------------
+
+The built differential version was read as a whole and partly rerun from a copy of the
+project (noise contributions, the ground return, a tone on the supply, the kit's spirals
+swept to their self-resonance). The plan for the version with the balun at the output and
+the repaired winding rule were worked through with a numpy circuit solver and short decks,
+and the benches and post steps were read for figures computed wrongly. RV16 to RV25
+follow. RV18, RV21 and RV22 concern the version with the balun at the output, which is not
+built yet; its benches will cover them, and until then that version stands in
+signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RV16
+     - The balun's secondary was 40.8 nH, 3.4 times the kit's largest spiral, with no
+       capacitance across it. With ind_05_220's own capacitance the untuned design read
+       5.19 dB and S11 -5.2 dB at tt, so the 4.18 dB at ss_hot rested on a winding that
+       cannot be built.
+     - high
+     - Every winding within 1.53 to 12.08 nH at 1.5 GHz, fitted to the kit's spirals;
+       ophlna_diff retuned on it (1.73 nH primary, 12 nH secondary) with the plan's
+       levers in order. The noise figure stays over 4.0 dB (5.20 dB at ss_hot), with the
+       transformer bound and the cascade in doc/failures.rst.
+     - tests/test_balun.py (one winding against the kit's spirals; every balun instance
+       within range, failing on a copy above 12.08 nH); rf bench of ophlna_diff at every
+       corner, which prints each winding's inductance, Q and self-resonance.
+   * - RV17
+     - Neither top level decoupled its supply. A 1.5 GHz tone through 1 nH and 0.5 Ohm
+       reached the single-ended load at +0.2 dB at tt, and 1 nH in the ground return took
+       S11 to -7.5 dB at ff_cold. The datasheet stated neither limit.
+     - medium
+     - A damped decoupling block in each top level; the rf benches print S11 and gain
+       with 0.5 nH of ground return, the gain with the supply lead, and the supply tone;
+       the datasheet states what each version tolerates.
+     - rf benches of both versions at every corner (s11_ground_db, gain_ground_db,
+       gain_supply_db, tone_vdd_worst_db, tone_rejection_db); the project's two supply
+       goals.
+   * - RV18
+     - The plan claimed supply rejection for the version with the balun at the output,
+       but a tone on vdd appears across its primary (+3.0 dB at the load at tt).
+     - high
+     - The claim is dropped; that version's rejection comes from the decoupling alone.
+     - not built yet; its rf bench's supply tone at every corner will cover it.
+   * - RV19
+     - A small decoupling capacitor resonates with the 1 nH lead in the band (11.3 pF at
+       1.5 GHz, Q 19, gain 5 dB lower), and 10 pF lifts the tone at the load by 18 dB
+       while the gain moves 0.2 dB.
+     - high
+     - 120 pF of MIM (66 units of 30 um) with 3.6 Ohm of local interconnect in series:
+       the lead resonance at 434 to 489 MHz with a Q of 0.55 to 0.96. Goals: the tone at
+       the chip's vdd at most 3 dB over the pin from 0.1 to 3 GHz, and the tone at the
+       load at least 25 dB under the signal gain at 1.5 GHz.
+     - rf benches of both versions at every corner: 2.60 dB worst at vdd (ff_cold), 27.35 dB
+       of rejection single-ended (ff_hot); the goals in both configurations.
+   * - RV20
+     - The repaired winding rule could be read in ways that move the windings' Q by 16 to
+       38%, and k = 0.7 to each half gave 0.759 to the whole secondary.
+     - medium
+     - The rule as a fit: inductance at 1.5 GHz, the kit's self-resonance and 0.8 times
+       its Q, each winding alone with one end grounded, read linearly between the three
+       spirals; k = 0.7 between the primary and the whole secondary and between its
+       halves.
+     - tests/test_balun.py: one winding at 1.53, 4.5, 6.11, 9 and 12.08 nH, at 27 and
+       85 C, as primary and as whole secondary, against the kit's spirals simulated by the
+       test (inductance within 0.24%, self-resonance within 0.05%, Q within 1.2% of 0.8
+       times the kit's; at 85 C against the kit's spiral with met5's coefficient on its
+       winding).
+   * - RV21
+     - A MIM across the output transformer's secondary leaves the differential output
+       almost lossless at 10 GHz and caps mu near 1.03.
+     - medium
+     - mu is part of the output tuning's criterion; any MIM across that secondary has a
+       loss resistor in series, or the primary alone is tuned.
+     - not built yet; the stability bench of the version with the balun at the output
+       will print the output reflection at 10 GHz.
+   * - RV22
+     - A balancing MIM at the output transformer made the balance and the supply tone
+       worse.
+     - low
+     - No balancing capacitor.
+     - not built yet; that version's rf bench will print balance and supply tone.
+   * - RV23
+     - The balun's sweep handle k also moved the secondary's Q (8.9 at k = 0.5, 11.3 at
+       0.9, against 10.1), so the datasheet's k paragraph was off.
+     - medium
+     - The winding loss follows the inductance at every k; the k handle moves k and
+       k_halves together; the sweep was run again.
+     - tests/test_balun.py: the whole secondary's wL/R at 0.8 q_scale times the kit's Q
+       within 1% at k = 0.5, 0.7 and 0.9; doc/balun_sweeps.rst.
+   * - RV24
+     - cmrr_db (42.1 dB) was mostly the input network's 15 to 1 impedance ratio for equal
+       and opposite test currents; the rejection at the gates was 18.7 dB, all of it the
+       balun's own mode conversion.
+     - medium
+     - cmrr_db is the ratio of differential to common-mode gain referred to the gate
+       voltages, printed beside balun_conversion_db; a source in series with the centre
+       tap's return gives ct_rejection_db.
+     - tests/test_diff_rf.py (a 15 to 1 log reads 18.7 dB; one half 10% low lowers it);
+       rf bench of ophlna_diff at every corner.
+   * - RV25
+     - The test of nf_cascade_db ran at 290 K and could not see the corner's temperature
+       in the hot passive's factor.
+     - low
+     - The test runs at 85 C against 10 log10(1 + (L - 1) 358.15 / 290 + (F - 1) L).
+     - tests/test_diff_rf.py.
+

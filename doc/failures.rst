@@ -479,35 +479,93 @@ current tuned by a 1.1 pF MIM, and Ls for about 75 Ohm a half. The balun's windi
 substrate loss is still about 2 dB of available gain (balun_loss_db 1.96 dB at tt, 2.22
 dB at ss_hot, extracted half cores).
 
+Secondary beyond the kit's range
+--------------------------------
+
+The differential version first signed off its noise figure on a secondary of two 12 nH
+halves, 40.8 nH in all at k = 0.7 and 48.9 nH seen at 1.5 GHz with its substrate
+networks, 3.4 times the kit's largest spiral. It read 4.18 dB at ss_hot. That figure is
+superseded and is not the version's best.
+
+Cause: the balun model took each winding's Q from the kit's spiral of the same inductance,
+held at ind_05_220's value above 12 nH, and put no capacitance across any winding. The
+kit's spirals carry 8 to 205 fF across the winding, and ind_05_220, 9.9 nH at DC, reads
+12.08 nH at 1.5 GHz and resonates at 3.53 GHz. With that spiral's 205 fF and 9.1 Ohm
+across the built secondary, the untuned design read 5.19 dB and S11 -5.2 dB at tt. The
+winding could not have been built.
+
+Fix: the windings are fitted to the kit's spirals. Each winding alone, one end grounded,
+with its own capacitance across it and the substrate networks at its ends, has its target
+inductance at 1.5 GHz, the kit's self-resonance and 0.8 times the kit's Q at 27 C, each
+read linearly in inductance between ind_03_90, ind_05_125 and ind_05_220, and every
+winding must lie within 1.53 to 12.08 nH (tests/test_balun.py). ophlna_diff was retuned
+on that model (next section).
+
 Noise figure at ss_hot over 4.0 dB
 ----------------------------------
 
-The differential version's noise figure is 4.18 dB at ss_hot against the specification's
-4.0 dB (rf bench of ophlna_diff, extracted half cores, ``signoff sim
-signoff/ophlna_diff.toml rf --corner ss_hot``); each half alone on 100 Ohm reads 1.45 dB
-there, and the balun costs 2.7 dB of noise figure against an ideal 1:2 balun. The plan's
-levers were tried in its order.
+On the fitted windings the differential version's noise figure is 5.20 dB at ss_hot and
+4.34 dB at ff_hot against the specification's 4.0 dB (3.79 dB at tt, rf bench of
+ophlna_diff, extracted half cores, ``signoff sim signoff/ophlna_diff.toml rf``). The first
+cut, the earlier design with its secondary cut to 12 nH, read 8.29 dB at ss_hot and
+7.08 dB at tt with S11 of -2.6 dB. The plan's levers were tried in its order, each with
+the match retuned (Lg, Ctp, Ls) by a Nelder-Mead search on a scratch deck of the rf
+bench's gain, S11 and .noise figures at ss_hot and ff_cold, with S11 held at -10.5 dB or
+less and the gain at 15.5 dB or more.
 
-1. Turns ratio and tuning for the least loss. A sweep of 1 to 12 nH primaries, 2 to
-   24 nH secondary halves, 0 to 8 pF across the primary, 0 to 1.5 pF across the
-   secondary and 1 to 4 nH of Ls (scratch deck, schematic half cores, ideal tuning
-   capacitors) found 4.31 dB at ss_hot as its best with the replica at 1:7.
-2. Current. MB at 8 fingers (1:8.75) raises each half to 1.9 mA at tt and the version
-   to 7.8 mW, within the plan's 8 mW. On the extracted halves with a 14 nH secondary the
-   figure was 4.27 dB at ss_hot.
-3. Secondary and tuning retuned on the extracted halves: 8, 10, 11, 12 and 14 nH halves,
-   Ctp from 0.9 to 1.35 pF, Ls 2 nH, Ld 12 and 15 nH, Rct removed. 12 nH gave 4.18 dB,
-   which is built. A Nelder-Mead search over the primary, the secondary, both tuning
-   capacitors, Ls, Lg, Ld and Ct (scratch deck of the extracted halves at ss_hot, ideal
-   tuning capacitors, S11 held at -13 dB or less) reached 4.13 dB at best from four
-   starts, at two different optima (2.5 and 3.8 nH primaries), so the 0.06 dB left was
-   not taken.
+1. Each half's input Q, at the present current (1:8.75 replica) and the first cut's
+   windings (2.5 and 12 nH). A gate-source MIM of about 1 pF lowers the half's input Q,
+   so the 12 nH secondary can tune the gates. Best 6.14 dB at ss_hot on the extracted
+   70-finger halves. 100 fingers a half (schematic half scaled from the drawn one) read
+   6.10 dB but only 14.9 dB of gain. 140 fingers read 6.75 dB with the 70-finger tuning
+   and were not searched.
+2. Current up to 10.8 mW at tt. MB 6 and MBc 3 (1:11.7) raise each half to 2.5 mA and
+   the version to 9.9 mW at tt. With the same windings, 5.68 dB (schematic halves).
+3. Turns ratio and tuning. The primary, the secondary, Ctp, a MIM across the secondary,
+   Lg, Ls and the gate-source MIM searched together from nine starts, all five corners
+   in the last ones with S11 held at -11 dB. Every start ended with the secondary at the
+   kit's largest 12 nH and the primary near its smallest. The best at ss_hot alone was
+   5.20 dB with 3.89 dB at tt, where 16 mismatch samples then reached 4.07 dB. The built
+   point gives the same 5.20 dB at ss_hot with 3.79 dB at tt (3.87 dB at the worst of 16
+   samples): a 1.6 nH primary with 1.6 pF, 0.36 pF across the secondary, 0.47 pF gate to
+   source, 1.68 nH of Ls and 0.3 nH of Lg. 100 fingers a half at the same current read
+   5.12 dB on the schematic halves, too little to draw a new half core for.
 
-The windings alone, with the assumed k and Q at 85 C and ideal terminations, would lose
-about 1.5 dB, which with the halves' 1.45 dB would give about 3.2 dB. The built input
-loses 2.2 dB of available gain at ss_hot, because the substrate networks sit at the gates'
-high impedance and the terminations that suit the halves' noise are not the windings'
-best. A passive 2.2 dB loss at 358 K ahead of halves at 1.45 dB gives 3.95 dB by itself
-(nf_cascade_db), and the simulated 4.18 dB holds the rest, because the balun's output
-impedance is not each half's noise optimum. Three attempts did not bring the row under
-4.0 dB, so it stays open and is listed in signoff/pending with its best figure.
+The analysis, at ss_hot with the model's own windings (rf bench): the primary's Q is 4.64
+and the secondary's 8.76, so x = k^2 Q1 Q2 = 19.9, and the transformer's best available
+gain is x / (1 + sqrt(1 + x))^2 = 0.64, a loss of 1.93 dB. The built input network loses
+1.93 dB (balun_loss_db), at that bound. The bound needs a load of R2 sqrt(1 + x) in
+series with the secondary once its reactance is tuned out, about 59 Ohm across it, so each
+half should see about 30 + j56 Ohm. The halves' noise optimum is far from there (a scratch
+deck of one extracted half with its Ls, Rg and load, driven through a lossless reactance
+from a noiseless source on a grid of impedances): without the gate-source MIM it lies near
+70 + j250 Ohm with a least noise figure of 1.2 dB, and with the 0.47 pF MIM near
+34 + j100 Ohm with 2.5 dB. The MIM moves the optimum toward the transformer's termination
+and raises the halves' own figure by 1.2 dB. A 1.93 dB loss at 358 K has F = 1.69, so
+halves at 1.2 dB behind it would give 3.4 dB, and at 2.5 dB they give 4.6 dB
+(nf_cascade_db 4.62 dB, with each half on a matched source); the 5.2 dB seen holds the
+rest, because the halves see about 30 + j56 Ohm rather than their optimum. A half whose
+1.2 dB optimum fell near 30 Ohm would need several times the fingers at the same current,
+and 100 and 140 fingers gave no more than 0.2 dB. Three attempts did not bring the row
+under 4.0 dB at ss_hot or ff_hot, so it stays open and is listed in signoff/pending with
+its best figure.
+
+The first attempts, on the 40.8 nH secondary (turns ratio and tuning, 4.31 dB; current to
+7.8 mW, 4.27 dB; secondary and tuning on the extracted halves, 4.18 dB built and 4.13 dB
+from a search), rest on the winding that could not be built and are kept here only as
+history.
+
+Supply decoupling damped by metal 1
+-----------------------------------
+
+The first supply decoupling was 100 pF of MIM with 3.35 Ohm of metal 1 in series. Its
+resistance fell to about two thirds at ff_cold, and the tone at the chip's vdd then peaked
+at +4.0 dB over the pin near the lead resonance, over the project's 3 dB goal (rf bench of
+ophlna, ff_cold).
+
+Cause: metal 1's sheet resistance is low at the fast, cold corner, so the series
+resistor no longer damped the 1 nH lead's resonance with the bank.
+
+Fix: 120 pF (66 units of 30 by 30 um) with 3.6 Ohm of local interconnect, whose
+temperature coefficient is lower. The resonance sits at 434 to 489 MHz with a Q of 0.55
+to 0.96 over the corners, and the tone at vdd peaks at 2.60 dB at ff_cold.

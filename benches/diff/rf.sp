@@ -1,4 +1,4 @@
-ophlna_diff rf bench: gain, noise figure and S11 at 1.5 GHz, each half on 100 Ohm, the balun's loss and windings, balance, common-mode rejection, the centre tap's return, and the package's supply and ground return
+ophlna_diff rf bench: gain, noise figure and S11 at 1.5 GHz, each half on a matched source, the balun's loss and windings, balance, common-mode rejection, the centre tap's return, and the package's supply and ground return
 .include ../../circuit/beta_bias.spice
 .include ../../circuit/balun.spice
 .include ../../circuit/ophlna_diff.spice
@@ -43,10 +43,11 @@ Cload load_p load_n 200f
 Rdc_p load_p vss 50k
 Rdc_n load_n vss 50k
 
-* ONE HALF ON 100 OHM
-* One side of the circuit with its own bias leg, driven from a noiseless 100 Ohm source
-* through a lossless inductor that cancels its input reactance: the differential version
-* with an ideal 1:2 balun. Its load is its share of the mixer input.
+* ONE HALF ON A MATCHED SOURCE
+* One side of the circuit with its own bias leg, driven from a noiseless source through a
+* lossless inductor that cancels its input reactance, with the source resistance set to the
+* half's own input resistance: the differential version with an ideal balun matched to the
+* halves. Its load is its share of the mixer input.
 Vhalf_dd vdd_half 0 {vdd}
 Vemf_half emf_half 0 dc 0 ac 1
 Rs_half emf_half in_half 100 noisy=0
@@ -200,8 +201,9 @@ print balun_rout
 alter Itest_in acmag = 0
 alter Vemf_in acmag = 1
 
-* HALF ON 100 OHM
-* the inductor is set to cancel the half's input reactance at 1.5 GHz
+* HALF ON A MATCHED SOURCE
+* The inductor is set to cancel the half's input reactance at 1.5 GHz, then the source to
+* its input resistance. Rs_half is 100 Ohm until then.
 ac lin 1 1.5g 1.5g
 let zgate = v(gate_half)*100/(v(emf_half) - v(in_half))
 let half_reactance = imag(zgate)
@@ -213,13 +215,17 @@ end
 print lhalf_new
 alter Lhalf = $&lhalf_new
 ac lin 1 1.5g 1.5g
-let zin_half = v(in_half)*100/(v(emf_half) - v(in_half))
-let half_s11_db = db((zin_half - 100)/(zin_half + 100))
+let rin_half = real(v(in_half)*100/(v(emf_half) - v(in_half)))
+alter Rs_half = $&rin_half
+ac lin 1 1.5g 1.5g
+let rs_half_ohm = @rs_half[resistance]
+print rs_half_ohm
+let zin_half = v(in_half)*rs_half_ohm/(v(emf_half) - v(in_half))
+let half_s11_db = db((zin_half - rs_half_ohm)/(zin_half + rs_half_ohm))
 print half_s11_db
 noise v(load_half) Vemf_half lin 1 1.5g 1.5g 1
 let inoise_half = inoise_spectrum
 print inoise_half
-echo rs_half_ohm = 100
 
 * HALF A'S M1 TERMINALS
 op
@@ -390,6 +396,14 @@ let zin = v(rfin)/((v(emf) - v(rfin))/50)
 let s11_ground_db = db((zin - 50)/(zin + 50))
 let gain_ground_db = db((v(load_p) - v(load_n))/v(emf))
 print s11_ground_db gain_ground_db
+
+* GROUND RETURN OF 0.2 NH
+alter Lground = 0.2n
+ac lin 1 1.5g 1.5g
+let zin = v(rfin)/((v(emf) - v(rfin))/50)
+let s11_ground_low_db = db((zin - 50)/(zin + 50))
+let gain_ground_low_db = db((v(load_p) - v(load_n))/v(emf))
+print s11_ground_low_db gain_ground_low_db
 alter Lground = 1f
 
 * SUPPLY OF 1 NH AND 0.5 OHM
