@@ -59,14 +59,19 @@ build/venv/.done: requirements.txt
 # TESTS AND SIGN-OFF
 # The configurations run side by side, each into its own log, which is printed once it ends.
 # The open items are printed whatever the verdict, and the verdict is the exit status.
-CONFIGS = lna_core lna_core_half ophlna ophlna_diff
+# Each configuration gets its share of the cores (-j) rather than all of them: a wake run on
+# the extracted cores holds 1.4 to 1.8 GB, and eight at once on each of the two versions ran
+# a 24 GB machine out of memory.
+CONFIG_CORES = lna_core:1 lna_core_half:1 ophlna:4 ophlna_diff:4
+CONFIGS = $(foreach entry,$(CONFIG_CORES),$(firstword $(subst :, ,$(entry))))
 
 test: all
 	PYTHONPATH=python $(PYTHON) -m pytest -q tests
 	@mkdir -p build/logs
 	@status=0; pids=""; \
-		for config in $(CONFIGS); do \
-			$(SIGNOFF) run signoff/$$config.toml > build/logs/$$config.log 2>&1 & pids="$$pids $$!"; \
+		for entry in $(CONFIG_CORES); do \
+			config=$${entry%%:*}; \
+			$(SIGNOFF) run -j $${entry##*:} signoff/$$config.toml > build/logs/$$config.log 2>&1 & pids="$$pids $$!"; \
 		done; \
 		for pid in $$pids; do wait $$pid || status=1; done; \
 		for config in $(CONFIGS); do echo; echo "SIGNOFF RUN $$config"; cat build/logs/$$config.log; done; \

@@ -16,10 +16,14 @@ figures where the arithmetic is more than a measure.
      - .op, .ac at 1.5 GHz (three pad capacitances), .noise with KLU off, then a probe
        finger of M1 at M1's terminal voltages (.op, .noise), three .noise runs with the
        induced gate noise injected (correlated, the drain replica alone, uncorrelated) and
-       test currents across M1's channel and gate (.ac)
+       test currents across M1's channel and gate (.ac); then with the package at the
+       end: .ac with 0.5 and 0.2 nH in the ground return, with a 1 nH, 0.5 Ohm supply
+       lead, and the supply tone from 0.1 to 3 GHz
      - gain_db, nf_db, nf_gate_db, nf_gate_uncorrelated_db, nf_estimate_db, alpha,
-       s11_db (three values), core_ma, mirror_ratio
-     - 4.5 s (tt)
+       s11_db (three values), core_ma, mirror_ratio, s11_ground_db, gain_ground_db,
+       s11_ground_low_db, gain_ground_low_db, gain_supply_db, tone_vdd_db, tone_load_db,
+       tone_vdd_worst_db, tone_load_worst_db, tone_rejection_db
+     - 4.5 s (tt), before the package figures
    * - twotone
      - two transients of 106 ns, records of one 20 ns period from 86 ns, at -32 and -26 dBm
        per tone, reltol 1e-6
@@ -101,14 +105,19 @@ across the mixer input (v(load_p) - v(load_n)) and drive the single-ended input 
    * - rf
      - as the single-ended rf bench, with the induced gate noise injected into both halves
        from their own sources; then one side of the circuit with its own bias leg on a
-       noiseless 100 Ohm source through a lossless inductor set to cancel its input
-       reactance (.ac, .noise); the input network alone between 50 Ohm and open secondary
-       ends (open-circuit voltage and output impedance); equal and opposite test currents
-       into the two gates (.ac)
+       noiseless source through a lossless inductor set to cancel its input reactance,
+       the source then set to its input resistance (.ac, .noise); the input network alone
+       between 50 Ohm and open secondary ends (open-circuit voltage and output
+       impedance); equal and opposite test currents into the two gates (.ac); a second
+       amplifier with a source in its centre-tap return (.ac); each winding of a copy of
+       the balun alone, its couplings set to zero (.ac to 30 GHz); and the package
+       figures of the single-ended bench
      - gain_db, nf_db, nf_gate_db, s11_db (three values), nf_half_db, balun_loss_db,
-       balun_cost_db, nf_cascade_db, balance_db, balance_deg, cmrr_db, side_a_ma,
-       side_b_ma
-     - 6.3 s (tt)
+       balun_cost_db, nf_cascade_db, balance_db, balance_deg, cmrr_db,
+       balun_conversion_db, ct_transfer_db, ct_rejection_db, primary_nh, primary_q,
+       primary_srf_ghz, secondary_nh, secondary_q, secondary_srf_ghz, side_a_ma,
+       side_b_ma and the package figures
+     - about 11 s (tt)
    * - stability
      - .op, .sp with three ports (input, out_p, out_n) from 10 MHz to 10 GHz, written as a
        table because ``wrs2p`` writes two ports only; scikit-rf's se2gmm forms the
@@ -137,10 +146,14 @@ The times are user CPU seconds of ``signoff sim signoff/ophlna_diff.toml BENCH -
 --samples 0`` on the extracted half cores, one bench at a time, except the wake times,
 which were run two at a time beside other simulations.
 
-A whole ``.ci/run`` on a clean clone (build with the OpenROAD flow, Python tests, and
-``signoff run`` on the four configurations side by side) took 21 min 13 s on 8 cores and
-141 CPU minutes. The spec rows took 1139 s for ophlna_diff and 922 s for ophlna, most of
-it the two wake benches at five corners each; nothing else ran on the machine.
+A wake run on the extracted cores holds 1.4 GB (single-ended) to 1.8 GB (differential)
+from its first step, because every finger of the extraction is a device of its own. With
+the four configurations side by side and each allowed all eight cores, one run of
+``make test`` had ten wake runs at once and lost the differential wake at ss_cold to the
+kernel's out-of-memory killer on the 24 GB machine. make test therefore gives each
+configuration its share of the cores (``signoff run -j``): four each for ophlna and
+ophlna_diff and one each for the drawn cores, at most eight wake runs at once.
+
 
 Wake bench run time
 -------------------
@@ -226,10 +239,17 @@ Known limits of the benches
 - rf of ophlna_diff: balun_loss_db is the available-gain loss of the pad, Lg, the balun
   and Ctp between 50 Ohm and the differential secondary; power that the balun delivers in
   common mode counts as lost. balun_cost_db is nf_db less nf_half_db, the noise figure
-  against the same halves behind an ideal 1:2 balun. cmrr_db compares the differential
-  output from equal and opposite test currents into the two gates with that from equal
-  ones; at nominal it is set by the balun's unequal winding capacitance (one primary end
-  is grounded), so it is about 42 dB at every corner.
+  against the same halves, each on a matched source behind an ideal balun. cmrr_db is the
+  ratio of differential to common-mode gain, each referred to the gate voltages: the
+  output over the gates' difference under equal and opposite test currents, and over
+  their mean under equal ones. With matched halves it equals the balun's own mode
+  conversion (balun_conversion_db), about 23 dB at every corner; an earlier figure of
+  42 dB compared the two outputs directly and so held the input network's 15 to 1
+  impedance ratio for the two kinds of test current.
+- rf of ophlna_diff: the winding figures come from a copy of input_balun whose couplings
+  to the other winding and whose capacitors between the windings are set to zero by
+  alter; the post step refuses them unless both read back as zero. The self-resonance is
+  read from a 50 MHz grid.
 - stability of ophlna_diff: the three ports are 50 Ohm terminations, so the mixer input
   is left out, as in the single-ended bench; the differential and common-mode outputs
   are referred to 100 Ohm and 25 Ohm.
@@ -258,7 +278,8 @@ On the present extracted core:
 On the present extracted half cores of the differential version, with beta_bias as its
 schematic and, in the sleep bench, the routed sequencer as the kit's cell transistors:
 
-- Crossings of the ranges (``make crossings``, whose last three runs are ophlna_diff's):
+- Crossings of the ranges (the last three runs of ``make crossings``, which are ophlna_diff's,
+  run on their own on the design retuned on the fitted windings):
   the rf, stability, startup, sleep and wake benches once at each crossing of the table
   below. ``tools/crossings.py --differential build/crossings`` writes the configurations.
   They include the locked rows of ophlna_diff, so ``signoff sim ... --corner`` judges every
@@ -270,7 +291,8 @@ schematic and, in the sleep bench, the routed sequencer as the kit's cell transi
   crossings a copy of the circuit scales the balun's Q by met5's sheet resistance in the
   kit's rescap corner files (rm5 = 0.02339, 0.0285 and 0.03361 Ohm/sq, low, typical and
   high), so q_scale = 0.0285/rm5 is 1.2185 with low passives and 0.8480 with high ones.
-  The copy changes the balun instance's line alone, and k and c_wind stay as built. The
+  The copy changes the line that instantiates the balun alone, and k and c_wind stay as
+  built. The
   lumped Lg, Ls and Ld keep their Q at every crossing.
 
 .. list-table::
@@ -302,84 +324,84 @@ schematic and, in the sleep bench, the routed sequencer as the kit's cell transi
      - high, 0.8480
    * - gain_db
      - at least 15
-     - 20.27
-     - 21.82
-     - 22.87
-     - 20.34
-     - 23.23
-     - 20.77
+     - 17.36
+     - 19.00
+     - 19.94
+     - 17.43
+     - 20.36
+     - 17.60
    * - nf_db
      - at most 4.0
-     - 2.51
-     - 3.94
-     - 2.28
-     - **4.07, missed**
-     - 3.62
-     - 2.50
+     - 3.38
+     - **4.49, missed**
+     - 2.72
+     - **5.04, missed**
+     - **4.10, missed**
+     - 3.29
    * - s11_db, worst of the three pads
      - at most -10
-     - -12.41
-     - -14.12
-     - -11.56
-     - -14.56
-     - -13.28
-     - -12.01
-   * - nf_half_db, balun_loss_db
+     - -11.29
+     - -13.96
+     - -11.67
+     - -13.23
+     - -11.70
+     - -11.64
+   * - nf_half_db (matched source), balun_loss_db
      - printed
-     - 0.99, 1.58
-     - 1.15, 2.29
-     - 0.73, 1.64
-     - 1.36, 2.22
-     - 1.16, 1.97
-     - 0.82, 1.79
+     - 1.75, 1.34
+     - 1.89, 1.98
+     - 1.27, 1.38
+     - 2.40, 1.93
+     - 1.95, 1.62
+     - 1.53, 1.56
    * - nf_gate_db
      - printed
-     - 2.64
-     - 4.12
-     - 2.41
-     - 4.25
-     - 3.80
-     - 2.66
+     - 3.25
+     - 4.48
+     - 2.71
+     - 4.90
+     - 4.09
+     - 3.19
    * - balance_db, balance_deg
      - printed
-     - -0.14, -1.29
-     - -0.12, -0.37
-     - -0.09, -0.45
-     - -0.20, -1.22
-     - -0.11, -0.47
-     - -0.14, -1.14
-   * - cmrr_db
+     - -0.03, -0.44
+     - -0.03, -0.17
+     - -0.03, -0.18
+     - -0.04, -0.45
+     - -0.03, -0.19
+     - -0.03, -0.40
+   * - cmrr_db (referred to the gates)
      - printed
-     - 42.07
-     - 42.03
-     - 42.37
-     - 41.83
-     - 42.27
-     - 42.01
+     - 23.30
+     - 23.05
+     - 22.29
+     - 23.98
+     - 22.89
+     - 23.41
    * - Current of each half in the rf bench (mA)
      - printed
-     - 1.22
-     - 2.73
-     - 1.83
-     - 1.92
-     - 2.64
-     - 1.39
+     - 1.59
+     - 3.52
+     - 2.38
+     - 2.49
+     - 3.39
+     - 1.81
    * - mu_differential_min, mu_common_min
      - above 1
-     - 1.0128, 1.0165
-     - 1.0151, 1.0193
-     - 1.0076, 1.0116
-     - 1.0207, 1.0243
-     - 1.0120, 1.0176
-     - 1.0127, 1.0152
+     - 1.0136, 1.0162
+     - 1.0175, 1.0195
+     - 1.0094, 1.0116
+     - 1.0214, 1.0244
+     - 1.0128, 1.0174
+     - 1.0138, 1.0155
    * - core_ma of startup, the least half
      - at least 1
-     - 1.218
-     - 2.728
-     - 1.830
-     - 1.920
-     - 2.638
-     - 1.388
+     - 1.59
+     - 3.52
+     - 2.38
+     - 2.49
+     - 3.39
+     - 1.81
    * - idd_ua
      - at most 2 (ff_hot)
      - 0.132
@@ -390,53 +412,51 @@ schematic and, in the sleep bench, the routed sequencer as the kit's cell transi
      - 0.270
    * - wakeup_ns, settings 1 and 3
      - at most 250
-     - 55.6
-     - 24.3
-     - 25.6
-     - 37.0
-     - 32.3
-     - 35.6
+     - 53.6
+     - 20.3
+     - 21.0
+     - 33.0
+     - 28.3
+     - 31.0
    * - setting0_wakeup_ns, settle_margin_ns
      - printed
-     - 142.3, 14.7
-     - 24.3, 47.4
-     - 25.6, 49.4
-     - 37.0, 37.4
-     - 32.3, 40.1
-     - 35.0, 40.7
+     - 137.6, 10.1
+     - 20.3, 47.4
+     - 21.0, 48.7
+     - 33.0, 37.4
+     - 28.3, 38.7
+     - 31.0, 40.7
    * - tran_gain_db
      - at least 15
-     - 20.02
-     - 21.80
-     - 22.87
-     - 20.10
-     - 23.21
-     - 20.54
+     - 17.05
+     - 19.03
+     - 19.99
+     - 17.15
+     - 20.39
+     - 17.32
    * - power_mw
      - at most 12 (tt)
-     - 4.48
-     - 9.96
-     - 6.69
-     - 8.63
-     - 9.74
-     - 6.18
+     - 5.67
+     - **12.51, over**
+     - 8.45
+     - 10.90
+     - **12.15, over**
+     - 7.84
 
-Every binding row held at every crossing except the noise figure at ss_hot_high_vdd,
-4.07 dB against the specification's 4.0 dB. This is the open noise figure of ss_hot
-(4.18 dB) at 1.98 V, where each half carries 1.92 mA instead of 1.74 mA. The power and
-sleep current rows were judged at the crossings too, although the specification sets them
-at tt and ff_hot only, and both held. The stretch noise figure of 2.5 dB was missed at
-every crossing but ff_cold_low_vdd (at ff_cold_high_rc by 0.001 dB), and the stretch
-wake-up held at all six. No block stopped working. The smallest margins are the noise
-figure at ff_hot_low_vdd (3.94 dB), mu at ff_cold_low_vdd (1.0076) and the start-up
-current at ss_cold (1.22 mA). The mismatch rows and IIP3 (twotone, tt only) were not run.
+Every binding row held at every crossing except the noise figure at the three hot
+crossings, for the same reason as the open noise figure at ss_hot and ff_hot: 5.04 dB at
+ss_hot_high_vdd, 4.49 dB at ff_hot_low_vdd and 4.10 dB at ss_hot_low_rc, where the
+balun's windings are better than at ss_hot but the halves draw more. The power row, which
+the specification sets at tt only, reads 12.51 mW at ff_hot_low_vdd and 12.15 mW at
+ss_hot_low_rc, over its 12 mW: with low passives the beta multiplier's res_high_po sits at
+its low end and each half draws 3.4 to 3.5 mA. The sleep current held at every crossing.
+The stretch noise figure of 2.5 dB was missed at every crossing, and the stretch wake-up
+held at all six. No block stopped working. The smallest margins among the rows that held
+are S11 at ss_cold (-11.29 dB), mu at ff_cold_low_vdd (1.0094) and the start-up current
+at ss_cold (1.59 mA). The mismatch rows and IIP3 (twotone, tt only) were not run.
 
-With low passives at ss_hot the beta multiplier's res_high_po sits at its low end, so each
-half draws 2.64 mA against 1.74 mA at the locked ss_hot, and the noise figure falls to
-3.62 dB.
-
-The three runs took 72 CPU minutes (2876, 751 and 712 s, user and system time of
-``signoff sim ... -j 2``, 46 minutes of wall time), most of it the six wake runs.
+The three runs were ``signoff sim`` with all eight cores each, side by side, and took 12.5
+minutes of wall time, most of it the six wake runs.
 
 - Balun assumption sweeps (``make balun_sweep``): the rf bench at tt and ss_hot with the
   balun's k, q_scale and c_wind moved one at a time, 26 runs of 7 CPU seconds each, none

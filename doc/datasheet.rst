@@ -48,6 +48,53 @@ Integration in a receiver
   ready rises 77 to 192 ns after en, depending on the setting and the clock phase. A
   receiver that waits for ready loses nothing but time.
 
+Supply, ground and decoupling
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each top level holds its own supply decoupling (``circuit/decoupling.spice``): 120 pF of
+MIM (66 units of 30 by 30 um, 0.059 mm2) with 3.6 Ohm of local interconnect in series.
+With a supply lead of 1 nH and 0.5 Ohm it resonates at 434 to 489 MHz with a Q of 0.55 to
+0.96 over the corners, below the band and damped, so the tank's RF current returns on
+the die. A bare capacitor of a few pF would instead resonate with the lead in the band.
+The rf benches print, at every corner, S11 and gain with inductance in the chip's ground
+return, the gain with the supply lead, and the transfer of a tone from the supply pin to
+the chip's vdd and to the load from 0.1 to 3 GHz (``signoff run``, extracted cores):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ophlna
+     - ophlna_diff
+   * - S11 with 0.5 nH of ground return, worst corner
+     - -7.2 dB (ff_cold), not within the specification
+     - -11.4 dB (ff_cold)
+   * - S11 with 0.2 nH of ground return, worst corner
+     - -11.3 dB (ff_cold)
+     - -11.4 dB (ff_cold)
+   * - Gain with 0.5 nH of ground return, least
+     - 17.8 dB (ss_cold)
+     - 16.7 dB (ss_hot)
+   * - Gain with 1 nH and 0.5 Ohm of supply lead, least
+     - 17.3 dB (ss_cold)
+     - 16.9 dB (ss_hot)
+   * - Supply tone at the chip's vdd over the pin, worst from 0.1 to 3 GHz
+     - 2.60 dB (ff_cold)
+     - 2.59 dB (ff_cold)
+   * - Supply tone at the load, 1.5 GHz, under the signal gain
+     - 27.4 dB (ff_hot)
+     - 93 dB (ff_hot)
+
+S11 is taken with the nominal 0.5 pF pad. The single-ended version needs a ground return
+of 0.2 nH or less, a few short parallel bond wires or a flip-chip bump, because the ground
+inductance sits in series with Ls and raises the input's real part. The differential
+version keeps S11 and gain within the specification with 0.5 nH. Both versions keep their
+gain within the specification with a 1 nH, 0.5 Ohm supply lead, and both meet the
+project's two goals on the supply tone (at most 3 dB over the pin at the chip's vdd, and
+at least 25 dB under the signal gain at the load). The single-ended load rejects the
+supply tone only through the decoupling, while the differential output rejects it by
+symmetry as well.
+
 Typical performance
 -------------------
 
@@ -553,7 +600,7 @@ width, drawn by the same script), and the mixer input sits once across the two t
 outputs. One beta_bias with two matched Iref legs and one ophlna_seq serve both halves.
 Its figures come from ``signoff run signoff/ophlna_diff.toml`` (run by ``make test``) with
 both half cores simulated as their Magic extraction, and the balun, the inductors,
-beta_bias and the sequencer as schematics.
+beta_bias, the decoupling and the sequencer as schematics.
 
 Why differential, and what it costs
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -562,18 +609,20 @@ A differential pair of inductively degenerated stages (Low-Noise Amplifiers, sec
 LNA, LNA topologies) has a virtual ground at the common source node, so its input
 impedance does not depend on the inductance of the ground connection, which in the
 single-ended version sits in series with Ls. Noise and interference that reach both
-halves alike (from the supply, the substrate and the sequencer's clock) leave the
-differential output, and even-order products cancel. The price is a second stage and an
-input balun: the halves together draw the single-ended core's current and more, and the
-balun's loss comes before any gain, so it adds to the noise figure almost dB for dB.
+halves alike leave the differential output, and even-order products cancel. The price is
+a second stage and an input balun: the halves together draw more than the single-ended
+core, and the balun's loss comes before any gain, so it adds to the noise figure more
+than dB for dB at the hot corners.
 
-Here that price is 1.8 mW (7.8 mW against 6.0 mW at tt) and 1.6 to 2.1 dB of noise
-figure (3.22 against 1.58 dB at tt, 4.18 against 2.09 dB at ss_hot), which misses the
-specification's 4.0 dB at ss_hot. Each half alone on 100 Ohm, that is behind an ideal
-1:2 balun, reads 1.05 dB at tt and 1.45 dB at ss_hot (nf_half_db). The rest is the balun:
-its input network loses 1.96 dB of available gain at tt and 2.22 dB at ss_hot
-(balun_loss_db), and a passive loss at 358 K costs more noise figure than its dB
-(doc/failures.rst, "Noise figure at ss_hot over 4.0 dB").
+On windings that the kit can build, that price is 3.9 mW (9.9 mW against 6.0 mW at tt)
+and 2.2 to 3.1 dB of noise figure (3.79 against 1.58 dB at tt, 5.20 against 2.09 dB at
+ss_hot). The noise figure misses the specification's 4.0 dB at ss_hot and at ff_hot
+(4.34 dB), and the row stands in signoff/pending. Each half alone on a matched source,
+that is behind an ideal balun, reads 1.82 dB at tt and 2.50 dB at ss_hot (nf_half_db).
+The rest is the balun: its input network loses 1.68 dB of available gain at tt and
+1.93 dB at ss_hot (balun_loss_db), which at ss_hot is the transformer's least loss for
+the windings' Q, and it reaches that loss only with terminations far below the halves'
+noise optimum (doc/failures.rst, "Noise figure at ss_hot over 4.0 dB").
 
 Ports
 ~~~~~
@@ -607,7 +656,7 @@ Load and AC coupling
 
 The mixer input (1 kOhm in parallel with 200 fF) is placed once across out_p and out_n,
 behind a 2 pF coupling capacitor on each side, so each tank sees 500 Ohm and 400 fF. Each
-load node needs a DC path of its own (50 kOhm to ground in every bench), which costs
+load node needs a DC path of its own (50 kOhm to vss in every bench), which costs
 under 0.1 dB. Each side's Ld (9 nH, Q 8) and Ct (a 20 um MIM with Rct in series) are set
 for that load; a load to ground on each side instead would double the resistance each
 tank sees and detune it.
@@ -619,32 +668,57 @@ The kit has a spiral inductor model with a centre tap but no transformer, and th
 has no field solver, so the balun (``circuit/balun.spice``) is a lumped model whose
 assumptions are fixed and were never tuned to meet a row:
 
-- coupling k = 0.7 between the primary and each secondary half, and between the halves;
-- each winding's Q at 1.5 GHz and 27 C is the kit's spiral of the same inductance less
-  20% for the second winding beside it (the spirals give 6.9 at 1.53 nH, 11.8 at
-  6.1 nH and 12.6 at 12.1 nH, read linearly in between and held above);
+- each winding alone, one end grounded, with its own capacitance across it and the
+  substrate networks at its ends, has its target inductance at 1.5 GHz, the kit's
+  self-resonance and 0.8 times the kit's Q at 27 C, each read linearly in inductance
+  between ind_03_90, ind_05_125 and ind_05_220 (1.53, 6.11 and 12.08 nH; Q 6.90, 11.77
+  and 12.63; self-resonance 16.5, 6.51 and 3.53 GHz);
+- every winding lies within 1.53 to 12.08 nH at 1.5 GHz, the whole centre-tapped
+  secondary counted as one winding;
+- coupling k = 0.7 between the primary and the whole secondary, and between the
+  secondary's halves;
 - the winding resistance has met5's temperature coefficient, 3.5e-3 per K;
-- each winding end carries the substrate network of the kit's spiral nearest in
-  inductance;
 - 100 fF between the windings at each end.
 
-The design's own choices are a 2.5 nH primary, two 12 nH secondary halves (41 nH in all,
-about 1:4.1 in turns), 1.1 pF of MIM across the primary to tune its magnetizing current,
-0.5 nH of Lg (Q 30) ahead of it, and the centre tap on vss. The large secondary keeps the
-substrate networks at its ends (5.36 kOhm behind 224 fF for the 12 nH spiral) small
-beside the gates' high impedance.
+tests/test_balun.py holds one winding of the model against the kit's spirals at 1.53,
+4.5, 6.11, 9 and 12.08 nH, at 27 and 85 C. The design's own choices are a 1.6 nH primary
+with 1.6 pF of MIM across it, the whole 12 nH secondary with 0.36 pF across it and its
+centre tap on vss, and 0.3 nH of Lg (Q 30) ahead of the primary. Each half has a 0.47 pF
+MIM from its gate to its source beside M1's 0.42 pF, which lowers its input Q so that the
+few tens of ohms that a 12 nH winding offers still tune and match the gate, and Ls is
+1.68 nH. The rf bench prints each winding alone at every corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Primary (nH, Q, GHz)
+     - Secondary (nH, Q, GHz)
+   * - tt
+     - 1.60, 5.58, 16.3
+     - 12.00, 10.10, 3.57
+   * - ss_cold, ff_cold
+     - 1.60, 7.28, 16.3
+     - 12.02, 12.26, 3.57
+   * - ss_hot, ff_hot
+     - 1.60, 4.64, 16.3
+     - 11.99, 8.76, 3.57
+
+The self-resonance is read from a 50 MHz grid, so it sits 1% above the fit's 3.53 GHz.
 
 What each assumption costs was run with ``make balun_sweep`` (26 runs of the rf bench,
 each with one assumption moved in a copy and nothing retuned, extracted half cores, none
-failed; every point is in doc/balun_sweeps.rst). The noise figure is most sensitive to the
-windings' Q: 25% less Q adds 0.50 dB at tt and 0.64 dB at ss_hot, and 25% more takes off
-0.31 and 0.40 dB, so the ss_hot row would be met with Q 1.25 times the assumed value (3.78
-dB). Coupling costs 0.41 dB at tt and 0.44 dB at ss_hot from 0.7 down to 0.6, and gives
-back 0.22 dB each from 0.7 up to 0.8 (3.95 dB at ss_hot). At k = 0.5 and 0.9 S11 rises to
--8.3 and -8.6 dB at tt, because the input match was set for k = 0.7. The capacitance
-between the windings sets the balance and the common-mode rejection rather than the noise:
-from 50 to 200 fF the phase error at tt grows from 0.4 to 1.6 degrees (0.6 to 2.6 degrees
-at ss_hot), and the common-mode rejection falls from 48 to 36 dB.
+failed; every point is in doc/balun_sweeps.rst). The windings keep their inductance and
+self-resonance at every point, so k moves the coupling alone and q_scale the loss alone.
+The noise figure is most sensitive to the windings' Q: 25% less Q adds 0.60 dB at tt and
+0.74 dB at ss_hot, and 25% more takes off 0.38 and 0.47 dB. Even 1.5 times the assumed Q
+leaves 4.41 dB at ss_hot, so no plausible transformer meets the row with this design.
+Coupling costs 0.23 dB at tt and 0.17 dB at ss_hot from 0.7 down to 0.6, and 0.8 gives
+back 0.06 dB at tt and nothing at ss_hot, because the match was set for 0.7; at k = 0.5
+and 0.9 S11 rises to -10.6 and -9.6 dB at tt. The capacitance between the windings sets
+the balance and the common-mode rejection rather than the noise: from 50 to 200 fF the
+phase error at tt grows from 0.14 to 0.56 degrees (0.23 to 0.91 degrees at ss_hot), and
+the rejection at the gates falls from 29.1 to 17.1 dB.
 
 .. image:: diff_nf_k_q.png
 
@@ -655,9 +729,9 @@ Typical performance
 
 Gain from source EMF to the differential load voltage, S11 at the single-ended input and
 the noise figure from ``.noise`` at tt (``signoff sim signoff/ophlna_diff.toml rf_sweep
---corner tt``, extracted half cores). The gain peaks at 22.1 dB at 1.47 GHz and stays
-within 3 dB of it from 1.31 to 1.64 GHz; S11 is under -10 dB from 1.39 to 1.78 GHz, and
-the noise figure is least, 3.17 dB, at 1.58 GHz. At 1.5 GHz the figures are those of the
+--corner tt``, extracted half cores). The gain peaks at 19.4 dB at 1.48 GHz and stays
+within 3 dB of it from 1.35 to 1.62 GHz; S11 is under -10 dB from 1.40 to 1.62 GHz, and
+the noise figure is least, 3.78 dB, at 1.49 GHz. At 1.5 GHz the figures are those of the
 rf bench below.
 
 .. list-table::
@@ -667,72 +741,80 @@ rf bench below.
      - Gain (dB)
      - NF (dB)
      - NF with gate noise (dB)
-     - Each half on 100 Ohm (dB)
+     - Each half matched (dB)
      - Balun loss (dB)
      - S11, worst pad (dB)
      - Balance (dB, deg)
-     - CMRR (dB)
+     - Rejection at the gates (dB)
    * - tt
-     - 21.98
-     - 3.22
-     - 3.37
-     - 1.05
-     - 1.96
-     - -14.2
-     - -0.12, -0.8
-     - 42.1
+     - 19.32
+     - 3.79
+     - 3.72
+     - 1.82
+     - 1.68
+     - -21.0
+     - -0.03, -0.28
+     - 23.1
    * - ss_cold
-     - 20.27
-     - 2.51
-     - 2.64
-     - 0.99
-     - 1.58
-     - -12.4
-     - -0.14, -1.3
-     - 42.1
+     - 17.36
+     - 3.38
+     - 3.25
+     - 1.75
+     - 1.34
+     - -11.3
+     - -0.03, -0.44
+     - 23.3
    * - ss_hot
-     - 19.74
-     - 4.18 (not met)
-     - 4.35
-     - 1.45
-     - 2.22
-     - -14.2
-     - -0.21, -1.2
-     - 41.8
+     - 16.90
+     - 5.20 (not met)
+     - 5.04
+     - 2.50
+     - 1.93
+     - -12.6
+     - -0.04, -0.46
+     - 24.0
    * - ff_cold
-     - 23.62
-     - 2.21
-     - 2.34
-     - 0.67
-     - 1.64
-     - -11.6
-     - -0.09, -0.4
-     - 42.4
+     - 20.52
+     - 2.62
+     - 2.62
+     - 1.20
+     - 1.38
+     - -11.0
+     - -0.03, -0.17
+     - 22.4
    * - ff_hot
-     - 22.62
-     - 3.83
-     - 4.01
-     - 1.05
-     - 2.29
-     - -14.0
-     - -0.12, -0.4
-     - 42.1
+     - 19.63
+     - 4.34 (not met)
+     - 4.33
+     - 1.78
+     - 1.98
+     - -13.1
+     - -0.03, -0.16
+     - 23.1
 
 From the rf bench of ``signoff run signoff/ophlna_diff.toml`` (extracted half cores). The
 balance is out_p against out_n at 1.5 GHz, in gain and in phase from 180 degrees. The
-common-mode rejection compares the differential output from equal and opposite test
-currents into the two gates with that from equal ones; the balun's unequal winding
-capacitance (one primary end is grounded) sets it near 42 dB. Under mismatch (16 samples
-at every corner, ``signoff sim signoff/ophlna_diff.toml rf --samples 16``, outside the
-rows, which run at tt) the balance spreads to 0.50 dB (ss_hot) and 6.5 degrees
-(ss_cold), the gain stays above 19.2 dB, and the noise figure reaches 4.28 dB at ss_hot.
+injected gate noise, correlated with the drain noise (c = +j0.395), lowers the figure by
+up to 0.15 dB at the slow corners, where the gate-source MIM makes its correlated part
+cancel part of the channel noise.
 
-The two-tone IIP3 at tt is -0.9 dBm (tones at 1.50 and 1.55 GHz, differential output),
-mu stays above 1.007 (ff_cold, the single-ended to differential two-port near 8.9 GHz;
-the common-mode two-port is at least 1.011), and the sleep current is 0.70 uA at ff_hot
-with the routed sequencer as the kit's transistors. Each half carries at least 1.22 mA
-after a supply ramp and after an enable toggle (ss_cold), and 1.06 mA at the worst of 16
-mismatch samples there (outside the row, which runs at tt, where the least is 1.72 mA).
+The rejection at the gates is the ratio of differential to common-mode gain, each
+referred to the gate voltages: the output over the difference of the gates under equal
+and opposite test currents, and over their mean under equal ones. With matched halves the
+amplifier itself converts no common mode, so all the common-mode output comes from the
+balun turning a common-mode drive into a differential one, and the figure equals the
+balun's own mode conversion (balun_conversion_db, -23.1 dB at tt). As a physical case, a
+source in series with the secondary's centre-tap return reaches the load 26.0 dB under
+the signal gain at every corner (ct_rejection_db).
+
+Under mismatch (16 samples at tt, the rows' own run) the gain stays above 19.0 dB, the
+noise figure reaches 3.87 dB, and the balance spreads to 0.29 dB and 2.1 degrees. The
+two-tone IIP3 at tt is +2.2 dBm (tones at 1.50 and 1.55 GHz, differential output, IM3
+slope 3.01). mu stays above 1.008 (ff_cold, the single-ended to differential two-port
+near 8.4 GHz; the common-mode two-port is at least 1.011), and the sleep current is
+0.70 uA at ff_hot with the routed sequencer as the kit's transistors. Each half carries
+at least 1.59 mA after a supply ramp and after an enable toggle (ss_cold), and 2.23 mA at
+the worst of 16 mismatch samples at tt.
 
 Wake-up
 ~~~~~~~
@@ -741,9 +823,9 @@ Wake-up
 
 Wake-up at tt (``signoff sim signoff/ophlna_diff.toml wake --corner tt``, extracted half
 cores, sequencers in d_cosim), the envelope of the differential output for settings 0, 1
-and 3. All six copies enter the 1 dB band 31.0 ns after enable, before any release,
-because the closed bypass costs only 0.39 to 0.67 dB; the release then lifts the gain by
-the rest, with a dip of at most 0.003 dB.
+and 3. All six copies enter the 1 dB band 27.0 ns after enable, before any release,
+because the closed bypass costs only 0.16 to 0.31 dB; the release then lifts the gain by
+the rest.
 
 .. list-table::
    :header-rows: 1
@@ -757,53 +839,54 @@ the rest, with a dip of at most 0.003 dB.
      - Gain after wake-up (dB)
      - Supply power (mW)
    * - tt
-     - 31.0
-     - 0.45
-     - 0.49
+     - 27.0
+     - 0.22
+     - 0.26
      - 44.1
-     - 31.0
-     - 21.83
-     - 7.83
+     - 27.0
+     - 19.18
+     - 9.86
    * - ss_cold
-     - 55.6
-     - 0.39
-     - 0.27
-     - 14.7
-     - 142.3
-     - 20.02
-     - 4.48
+     - 53.6
+     - 0.31
+     - 0.18
+     - 10.1
+     - 137.6
+     - 17.05
+     - 5.67
    * - ss_hot
-     - 44.3
-     - 0.34
-     - 0.38
-     - 27.4
-     - 44.3
-     - 19.50
-     - 6.40
+     - 41.0
+     - 0.16
+     - 0.21
+     - 26.1
+     - 41.0
+     - 16.61
+     - 8.08
    * - ff_cold
-     - 22.3
-     - 0.55
-     - 0.57
+     - 17.6
+     - 0.25
+     - 0.27
      - 52.7
-     - 22.3
-     - 23.63
-     - 9.22
+     - 17.6
+     - 20.58
+     - 11.64
    * - ff_hot
-     - 20.3
-     - 0.50
-     - 0.53
+     - 16.3
+     - 0.23
+     - 0.26
      - 51.4
-     - 20.3
-     - 22.60
-     - 13.79
+     - 16.3
+     - 19.67
+     - 17.35
 
 From the wake bench of ``signoff run signoff/ophlna_diff.toml`` (six copies, each with its
-own RF phase, enable 1 ns before and after a clock edge, the sequencers in d_cosim). The
-envelope is of the differential load voltage, so the common-mode kick of the release
-leaves it. Rbig and Rsw are twice the single-ended values and the bypass switch half, so
-the closed bypass costs under 0.6 dB at every corner and the wake-up is the bias settling
-alone, as in the single-ended version. The supply power is judged at tt only; at ff_hot
-it is 13.8 mW.
+own RF phase, enable 1 ns before and after a clock edge, the sequencers in d_cosim); the
+ss_cold line is from ``signoff sim signoff/ophlna_diff.toml wake --corner ss_cold`` on the
+same circuit. The envelope is of the differential load voltage, so the common-mode kick of
+the release leaves it. Rbig and Rsw are twice the single-ended values and the bypass
+switch half, so the closed bypass costs under 0.4 dB at every corner and the wake-up is
+the bias settling alone, as in the single-ended version. The supply power is judged at tt
+only; at ff_hot it is 17.3 mW, because each half's replica is 1:11.7.
 
 Half core layout
 ~~~~~~~~~~~~~~~~
@@ -811,13 +894,13 @@ Half core layout
 .. image:: lna_core_half_layout.png
 
 The half core as drawn by ``layout/lna_core.tcl`` with 70 fingers (``make layout``),
-111.5 by 77.9 um (8683 um2). M1 has 70 fingers of 5 um in five rows of 14 and M2 35 in
+114.1 by 77.9 um (8882 um2). M1 has 70 fingers of 5 um in five rows of 14 and M2 35 in
 five rows of 7, with the dummies, taps and p+ ring of the single-ended core. The replica
-is MB 8 and MBc 4 fingers (1:8.75), one 25 um Cblk unit sits on the left, Rbig is three
+is MB 6 and MBc 3 fingers (1:11.7), one 25 um Cblk unit sits on the left, Rbig is three
 24 um legs in series (72 um), and the bypass switch is half the single-ended one. Both
 half cores pass DRC (Magic and KLayout), LVS and the extraction in ``signoff run
 signoff/lna_core_half.toml``, whose one row (the noise figure with both halves
-extracted) reads the same 4.18 dB at ss_hot and stands open with the rf row.
+extracted) reads the same 5.20 dB at ss_hot and stands open with the rf row.
 
 Choosing a version
 ~~~~~~~~~~~~~~~~~~
@@ -830,28 +913,37 @@ Choosing a version
      - ophlna_diff
    * - Noise figure, tt / ss_hot
      - 1.58 / 2.09 dB
-     - 3.22 / 4.18 dB
+     - 3.79 / 5.20 dB (not met at ss_hot and ff_hot)
    * - Gain, tt / worst corner
      - 19.4 / 17.3 dB
-     - 22.0 / 19.7 dB
+     - 19.3 / 16.9 dB
    * - Supply power, tt
      - 6.0 mW
-     - 7.8 mW
+     - 9.9 mW
    * - Output
      - single-ended, one coupling capacitor
-     - differential, balance within 0.5 dB and 6.5 degrees under mismatch
-   * - Common-mode rejection
+     - differential, balance within 0.3 dB and 2.1 degrees under mismatch
+   * - Rejection of a common-mode drive at the gates
      - not applicable
-     - about 42 dB from the gates
+     - 22 to 24 dB, set by the balun's mode conversion
+   * - Supply tone at the load, 1.5 GHz, 1 nH and 0.5 Ohm of lead
+     - 27.4 dB under the signal gain at worst (ff_hot)
+     - 93 dB under the signal gain
+   * - Ground return that keeps S11 under -10 dB at every corner
+     - 0.2 nH (-11.3 dB at ff_cold); 0.5 nH gives -7.2 dB
+     - 0.5 nH (-11.4 dB at ff_cold)
    * - On-chip inductors and balun
      - Ld 4.5 nH and Ls 1.05 nH, about 0.04 mm2
-     - two Ld of 9 nH, two Ls of 1.5 nH and the balun (41 nH secondary), about 0.28 mm2
+     - two Ld of 9 nH, two Ls of 1.68 nH and the balun (12 nH secondary), about 0.20 mm2
+   * - Supply decoupling
+     - 120 pF, 0.059 mm2 of MIM
+     - 120 pF, 0.059 mm2 of MIM
    * - Drawn core
      - 8565 um2
-     - two half cores, 17365 um2
+     - two half cores, 17764 um2
    * - Wake-up, worst corner
      - 61.0 ns
-     - 55.6 ns
+     - 53.6 ns
 
 The inductor areas are estimates from the modified Wheeler expression for square spirals
 (Mohan, Hershenson, Boyd and Lee, Simple Accurate Expressions for Planar Spiral
@@ -859,8 +951,7 @@ Inductances) with 6 um lines and 6 um spaces and an inner diameter of at least 3
 outer; none of the inductors is drawn.
 
 We would choose the single-ended version for a receiver whose mixer takes a single-ended
-input and whose package gives a short, well-defined ground, because it has 1.6 to 2.1 dB
-less noise figure and draws less. The differential version suits a differential mixer,
-an uncertain ground inductance, or a die where the sequencer's clock and the digital
-supply share the substrate with the LNA; its noise figure then costs the receiver about
-2 dB of sensitivity, and at ss_hot it is 0.18 dB over the specification's 4.0 dB.
+input and whose package gives a short ground, because it has 2.2 to 3.1 dB less noise
+figure and draws less. The differential version suits a differential mixer, an uncertain
+ground inductance or a noisy supply; its noise figure then costs the receiver 2 to 3 dB
+of sensitivity, and at ss_hot and ff_hot it misses the specification's 4.0 dB.

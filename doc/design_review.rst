@@ -407,7 +407,7 @@ signoff/pending.
        cannot be built.
      - high
      - Every winding within 1.53 to 12.08 nH at 1.5 GHz, fitted to the kit's spirals;
-       ophlna_diff retuned on it (1.73 nH primary, 12 nH secondary) with the plan's
+       ophlna_diff retuned on it (1.6 nH primary, 12 nH secondary) with the plan's
        levers in order. The noise figure stays over 4.0 dB (5.20 dB at ss_hot), with the
        transformer bound and the cascade in doc/failures.rst.
      - tests/test_balun.py (one winding against the kit's spirals; every balun instance

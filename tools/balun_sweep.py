@@ -245,18 +245,22 @@ def summary(results, name, column, what, unit):
 HEADER = ["Corner", "k", "q_scale", "c_wind (fF)"] + COLUMNS
 
 INTRO = """\
-The balun of ophlna_diff is a lumped model with three assumptions: the coupling k between
-every pair of windings (0.7), the windings' Q as a multiple q_scale of the kit's spiral less
-20% (1), and the capacitance c_wind between the windings at each end (100 fF). The product
-is built and signed off at these values, and they are never tuned to meet a row.
+The balun of ophlna_diff is a lumped model fitted to the kit's spirals, with three
+assumptions that the sweeps move: the coupling k between the primary and the whole
+secondary and between the secondary's halves (0.7), the windings' Q as a multiple q_scale
+of 0.8 times the kit's spiral of the same inductance (1), and the capacitance c_wind
+between the windings at each end (100 fF). Each winding keeps its inductance at 1.5 GHz
+and its self-resonance at every point, so each handle moves one assumption only. The
+product is built and signed off at these values, and they are never tuned to meet a row.
 
-Each sweep moves one assumption in a copy of the circuit, in which only the balun instance's
-line in ophlna_diff is changed, and runs the rf bench at tt and ss_hot with the extracted
-half cores and beta_bias as its schematic. The design is not retuned at any point. The
-turns, Ctp, Lg, Ls and the tanks stay as they were chosen for the nominal balun, so a
-better balun than assumed is not fully used and a worse one is not compensated. The match
-is not retuned either, so S11 moves with k and q_scale. The nominal point is one run,
-shared by the three sweeps.
+Each sweep moves one assumption in a copy of the circuit, in which only the line that
+instantiates the balun in ophlna_diff's input_balun is changed, and runs the rf bench at tt
+and ss_hot with the extracted half cores and beta_bias as its schematic. The design is not
+retuned at any point. The windings, Ctp, the MIM across the secondary, Lg, the gate-source
+MIMs, Ls and the tanks stay as they were chosen for the nominal balun, so a better balun
+than assumed is not fully used and a worse one is not compensated. The match is not
+retuned either, so S11 moves with k and q_scale. The nominal point is one run, shared by
+the three sweeps.
 
 Each point is its own run in its own folder (POINT names the corner and the three
 settings, for example ss_hot_k0.50_q1.00_c100f)::
@@ -264,8 +268,10 @@ settings, for example ss_hot_k0.50_q1.00_c100f)::
     signoff sim build/sweeps/POINT/ophlna_diff.toml rf --corner C --samples 0 --out build/sweeps/POINT/run
 
 The figures are those of the rf bench and its post step, in dB and degrees. s11_db is the
-worst of the three pad capacitances (0.35, 0.5 and 0.65 pF), and balun_loss_db is the
-available-gain loss of the input network ahead of the gates."""
+worst of the three pad capacitances (0.35, 0.5 and 0.65 pF), nf_half_db is each half on a
+matched source, balun_loss_db is the available-gain loss of the input network ahead of the
+gates, and cmrr_db is the ratio of differential to common-mode gain referred to the gate
+voltages, which equals the balun's own mode conversion while the halves match."""
 
 
 def document(results, cpu_seconds):

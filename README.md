@@ -12,9 +12,11 @@ the corners. The core (M1, M2, the bias mirror and the switches) is drawn in Mag
 A differential version, ophlna_diff, is built beside it from the same blocks: an on-chip
 transformer balun takes the single-ended input to two half cores, each the core at half
 width drawn by the same script, and the mixer input sits across the two outputs. Its input
-impedance does not depend on the ground inductance and it rejects common-mode noise from
-the supply, the substrate and the sequencer, for about 1.8 mW more and a noise figure 1.6
-to 2.1 dB higher, which the balun's loss sets.
+impedance hardly depends on the ground inductance and its output rejects a supply tone by
+symmetry, for about 3.9 mW more and a noise figure 2.2 to 3.1 dB higher, which the
+balun's loss sets. On windings that the kit can build it misses the specification's
+4.0 dB at ss_hot and ff_hot. Both versions decouple their own supply with 120 pF of MIM
+damped by a series resistor.
 
 ```
  vdd ──────────────────────────────────────┬──────────┐
@@ -29,48 +31,53 @@ to 2.1 dB higher, which the balun's loss sets.
 ```
 
 ```
-                       balun, lp 2.5 nH, 2 x 12 nH secondary, k 0.7 (lumped model)
- 50 Ohm ─ pad ─ Lg 0.5 nH ─┬─ P ┐┌ S+ ─ Rg ─ lna_core_half (a) ─ Ls 1.5 nH ─ vss   out_p ─ Ld 9 nH ‖ Ct ─ vdd
-             Ctp 1.1 pF ───┘    ││ CT ─ vss                                              mixer 1 kOhm ‖ 200 fF
-                          vss ─ ┘└ S- ─ Rg ─ lna_core_half (b) ─ Ls 1.5 nH ─ vss   out_n ─ Ld 9 nH ‖ Ct ─ vdd
- beta_bias (two Iref legs) ─ iref_a, iref_b; shared vcas decoupling; one ophlna_seq drives both halves
+                       balun, lp 1.6 nH, 12 nH centre-tapped secondary, k 0.7 (lumped model fitted to the kit's spirals)
+ 50 Ohm ─ pad ─ Lg 0.3 nH ─┬─ P ┐┌ S+ ─┬─ Rg ─ lna_core_half (a), 0.47 pF gate-source ─ Ls 1.68 nH ─ vss   out_p ─ Ld 9 nH ‖ Ct ─ vdd
+             Ctp 1.6 pF ───┘    ││ CT ─ vss  Csec 0.36 pF                                                  mixer 1 kOhm ‖ 200 fF
+                          vss ─ ┘└ S- ─┴─ Rg ─ lna_core_half (b), 0.47 pF gate-source ─ Ls 1.68 nH ─ vss   out_n ─ Ld 9 nH ‖ Ct ─ vdd
+ beta_bias (two Iref legs) ─ iref_a, iref_b; shared vcas decoupling; 120 pF damped supply decoupling; one ophlna_seq
 ```
 
 ## Results
 
-The single-ended figures come from `signoff run signoff/ophlna.toml`, the differential
-ones from `signoff sim signoff/ophlna_diff.toml BENCH --corner CORNER` at every corner
-(16 mismatch samples at tt where a row asks for them, and at the other corners outside
-the rows), both run at this commit by `make test` as well. lna_core and both half cores are simulated as their Magic extraction
-(capacitance only); beta_bias, the balun, the lumped inductors and the sequencer are
+The figures come from `signoff run signoff/ophlna.toml` and `signoff run
+signoff/ophlna_diff.toml` (run by `make test`), at every corner and with 16 mismatch
+samples at tt where a row asks for them. The differential wake-up at ss_cold is from
+`signoff sim signoff/ophlna_diff.toml wake --corner ss_cold` on the same circuit. lna_core
+and both half cores are simulated as their Magic extraction (capacitance only);
+beta_bias, the balun, the decoupling, the lumped inductors and the sequencer are
 schematics. signoff calls the rows "met on the schematic" because beta_bias is not drawn;
 every run folder's `cells.spice` holds the extracted cores. The model's rows compare the
 Verilog-A model with the single-ended transistors at the same corner.
 
 | Figure | Limit | Single-ended tt | Single-ended worst | Differential tt | Differential worst | Bench |
 |---|---|---|---|---|---|---|
-| Gain, source EMF to load, 1.5 GHz | at least 15 dB | 19.4 dB | 17.3 dB (ss_cold) | 22.0 dB | 19.7 dB (ss_hot) | rf |
-| Noise figure, .noise | at most 4.0 dB | 1.58 dB | 2.09 dB (ss_hot) | 3.22 dB | **4.18 dB (ss_hot), not met** | rf |
-| Noise figure with induced gate noise, c = +j0.395 | printed only | 1.89 dB | 2.49 dB (ss_hot) | 3.37 dB | 4.35 dB (ss_hot) | rf |
+| Gain, source EMF to load, 1.5 GHz | at least 15 dB | 19.4 dB | 17.3 dB (ss_cold) | 19.3 dB | 16.9 dB (ss_hot) | rf |
+| Noise figure, .noise | at most 4.0 dB | 1.58 dB | 2.09 dB (ss_hot) | 3.79 dB | **5.20 dB (ss_hot), 4.34 dB (ff_hot), not met** | rf |
+| Noise figure with induced gate noise, c = +j0.395 | printed only | 1.89 dB | 2.49 dB (ss_hot) | 3.72 dB | 5.04 dB (ss_hot) | rf |
 | Noise figure, Shaeffer and Lee estimate | printed only | 2.09 dB | 2.76 dB (ss_hot) | | | rf |
-| Each half alone on 100 Ohm (an ideal 1:2 balun) | printed only | | | 1.05 dB | 1.45 dB (ss_hot) | rf |
-| Balun's input network, available-gain loss | printed only | | | 1.96 dB | 2.29 dB (ff_hot) | rf |
-| S11, pad 0.35 to 0.65 pF | at most -10 dB | -14.4 dB | -12.5 dB (ff_cold) | -14.2 dB | -11.6 dB (ff_cold) | rf |
-| Output balance, gain and phase | printed only | | | -0.12 dB, -0.8 deg | 0.50 dB (ss_hot), 6.5 deg (ss_cold), mismatch | rf |
-| Common-mode rejection, gates to load | printed only | | | 42.1 dB | 41.8 dB (ss_hot) | rf |
-| IIP3, 1.50 and 1.55 GHz | at least -15 dBm | +0.5 dBm | typical only | -0.9 dBm | typical only | twotone |
-| Supply power | at most 12 mW | 6.0 mW | 10.6 mW (ff_hot, printed) | 7.8 mW | 13.8 mW (ff_hot, printed) | wake |
-| Wake-up, enable to envelope within 1 dB, settings 1 and 3 | at most 250 ns | 37.6 ns | 61.0 ns (ss_cold) | 31.0 ns | 55.6 ns (ss_cold) | wake, sequencer in d_cosim |
-| Wake-up at the shortest supported setting (stretch) | at most 100 ns | 37.6 ns | 61.0 ns (ss_cold) | 31.0 ns | 55.6 ns (ss_cold) | wake |
-| Gain after wake-up, whole circuit with logic | at least 15 dB | 19.3 dB | 16.9 dB (ss_cold) | 21.8 dB | 19.5 dB (ss_hot) | wake |
+| Each half alone on a matched source (an ideal balun) | printed only | | | 1.82 dB | 2.50 dB (ss_hot) | rf |
+| Balun's input network, available-gain loss | printed only | | | 1.68 dB | 1.98 dB (ff_hot) | rf |
+| S11, pad 0.35 to 0.65 pF | at most -10 dB | -14.4 dB | -12.5 dB (ff_cold) | -21.0 dB | -11.0 dB (ff_cold) | rf |
+| S11 with 0.5 nH of ground return, pad 0.5 pF | printed only | -12.0 dB | -7.2 dB (ff_cold) | -22.7 dB | -11.4 dB (ff_cold) | rf |
+| Gain with a 1 nH, 0.5 Ohm supply lead | printed only | 19.3 dB | 17.3 dB (ss_cold) | 19.3 dB | 16.9 dB (ss_hot) | rf |
+| Supply tone at the chip's vdd over the pin, 0.1 to 3 GHz (project goal) | at most 3 dB | 1.51 dB | 2.60 dB (ff_cold) | 1.51 dB | 2.59 dB (ff_cold) | rf |
+| Supply tone at the load under the signal gain, 1.5 GHz (project goal) | at least 25 dB | 27.6 dB | 27.4 dB (ff_hot) | 94.2 dB | 93.3 dB (ff_hot) | rf |
+| Output balance, gain and phase | printed only | | | -0.03 dB, -0.28 deg | 0.29 dB, 2.1 deg (16 mismatch samples at tt) | rf |
+| Differential over common-mode gain, referred to the gates | printed only | | | 23.1 dB | 22.4 dB (ff_cold) | rf |
+| IIP3, 1.50 and 1.55 GHz | at least -15 dBm | +0.5 dBm | typical only | +2.2 dBm | typical only | twotone |
+| Supply power | at most 12 mW | 6.0 mW | 10.6 mW (ff_hot, printed) | 9.9 mW | 17.3 mW (ff_hot, printed) | wake |
+| Wake-up, enable to envelope within 1 dB, settings 1 and 3 | at most 250 ns | 37.6 ns | 61.0 ns (ss_cold) | 27.0 ns | 53.6 ns (ss_cold) | wake, sequencer in d_cosim |
+| Wake-up at the shortest supported setting (stretch) | at most 100 ns | 37.6 ns | 61.0 ns (ss_cold) | 27.0 ns | 53.6 ns (ss_cold) | wake |
+| Gain after wake-up, whole circuit with logic | at least 15 dB | 19.3 dB | 16.9 dB (ss_cold) | 19.2 dB | 16.6 dB (ss_hot) | wake |
 | Supply current powered down, sequencer included | at most 2 uA | | 0.53 uA (ff_hot) | | 0.70 uA (ff_hot) | sleep, the kit's cell transistors |
-| Least mu, 10 MHz to 10 GHz (differential: of the single-ended to differential and to common-mode two-ports) | above 1 | 1.020 | 1.012 (ff_cold) | 1.014 | 1.007 (ff_cold) | stability |
+| Least mu, 10 MHz to 10 GHz (differential: of the single-ended to differential and to common-mode two-ports) | above 1 | 1.020 | 1.012 (ff_cold) | 1.015 | 1.008 (ff_cold) | stability |
 | Least mu where abs(S21) > 1 (project goal 1.2, not met) | printed only | 1.10 | 1.07 (ff_cold) | | | stability |
-| Core current after a supply ramp and an enable toggle (differential: each half, the lesser) | at least 1 mA | 3.05 mA | 1.94 mA (ss_cold) | 1.92 mA | 1.22 mA (ss_cold) | startup |
-| Gain under mismatch, 16 samples at tt | at least 15 dB | 18.8 dB (worst sample) | | 21.5 dB (worst sample) | 19.2 dB (ss_hot, run outside the row) | rf |
-| NF under mismatch, 16 samples at tt | at most 4.0 dB | 1.69 dB (worst sample) | | 3.30 dB (worst sample) | 4.28 dB (ss_hot, run outside the row) | rf |
-| Start-up under mismatch, 16 samples at tt | at least 1 mA | 2.66 mA (worst sample) | | 1.72 mA (worst sample) | 1.06 mA (ss_cold, run outside the row) | startup |
-| Noise figure with the drawn core(s) alone (lna_core, lna_core_half) | at most 4.0 dB | 1.58 dB | 2.09 dB (ss_hot) | 3.22 dB | **4.18 dB (ss_hot), not met** | rf |
+| Core current after a supply ramp and an enable toggle (differential: each half, the lesser) | at least 1 mA | 3.05 mA | 1.94 mA (ss_cold) | 2.49 mA | 1.59 mA (ss_cold) | startup |
+| Gain under mismatch, 16 samples at tt | at least 15 dB | 19.1 dB (worst sample) | | 19.0 dB (worst sample) | | rf |
+| NF under mismatch, 16 samples at tt | at most 4.0 dB | 1.63 dB (worst sample) | | 3.87 dB (worst sample) | | rf |
+| Start-up under mismatch, 16 samples at tt | at least 1 mA | 2.85 mA (worst sample) | | 2.23 mA (worst sample) | | startup |
+| Noise figure with the drawn core(s) alone (lna_core, lna_core_half) | at most 4.0 dB | 1.58 dB | 2.09 dB (ss_hot) | 3.79 dB | **5.20 dB (ss_hot), not met** | rf |
 | Model gain against the transistors, 1.5 GHz | at most 1 dB | 0.07 dB | 0.44 dB (ss_cold) | | | model: fitted from block simulations of the extracted core |
 | Bias settling at setting 1's earliest release, broken cases (project row) | 0 | 0 | 0 at every corner | | | model: g1 and vb within 5 mV, transistors and model |
 | Sequencer self-checking bench, failed checks | 0 | 0 | | | | seq: Icarus logic bench, and the sequencer bank around the model in ngspice |
@@ -83,20 +90,24 @@ Both drawn cores pass signoff's DRC (Magic and KLayout), LVS with netgen and the
 extraction, in `signoff run signoff/lna_core.toml` and `signoff run
 signoff/lna_core_half.toml`. The dummy fingers sit on islands of their own with every
 terminal on vss, so the extraction's junctions on s1 and d1 equal the drawn fingers, and a
-strapped p+ ring surrounds the array and the replica. The half core is 111.5 by 77.9 um.
-`signoff run signoff/ophlna.toml` ends in SIGNOFF OPEN: every row is met, and the one open
-item is the project's own goal of mu at least 1.2 in the gain band.
+strapped p+ ring surrounds the array and the replica. The half core is 114.1 by 77.9 um.
+`signoff run signoff/ophlna.toml` ends in SIGNOFF OPEN: every row and both supply goals
+are met, and the one open item is the project's own goal of mu at least 1.2 in the gain
+band.
 
-The differential version misses the noise figure at ss_hot: 4.18 dB against 4.0 dB, and
-4.28 dB at the worst of 16 mismatch samples run there outside the rows. Each half alone on
-100 Ohm reads 1.45 dB at ss_hot, and the balun's input network loses 2.2 dB of available
-gain at 358 K, because its fixed assumptions (k = 0.7, winding Q 20% under the kit's
-spiral of the same inductance, the spiral's substrate network at each end) meet the gates'
-high impedance. The three attempts (turns ratio and tuning, current to 7.8 mW, the
-secondary and tuning retuned on the extracted halves with a search that reached 4.13 dB)
-are in `doc/failures.rst`, and its two rows (nf, and nf_half on the drawn half cores)
-stand in `signoff/pending`. Every other row of both versions is met at every corner. The
-five planted faults are caught:
+The differential version's balun is a lumped model fitted to the kit's spirals: each
+winding has the inductance, self-resonance and 0.8 times the Q of the kit's spiral of its
+size, read linearly between ind_03_90, ind_05_125 and ind_05_220, and every winding lies
+within their 1.53 to 12.08 nH. On those windings the version misses the noise figure at
+ss_hot (5.20 dB) and ff_hot (4.34 dB) against 4.0 dB. At 85 C the windings' Q of 4.6 and
+8.8 allow the transformer a least loss of 1.93 dB, which the input network reaches, but
+only with about 30 + j56 Ohm at each half, far from the halves' noise optimum. Three
+attempts (the half's input Q through a gate-source MIM and the finger count, current to
+9.9 mW, turns ratio and tuning) and that analysis are in `doc/failures.rst`, and the two
+rows (nf, and nf_half on the drawn half cores) stand in `signoff/pending`. The earlier
+figure of 4.18 dB rested on a 40.8 nH secondary that the kit cannot build and is
+superseded. Every other row of both versions is met at every corner, and at tt under 16
+mismatch samples. The five planted faults are caught:
 
 - the start-up injector left out of beta_bias (startup row);
 - the vcas decoupling sized 3 by 3 um in place of 30 by 30 (gain row, 12.9 dB at
@@ -104,12 +115,16 @@ five planted faults are caught:
 - a missing via on the mirror in the layout script (LVS of lna_core);
 - the sequencer's clock gate bypassed in the RTL (sleep row at ff_hot, 7.76 uA);
 - both halves of the differential version on the same end of the balun's secondary, a
-  copied instance line (gain row, -221 to -232 dB over the corners).
+  copied instance line (gain row).
 
+The common-mode figure of the differential version is the ratio of differential to
+common-mode gain referred to the gate voltages. With matched halves it equals the
+balun's own mode conversion (about 23 dB), and a source in series with the secondary's
+centre-tap return reaches the load 26 dB under the signal gain. The version with the
+balun at the output, ophlna_balun_load, is not built yet and stands in `signoff/pending`.
 `signoff/pending` also holds the stability goal in the gain band and the aim of halving
 the single-ended wake bench's CPU time, which reached 60%; three attempts at each are
-recorded in `doc/failures.rst`. A whole `.ci/run` on a clean clone took 21 min 13 s on 8
-cores (141 CPU minutes), with the four configurations run side by side.
+recorded in `doc/failures.rst`. The time of a whole `.ci/run` is in `doc/benches.rst`.
 
 ## Setting up and running
 
