@@ -154,6 +154,12 @@ kernel's out-of-memory killer on the 24 GB machine. make test therefore gives ea
 configuration its share of the cores (``signoff run -j``): four each for ophlna and
 ophlna_diff and one each for the drawn cores, at most eight wake runs at once.
 
+A whole ``.ci/run`` on a clean clone in a folder whose path holds capitals (build with the
+OpenROAD flow, Python tests, and ``signoff run`` on the four configurations side by side
+on their shares of the cores) took 28 min 53 s on 8 cores, with nothing else on the
+machine. The spec rows took 1560 s for ophlna_diff and 1167 s for ophlna, most of it the
+two wake benches at five corners each. CPU time was not recorded for this run.
+
 
 Wake bench run time
 -------------------

@@ -124,7 +124,8 @@ centre-tap return reaches the load 26 dB under the signal gain. The version with
 balun at the output, ophlna_balun_load, is not built yet and stands in `signoff/pending`.
 `signoff/pending` also holds the stability goal in the gain band and the aim of halving
 the single-ended wake bench's CPU time, which reached 60%; three attempts at each are
-recorded in `doc/failures.rst`. The time of a whole `.ci/run` is in `doc/benches.rst`.
+recorded in `doc/failures.rst`. A whole `.ci/run` on a clean clone took 28 min 53 s on 8 cores, with the four
+configurations run side by side on their shares of the cores.
 
 ## Setting up and running
 
