@@ -38,7 +38,10 @@ Integration in a receiver
 
 - Lg (14.8 nH, Q of at least 30) and Ls (1.05 nH) are off the core, and Ld (4.5 nH,
   Q 8) sits between vdd and rfout. They are tuned against the extracted core with a
-  0.5 pF pad; another pad needs Lg set again.
+  0.5 pF pad; another pad needs Lg set again. The pad's ESD capacitance must sit on the
+  source's side of Lg, so Lg lies between the pad and Rg. With that capacitance between Lg
+  and Rg instead, as at a die pad behind an off-chip Lg, S11 fails the specification at
+  every corner and the gain falls below it.
 - The mixer input is coupled through about 2 pF. A load returned to ground directly at
   rfout draws about 2 mA in sleep.
 - ophlna_seq runs from the receiver's 26 MHz reference. The clock may run through sleep,
@@ -358,7 +361,8 @@ External components and fixtures
      - S11 stays below -12.5 dB over this range at every corner.
    * - Lg
      - 14.8 nH, Q = 30, with Rg = 2.3 Ohm in series
-     - Lumped; tuned with the pad, Ls and Cgs in series with Cblk on the extracted core.
+     - Lumped, between the pad and Rg; tuned with the pad, Ls and Cgs in series with Cblk
+       on the extracted core.
    * - Ls
      - 1.05 nH, Q = 8
      - Lumped.
